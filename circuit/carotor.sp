@@ -1,0 +1,115 @@
+* Carotor top level
+.subckt carotor P1 P2 P3 CLKP CLKN DIR EN VDD VSS
+
+* clock input and divider
+Xclkbuf CLKP CLKN CK CKB VDD VSS clkbuf
+Cw_ck CK VSS 30f ; 200 um
+Cw_ckb CKB VSS 30f ; 200 um
+Xjohnson CK PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS johnson
+Cw_ph0 PH0 VSS 20f ; 130 um
+Cw_ph1 PH1 VSS 20f ; 130 um
+Cw_ph2 PH2 VSS 20f ; 130 um
+Cw_ph3 PH3 VSS 20f ; 130 um
+Cw_ph4 PH4 VSS 20f ; 130 um
+Cw_ph5 PH5 VSS 20f ; 130 um
+Cw_ph6 PH6 VSS 20f ; 130 um
+Cw_ph7 PH7 VSS 20f ; 130 um
+
+* slot pulses
+Xnonoverlap PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 DIR EN PULSE0 PULSE1 PULSE2 PULSE3 PULSE4 PULSE5 PULSE6 PULSE7 VDD VSS nonoverlap
+Cw_pulse0 PULSE0 VSS 50f ; 330 um, three drivers
+Cw_pulse1 PULSE1 VSS 50f ; 330 um, three drivers
+Cw_pulse2 PULSE2 VSS 50f ; 330 um, three drivers
+Cw_pulse3 PULSE3 VSS 50f ; 330 um, three drivers
+Cw_pulse4 PULSE4 VSS 50f ; 330 um, three drivers
+Cw_pulse5 PULSE5 VSS 50f ; 330 um, three drivers
+Cw_pulse6 PULSE6 VSS 50f ; 330 um, three drivers
+Cw_pulse7 PULSE7 VSS 50f ; 330 um, three drivers
+
+* switch drivers, port p of layer k on pulse k + o_p
+Xdrv1_0 PULSE0 D1_0 VDD VSS swdrv
+Xdrv1_1 PULSE1 D1_1 VDD VSS swdrv
+Xdrv1_2 PULSE2 D1_2 VDD VSS swdrv
+Xdrv1_3 PULSE3 D1_3 VDD VSS swdrv
+Xdrv1_4 PULSE4 D1_4 VDD VSS swdrv
+Xdrv1_5 PULSE5 D1_5 VDD VSS swdrv
+Xdrv1_6 PULSE6 D1_6 VDD VSS swdrv
+Xdrv1_7 PULSE7 D1_7 VDD VSS swdrv
+Xdrv2_0 PULSE3 D2_0 VDD VSS swdrv
+Xdrv2_1 PULSE4 D2_1 VDD VSS swdrv
+Xdrv2_2 PULSE5 D2_2 VDD VSS swdrv
+Xdrv2_3 PULSE6 D2_3 VDD VSS swdrv
+Xdrv2_4 PULSE7 D2_4 VDD VSS swdrv
+Xdrv2_5 PULSE0 D2_5 VDD VSS swdrv
+Xdrv2_6 PULSE1 D2_6 VDD VSS swdrv
+Xdrv2_7 PULSE2 D2_7 VDD VSS swdrv
+Xdrv3_0 PULSE6 D3_0 VDD VSS swdrv
+Xdrv3_1 PULSE7 D3_1 VDD VSS swdrv
+Xdrv3_2 PULSE0 D3_2 VDD VSS swdrv
+Xdrv3_3 PULSE1 D3_3 VDD VSS swdrv
+Xdrv3_4 PULSE2 D3_4 VDD VSS swdrv
+Xdrv3_5 PULSE3 D3_5 VDD VSS swdrv
+Xdrv3_6 PULSE4 D3_6 VDD VSS swdrv
+Xdrv3_7 PULSE5 D3_7 VDD VSS swdrv
+
+* gate lines
+* The far row's line crosses about 100 um of core. At 2 um of Metal2 it is 50 squares, 5 ohm at 27 C.
+Rw_g1_0 D1_0 G1_0 5 tc1=3e-3
+Cw_g1_0 G1_0 VSS 30f ; 100 um
+Rw_g1_1 D1_1 G1_1 5 tc1=3e-3
+Cw_g1_1 G1_1 VSS 30f ; 100 um
+Rw_g1_2 D1_2 G1_2 5 tc1=3e-3
+Cw_g1_2 G1_2 VSS 30f ; 100 um
+Rw_g1_3 D1_3 G1_3 5 tc1=3e-3
+Cw_g1_3 G1_3 VSS 30f ; 100 um
+Rw_g1_4 D1_4 G1_4 5 tc1=3e-3
+Cw_g1_4 G1_4 VSS 30f ; 100 um
+Rw_g1_5 D1_5 G1_5 5 tc1=3e-3
+Cw_g1_5 G1_5 VSS 30f ; 100 um
+Rw_g1_6 D1_6 G1_6 5 tc1=3e-3
+Cw_g1_6 G1_6 VSS 30f ; 100 um
+Rw_g1_7 D1_7 G1_7 5 tc1=3e-3
+Cw_g1_7 G1_7 VSS 30f ; 100 um
+Rw_g2_0 D2_0 G2_0 5 tc1=3e-3
+Cw_g2_0 G2_0 VSS 30f ; 100 um
+Rw_g2_1 D2_1 G2_1 5 tc1=3e-3
+Cw_g2_1 G2_1 VSS 30f ; 100 um
+Rw_g2_2 D2_2 G2_2 5 tc1=3e-3
+Cw_g2_2 G2_2 VSS 30f ; 100 um
+Rw_g2_3 D2_3 G2_3 5 tc1=3e-3
+Cw_g2_3 G2_3 VSS 30f ; 100 um
+Rw_g2_4 D2_4 G2_4 5 tc1=3e-3
+Cw_g2_4 G2_4 VSS 30f ; 100 um
+Rw_g2_5 D2_5 G2_5 5 tc1=3e-3
+Cw_g2_5 G2_5 VSS 30f ; 100 um
+Rw_g2_6 D2_6 G2_6 5 tc1=3e-3
+Cw_g2_6 G2_6 VSS 30f ; 100 um
+Rw_g2_7 D2_7 G2_7 5 tc1=3e-3
+Cw_g2_7 G2_7 VSS 30f ; 100 um
+Rw_g3_0 D3_0 G3_0 5 tc1=3e-3
+Cw_g3_0 G3_0 VSS 30f ; 100 um
+Rw_g3_1 D3_1 G3_1 5 tc1=3e-3
+Cw_g3_1 G3_1 VSS 30f ; 100 um
+Rw_g3_2 D3_2 G3_2 5 tc1=3e-3
+Cw_g3_2 G3_2 VSS 30f ; 100 um
+Rw_g3_3 D3_3 G3_3 5 tc1=3e-3
+Cw_g3_3 G3_3 VSS 30f ; 100 um
+Rw_g3_4 D3_4 G3_4 5 tc1=3e-3
+Cw_g3_4 G3_4 VSS 30f ; 100 um
+Rw_g3_5 D3_5 G3_5 5 tc1=3e-3
+Cw_g3_5 G3_5 VSS 30f ; 100 um
+Rw_g3_6 D3_6 G3_6 5 tc1=3e-3
+Cw_g3_6 G3_6 VSS 30f ; 100 um
+Rw_g3_7 D3_7 G3_7 5 tc1=3e-3
+Cw_g3_7 G3_7 VSS 30f ; 100 um
+
+* core and pads
+Xcore P1 P2 P3 G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G1_6 G1_7 G2_0 G2_1 G2_2 G2_3 G2_4 G2_5 G2_6 G2_7 G3_0 G3_1 G3_2 G3_3 G3_4 G3_5 G3_6 G3_7 VSS sc_core
+Cw_pad1 P1 VSS 100f ; pad
+Cw_pad2 P2 VSS 100f ; pad
+Cw_pad3 P3 VSS 100f ; pad
+
+* supply decoupling
+XMdec VSS VDD VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=140 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 2800 um2 of thin oxide, about 44 pF
+
+.ends carotor
