@@ -53,54 +53,54 @@ Xdrv3_6 PULSE4 D3_6 VDD VSS swdrv
 Xdrv3_7 PULSE5 D3_7 VDD VSS swdrv
 
 * gate lines
-* The far row's line crosses about 100 um of core. At 2 um of Metal2 it is 50 squares, 5 ohm at 27 C.
-Rw_g1_0 D1_0 G1_0 5 tc1=3e-3
+* The far row's line crosses about 100 um of core, 50 squares of 2 um Metal2 at 0.088 ohm plus vias, 5 ohm at 27 C.
+Rw_g1_0 D1_0 G1_0 5 tc1=3.4e-3
 Cw_g1_0 G1_0 VSS 30f ; 100 um
-Rw_g1_1 D1_1 G1_1 5 tc1=3e-3
+Rw_g1_1 D1_1 G1_1 5 tc1=3.4e-3
 Cw_g1_1 G1_1 VSS 30f ; 100 um
-Rw_g1_2 D1_2 G1_2 5 tc1=3e-3
+Rw_g1_2 D1_2 G1_2 5 tc1=3.4e-3
 Cw_g1_2 G1_2 VSS 30f ; 100 um
-Rw_g1_3 D1_3 G1_3 5 tc1=3e-3
+Rw_g1_3 D1_3 G1_3 5 tc1=3.4e-3
 Cw_g1_3 G1_3 VSS 30f ; 100 um
-Rw_g1_4 D1_4 G1_4 5 tc1=3e-3
+Rw_g1_4 D1_4 G1_4 5 tc1=3.4e-3
 Cw_g1_4 G1_4 VSS 30f ; 100 um
-Rw_g1_5 D1_5 G1_5 5 tc1=3e-3
+Rw_g1_5 D1_5 G1_5 5 tc1=3.4e-3
 Cw_g1_5 G1_5 VSS 30f ; 100 um
-Rw_g1_6 D1_6 G1_6 5 tc1=3e-3
+Rw_g1_6 D1_6 G1_6 5 tc1=3.4e-3
 Cw_g1_6 G1_6 VSS 30f ; 100 um
-Rw_g1_7 D1_7 G1_7 5 tc1=3e-3
+Rw_g1_7 D1_7 G1_7 5 tc1=3.4e-3
 Cw_g1_7 G1_7 VSS 30f ; 100 um
-Rw_g2_0 D2_0 G2_0 5 tc1=3e-3
+Rw_g2_0 D2_0 G2_0 5 tc1=3.4e-3
 Cw_g2_0 G2_0 VSS 30f ; 100 um
-Rw_g2_1 D2_1 G2_1 5 tc1=3e-3
+Rw_g2_1 D2_1 G2_1 5 tc1=3.4e-3
 Cw_g2_1 G2_1 VSS 30f ; 100 um
-Rw_g2_2 D2_2 G2_2 5 tc1=3e-3
+Rw_g2_2 D2_2 G2_2 5 tc1=3.4e-3
 Cw_g2_2 G2_2 VSS 30f ; 100 um
-Rw_g2_3 D2_3 G2_3 5 tc1=3e-3
+Rw_g2_3 D2_3 G2_3 5 tc1=3.4e-3
 Cw_g2_3 G2_3 VSS 30f ; 100 um
-Rw_g2_4 D2_4 G2_4 5 tc1=3e-3
+Rw_g2_4 D2_4 G2_4 5 tc1=3.4e-3
 Cw_g2_4 G2_4 VSS 30f ; 100 um
-Rw_g2_5 D2_5 G2_5 5 tc1=3e-3
+Rw_g2_5 D2_5 G2_5 5 tc1=3.4e-3
 Cw_g2_5 G2_5 VSS 30f ; 100 um
-Rw_g2_6 D2_6 G2_6 5 tc1=3e-3
+Rw_g2_6 D2_6 G2_6 5 tc1=3.4e-3
 Cw_g2_6 G2_6 VSS 30f ; 100 um
-Rw_g2_7 D2_7 G2_7 5 tc1=3e-3
+Rw_g2_7 D2_7 G2_7 5 tc1=3.4e-3
 Cw_g2_7 G2_7 VSS 30f ; 100 um
-Rw_g3_0 D3_0 G3_0 5 tc1=3e-3
+Rw_g3_0 D3_0 G3_0 5 tc1=3.4e-3
 Cw_g3_0 G3_0 VSS 30f ; 100 um
-Rw_g3_1 D3_1 G3_1 5 tc1=3e-3
+Rw_g3_1 D3_1 G3_1 5 tc1=3.4e-3
 Cw_g3_1 G3_1 VSS 30f ; 100 um
-Rw_g3_2 D3_2 G3_2 5 tc1=3e-3
+Rw_g3_2 D3_2 G3_2 5 tc1=3.4e-3
 Cw_g3_2 G3_2 VSS 30f ; 100 um
-Rw_g3_3 D3_3 G3_3 5 tc1=3e-3
+Rw_g3_3 D3_3 G3_3 5 tc1=3.4e-3
 Cw_g3_3 G3_3 VSS 30f ; 100 um
-Rw_g3_4 D3_4 G3_4 5 tc1=3e-3
+Rw_g3_4 D3_4 G3_4 5 tc1=3.4e-3
 Cw_g3_4 G3_4 VSS 30f ; 100 um
-Rw_g3_5 D3_5 G3_5 5 tc1=3e-3
+Rw_g3_5 D3_5 G3_5 5 tc1=3.4e-3
 Cw_g3_5 G3_5 VSS 30f ; 100 um
-Rw_g3_6 D3_6 G3_6 5 tc1=3e-3
+Rw_g3_6 D3_6 G3_6 5 tc1=3.4e-3
 Cw_g3_6 G3_6 VSS 30f ; 100 um
-Rw_g3_7 D3_7 G3_7 5 tc1=3e-3
+Rw_g3_7 D3_7 G3_7 5 tc1=3.4e-3
 Cw_g3_7 G3_7 VSS 30f ; 100 um
 
 * core and pads

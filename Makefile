@@ -1,0 +1,41 @@
+# Carotor: simulation, measurement tests and sign-off
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CORNERS := tt ss_hot ss_cold ff_cold sf_cold
+SP_BENCHES := sp_fwd_p1 sp_fwd_p2 sp_fwd_p3 sp_rev_p1 sp_rev_p2 sp_rev_p3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BLOCKS := benches/blocks/blocks.toml
+
+.PHONY: test measure signoff sparam $(SP_BENCHES) ron layer_cap blocks
+
+test: measure signoff
+
+measure:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# typical S-parameters of all six sp benches, then the table
+sparam: $(SP_BENCHES)
+	@$(PYTHON) benches/sptable.py $(SP_BENCHES)
+
+$(SP_BENCHES):
+	@mkdir -p build && $(SIGNOFF) sim signoff/carotor.toml $@ --corner tt > build/$@.tt.txt 2>&1 || { cat build/$@.tt.txt; exit 1; }
+
+# switch on-resistance at every corner
+ron:
+	@for corner in $(CORNERS); do $(SIGNOFF) sim $(BLOCKS) ron --corner $$corner | head -n 1; done
+
+# each layer node's whole capacitance at tt
+layer_cap:
+	@$(SIGNOFF) sim $(BLOCKS) layer_cap --corner tt | head -n 1
+
+# every block testbench at tt
+blocks:
+	@for bench in clkbuf_tb johnson_tb nonoverlap_tb swdrv_tb; do $(SIGNOFF) sim $(BLOCKS) $$bench --corner tt | head -n 1; done

@@ -1,0 +1,32 @@
+* Package and sources around the top level. A deck sets dir_level and drives src1..src3.
+.param clock_peak=0.3
+
+* supply bond wire
+Vsupply supply 0 {vdd}
+Lsupply supply vdd_wire 1n
+Rsupply vdd_wire vdd 0.2
+
+* clock, 50 ohm a leg
+Vclkp clkp_source 0 sin(0 {clock_peak} 3.2g 0 0 0)
+Rclkp clkp_source clkp 50
+Vclkn clkn_source 0 sin(0 {clock_peak} 3.2g 0 0 180)
+Rclkn clkn_source clkn 50
+
+* static controls
+Vdir dir_source 0 {dir_level}
+Rdir dir_source dir 1k
+Ven en_source 0 {vdd}
+Ren en_source en 1k
+
+* port terminations, bond wire of Q 20 at 400 MHz, from the source nodes src1..src3
+Rterm1 src1 out1 50
+Rterm2 src2 out2 50
+Rterm3 src3 out3 50
+Lbond1 out1 bond1 4n
+Lbond2 out2 bond2 4n
+Lbond3 out3 bond3 4n
+Rbond1 bond1 pin1 0.5
+Rbond2 bond2 pin2 0.5
+Rbond3 bond3 pin3 0.5
+
+Xdut pin1 pin2 pin3 clkp clkn dir en vdd 0 carotor

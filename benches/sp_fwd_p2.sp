@@ -1,0 +1,7 @@
+Carotor S-parameters, forward rotation, port 2 driven
+.include ../circuit/carotor.sp
+.param dir_level=0 drive1=0 drive2=1 drive3=0
+.include package.inc
+.include tones.inc
+.include sparam.inc
+.end
