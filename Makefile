@@ -23,7 +23,8 @@ signoff:
 
 # typical S-parameters of all six sp benches, then the table
 sparam: $(SP_BENCHES)
-	@$(PYTHON) benches/sptable.py $(SP_BENCHES)
+	@head -n 2 build/signoff/carotor.sim.sp_fwd_p1/spec/table.md
+	@for bench in $(SP_BENCHES); do tail -n +3 build/signoff/carotor.sim.$$bench/spec/table.md; done
 
 $(SP_BENCHES):
 	@mkdir -p build && $(SIGNOFF) sim signoff/carotor.toml $@ --corner tt > build/$@.tt.txt 2>&1 || { cat build/$@.tt.txt; exit 1; }

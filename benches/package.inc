@@ -2,7 +2,8 @@
 .param clock_peak=0.3
 
 * supply bond wire
-Vsupply supply 0 {vdd}
+* Every bench starts from zero with uic, so the supply ramps rather than steps into the 1 nH wire.
+Vsupply supply 0 pwl(0 0 2n {vdd})
 Lsupply supply vdd_wire 1n
 Rsupply vdd_wire vdd 0.2
 
