@@ -31,3 +31,7 @@ Rbond2 bond2 pin2 0.5
 Rbond3 bond3 pin3 0.5
 
 Xdut pin1 pin2 pin3 clkp clkn dir en vdd 0 carotor
+
+* The clock buffer's coupling capacitors start charged to about the inverters' trip point, which
+* the 20 kohm self-bias would otherwise take some 12 ns to reach from zero.
+.ic v(xdut.xclkbuf.gate_p)={0.46*vdd} v(xdut.xclkbuf.gate_n)={0.46*vdd}

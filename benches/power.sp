@@ -10,15 +10,15 @@ Vquiet3 src3 0 0
 .control
 set num_threads=1
 save i(vsupply) v(supply)
-tran 5p 40n uic
-meas tran supply_volts avg v(supply) from=20n to=40n
-meas tran fwd_amps avg i(vsupply) from=20n to=40n
+tran 5p 30n uic
+meas tran supply_volts avg v(supply) from=10n to=30n
+meas tran fwd_amps avg i(vsupply) from=10n to=30n
 let fwd_mw = -fwd_amps*supply_volts*1e3
 print fwd_mw
 
 alter vdir dc = $&supply_volts
-tran 5p 40n uic
-meas tran rev_amps avg i(vsupply) from=20n to=40n
+tran 5p 30n uic
+meas tran rev_amps avg i(vsupply) from=10n to=30n
 let rev_mw = -rev_amps*supply_volts*1e3
 print rev_mw
 .endc

@@ -1,0 +1,220 @@
+nonoverlap bench: counter phases in, three loaded drivers on each slot pulse
+.include ../../circuit/nonoverlap.sp
+.include ../../circuit/swdrv.sp
+
+Vsupply VDD 0 {vdd}
+Vpulse VDDP 0 {vdd}
+Vdir DIRS 0 0
+Rdir DIRS DIR 10k
+Ven ENS 0 {vdd}
+Ren ENS EN 10k
+
+* counter phases, 45 deg apart, each from two kit inverters
+Vph0 SRC0 0 pulse(0 {vdd} 0.5n 30p 30p 1220p 2.5n)
+XMa_n0 PHB0 SRC0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMa_p0 PHB0 SRC0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_n0 PH0 PHB0 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_p0 PH0 PHB0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Cw_ph0 PH0 0 20f
+Vph1 SRC1 0 pulse(0 {vdd} 0.8125n 30p 30p 1220p 2.5n)
+XMa_n1 PHB1 SRC1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMa_p1 PHB1 SRC1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_n1 PH1 PHB1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_p1 PH1 PHB1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Cw_ph1 PH1 0 20f
+Vph2 SRC2 0 pulse(0 {vdd} 1.125n 30p 30p 1220p 2.5n)
+XMa_n2 PHB2 SRC2 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMa_p2 PHB2 SRC2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_n2 PH2 PHB2 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_p2 PH2 PHB2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Cw_ph2 PH2 0 20f
+Vph3 SRC3 0 pulse(0 {vdd} 1.4375n 30p 30p 1220p 2.5n)
+XMa_n3 PHB3 SRC3 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMa_p3 PHB3 SRC3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_n3 PH3 PHB3 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_p3 PH3 PHB3 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Cw_ph3 PH3 0 20f
+Vph4 SRC4 0 pulse(0 {vdd} 1.75n 30p 30p 1220p 2.5n)
+XMa_n4 PHB4 SRC4 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMa_p4 PHB4 SRC4 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_n4 PH4 PHB4 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_p4 PH4 PHB4 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Cw_ph4 PH4 0 20f
+Vph5 SRC5 0 pulse(0 {vdd} 2.0625n 30p 30p 1220p 2.5n)
+XMa_n5 PHB5 SRC5 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMa_p5 PHB5 SRC5 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_n5 PH5 PHB5 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_p5 PH5 PHB5 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Cw_ph5 PH5 0 20f
+Vph6 SRC6 0 pulse(0 {vdd} 2.375n 30p 30p 1220p 2.5n)
+XMa_n6 PHB6 SRC6 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMa_p6 PHB6 SRC6 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_n6 PH6 PHB6 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_p6 PH6 PHB6 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Cw_ph6 PH6 0 20f
+Vph7 SRC7 0 pulse(0 {vdd} 2.6875n 30p 30p 1220p 2.5n)
+XMa_n7 PHB7 SRC7 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMa_p7 PHB7 SRC7 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_n7 PH7 PHB7 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb_p7 PH7 PHB7 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Cw_ph7 PH7 0 20f
+
+Xdut PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 DIR EN P0 P1 P2 P3 P4 P5 P6 P7 VDDP 0 nonoverlap
+
+* pulse wires, three drivers each, gate lines and switches
+Cw_pulse0 P0 0 50f
+Xdrv0_1 P0 D0_1 VDD 0 swdrv
+Rw_g0_1 D0_1 GM0 5
+Cw_g0_1 GM0 0 30f
+XMsw0_1 0 GM0 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv0_2 P0 D0_2 VDD 0 swdrv
+Rw_g0_2 D0_2 G0_2 5
+Cw_g0_2 G0_2 0 30f
+XMsw0_2 0 G0_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv0_3 P0 D0_3 VDD 0 swdrv
+Rw_g0_3 D0_3 G0_3 5
+Cw_g0_3 G0_3 0 30f
+XMsw0_3 0 G0_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Cw_pulse1 P1 0 50f
+Xdrv1_1 P1 D1_1 VDD 0 swdrv
+Rw_g1_1 D1_1 GM1 5
+Cw_g1_1 GM1 0 30f
+XMsw1_1 0 GM1 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv1_2 P1 D1_2 VDD 0 swdrv
+Rw_g1_2 D1_2 G1_2 5
+Cw_g1_2 G1_2 0 30f
+XMsw1_2 0 G1_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv1_3 P1 D1_3 VDD 0 swdrv
+Rw_g1_3 D1_3 G1_3 5
+Cw_g1_3 G1_3 0 30f
+XMsw1_3 0 G1_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Cw_pulse2 P2 0 50f
+Xdrv2_1 P2 D2_1 VDD 0 swdrv
+Rw_g2_1 D2_1 GM2 5
+Cw_g2_1 GM2 0 30f
+XMsw2_1 0 GM2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv2_2 P2 D2_2 VDD 0 swdrv
+Rw_g2_2 D2_2 G2_2 5
+Cw_g2_2 G2_2 0 30f
+XMsw2_2 0 G2_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv2_3 P2 D2_3 VDD 0 swdrv
+Rw_g2_3 D2_3 G2_3 5
+Cw_g2_3 G2_3 0 30f
+XMsw2_3 0 G2_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Cw_pulse3 P3 0 50f
+Xdrv3_1 P3 D3_1 VDD 0 swdrv
+Rw_g3_1 D3_1 GM3 5
+Cw_g3_1 GM3 0 30f
+XMsw3_1 0 GM3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv3_2 P3 D3_2 VDD 0 swdrv
+Rw_g3_2 D3_2 G3_2 5
+Cw_g3_2 G3_2 0 30f
+XMsw3_2 0 G3_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv3_3 P3 D3_3 VDD 0 swdrv
+Rw_g3_3 D3_3 G3_3 5
+Cw_g3_3 G3_3 0 30f
+XMsw3_3 0 G3_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Cw_pulse4 P4 0 50f
+Xdrv4_1 P4 D4_1 VDD 0 swdrv
+Rw_g4_1 D4_1 GM4 5
+Cw_g4_1 GM4 0 30f
+XMsw4_1 0 GM4 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv4_2 P4 D4_2 VDD 0 swdrv
+Rw_g4_2 D4_2 G4_2 5
+Cw_g4_2 G4_2 0 30f
+XMsw4_2 0 G4_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv4_3 P4 D4_3 VDD 0 swdrv
+Rw_g4_3 D4_3 G4_3 5
+Cw_g4_3 G4_3 0 30f
+XMsw4_3 0 G4_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Cw_pulse5 P5 0 50f
+Xdrv5_1 P5 D5_1 VDD 0 swdrv
+Rw_g5_1 D5_1 GM5 5
+Cw_g5_1 GM5 0 30f
+XMsw5_1 0 GM5 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv5_2 P5 D5_2 VDD 0 swdrv
+Rw_g5_2 D5_2 G5_2 5
+Cw_g5_2 G5_2 0 30f
+XMsw5_2 0 G5_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv5_3 P5 D5_3 VDD 0 swdrv
+Rw_g5_3 D5_3 G5_3 5
+Cw_g5_3 G5_3 0 30f
+XMsw5_3 0 G5_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Cw_pulse6 P6 0 50f
+Xdrv6_1 P6 D6_1 VDD 0 swdrv
+Rw_g6_1 D6_1 GM6 5
+Cw_g6_1 GM6 0 30f
+XMsw6_1 0 GM6 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv6_2 P6 D6_2 VDD 0 swdrv
+Rw_g6_2 D6_2 G6_2 5
+Cw_g6_2 G6_2 0 30f
+XMsw6_2 0 G6_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv6_3 P6 D6_3 VDD 0 swdrv
+Rw_g6_3 D6_3 G6_3 5
+Cw_g6_3 G6_3 0 30f
+XMsw6_3 0 G6_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Cw_pulse7 P7 0 50f
+Xdrv7_1 P7 D7_1 VDD 0 swdrv
+Rw_g7_1 D7_1 GM7 5
+Cw_g7_1 GM7 0 30f
+XMsw7_1 0 GM7 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv7_2 P7 D7_2 VDD 0 swdrv
+Rw_g7_2 D7_2 G7_2 5
+Cw_g7_2 G7_2 0 30f
+XMsw7_2 0 G7_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+Xdrv7_3 P7 D7_3 VDD 0 swdrv
+Rw_g7_3 D7_3 G7_3 5
+Cw_g7_3 G7_3 0 30f
+XMsw7_3 0 G7_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+
+.control
+set num_threads=1
+save p0 p1 p2 p3 p4 p5 p6 p7 gm0 gm1 gm2 gm3 gm4 gm5 gm6 gm7 vpulse#branch vdd
+
+* forward, then reversed
+foreach dir 0 1
+  if $dir = 1
+    alter vdir dc = $&vs
+  end
+  tran 5p 7.7n
+  let vs = v(vdd)[0]
+  let vh = 0.5*vs
+  let vl = 0.3
+  let gates = vector(8)
+  let pulses = vector(8)
+
+  * one boundary a slot in the third period, previous gate falling to next gate rising
+  foreach k 0 1 2 3 4 5 6 7
+    if $dir = 0
+      let kn = ($k+1)%8
+    else
+      let kn = ($k+7)%8
+    end
+    meas tran tfall when v(gm$k)=$&vl fall=1 td=5n
+    let tfrom = tfall - 150p
+    meas tran trise when v(gm$&kn)=$&vl rise=1 td=$&tfrom
+    let gates[$k] = (trise - tfall)*1e12
+    meas tran tfall when v(p$k)=$&vh fall=1 td=5n
+    let tfrom = tfall - 150p
+    meas tran trise when v(p$&kn)=$&vh rise=1 td=$&tfrom
+    let pulses[$k] = (trise - tfall)*1e12
+  end
+  meas tran ipulse avg i(vpulse) from=5n to=7.5n
+  let power_mw = -ipulse*vs*1e3
+
+  if $dir = 0
+    let gap_fwd_min_ps = vecmin(gates)
+    let gap_fwd_max_ps = vecmax(gates)
+    let pulse_gap_fwd_ps = vecmin(pulses)
+    let power_fwd_mw = power_mw
+    print gap_fwd_min_ps gap_fwd_max_ps pulse_gap_fwd_ps power_fwd_mw
+  else
+    let gap_rev_min_ps = vecmin(gates)
+    let gap_rev_max_ps = vecmax(gates)
+    let pulse_gap_rev_ps = vecmin(pulses)
+    let power_rev_mw = power_mw
+    print gap_rev_min_ps gap_rev_max_ps pulse_gap_rev_ps power_rev_mw
+  end
+end
+.endc
+.end
