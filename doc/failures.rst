@@ -59,3 +59,42 @@ S-parameter run over its CPU budget
    stall with no switching at all, so it stays at 1e-4. A 10 ps output step and a 15 ns start, rather
    than 5 ps and 30 ns, shortened it. The dual-rail counter (192 devices) and the four-stage drivers
    (192) are the next places to save.
+
+Pulse generator and drivers
+---------------------------
+
+Single wide fingers
+   A single wide finger gave a third of the current of the same width in fingers of about 4 um. Every
+   driver and pulse device is fingered at 5 um or less.
+
+Gate edges over budget
+   Four tapered stages within the 10 mW budget give 39/34 ps edges at tt on a 160 um switch in the
+   swdrv testbench, and 43/36 ps on the 190 um switch in the whole circuit (gap_fwd at tt). At tt, 22 mW
+   of drivers gave 24/21 ps and even 56 mW only 18/16 ps. The drivers stay in the power budget and the
+   edges are listed as unmet. A narrower switch or a lower-resistance gate drive is the next step.
+
+Threshold stack after the RC
+   The RC node went straight into a three-high NAND whose stack tripped near 75 % of VDD, so pulses were
+   lost at ss. A VDD/2 threshold inverter now follows the RC, then a two-input NAND.
+
+RC load on the undelayed edge
+   The RC load on the AND output slowed the undelayed edge and made the gap negative. A separate AND now
+   drives the RC.
+
+EN in the rising edge's stack
+   EN in the final three-high NAND deepened the rising edge's stack, and the gap grew 1.5 times at
+   ss_hot. EN now enters through a NOR on the undelayed path.
+
+Gap spread under mismatch
+   With 8 mismatch samples at tt the least gap in the pulse generator's testbench ranged from 12.6 to
+   18.6 ps, about 5 ps of spread a boundary. The narrow rppd (about 2.5 % mismatch at 0.5 um width), the
+   small threshold inverter on a slow input and the small gates cause it. A wider rppd, larger gates and a
+   nominal gap near 30 ps would cure it at some extra power. In the whole circuit the reversed rotation's
+   least gap over 8 samples is 16.8 ps (gap_rev at tt).
+
+Counter at ss_cold in the whole circuit
+   In the first sign-off run the ss_cold S-parameter runs gave 12 to 13 dB of loss and -2.5 dB of S11,
+   with 40 to 55 dB of isolation: the ports are connected only part of the time, so pulses are missing.
+   The counter's own testbench toggles at ss_cold from an ideal-edged clock, so the cause lies in the
+   chain (clock buffer edges of about 30 ps at ss_cold, or the pulse generator's threshold inverter near
+   subthreshold, which gave a 61 ps gap in its testbench). It is not found yet.

@@ -16,7 +16,31 @@ and Krishnaswamy), section III. A static pin (DIR) reverses the rotation.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (the five blocks as transistors with estimated wire loads;
+no block is drawn yet), simulated by `signoff sim signoff/carotor.toml BENCH --corner CORNER` on the
+benches named. The limits are the specification's. Rows not met are listed in `signoff/pending`.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | sf_cold | bench |
+|---|---|---|---|---|---|---|---|
+| insertion loss 1 to 2, 30 / 210 / 390 MHz (dB) | at most 5.0 | 3.76 / 3.90 / 3.97 | 5.34 / 5.74 / 5.42 | 12.1 / 12.9 / 13.5 | FF_IL | SF_IL | sp_fwd_p1 |
+| isolation 1 to 3, 30 / 210 / 390 MHz (dB) | at least 15 | 19.3 / 19.3 / 19.1 | 16.2 / 16.5 / 16.1 | 55.6 / 54.2 / 43.5 | FF_ISO | SF_ISO | sp_fwd_p1 |
+| S11, 30 / 210 / 390 MHz (dB) | at most -10 | -12.4 / -13.5 / -12.2 | -10.5 / -13.3 / -11.1 | -2.5 / -2.5 / -2.7 | FF_S11 | SF_S11 | sp_fwd_p1 |
+| \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 15.4 | 10.8 | 41.3 | FF_CIRC | SF_CIRC | sp_fwd_p1 |
+| reversed: loss 1 to 3 / isolation 1 to 2 / S11 at 210 MHz (dB) | 5.0 / 15 / -10 | REV | | | | | sp_rev_p1 |
+| reversed: least gap at the gates, 8 mismatch samples (ps) | at least 15 | 16.8 | | | | | gap_rev |
+| supply power, forward / reversed (mW) | at most 20 | POWER | | | | | power |
+| start-up from a wrong counter state (ns) | at most 200 | STARTUP | | | | | startup |
+| loop phase margin of the input inverters (deg) | at least 45 | 86.7 | 86.3 | 81.5 | 88.0 | 86.6 | stability |
+| switch on-resistance (ohm) | budget 3.5 tt, 5 ss_hot | 3.29 | 4.93 | 3.81 | 2.65 | 2.63 | make ron |
+| layer node capacitance (pF) | 3.0 at tt | 2.99 | | | | | make layer_cap |
+
+The tt S-parameters come from a 130 ns run with a 30 ns start, made before the start was shortened to
+15 ns. The ss_hot and ss_cold figures come from the first whole sign-off run, in which the tt, ff_cold
+and sf_cold runs of sp_fwd_p1 were stopped by the 30-minute run limit (since raised). Port 2 driven gave
+the same figures within 0.01 dB at ss_hot and ss_cold. At tt the design circulates with 3.9 dB of loss
+and 19 dB of isolation, close to the hand calculation (4.2 dB and 18 dB). At ss_hot the loss misses 5 dB
+by up to 0.74 dB, and at ss_cold the counter drops pulses in the whole circuit, so the ports are
+connected only part of the time.
 
 ## Pins
 
@@ -57,4 +81,22 @@ Run the tests, the measurement tests and `signoff run` on every configuration in
 `make ron` prints the switch's on-resistance at every corner, `make layer_cap` each layer node's total
 capacitance at tt, and `make blocks` runs the block testbenches at tt.
 
-CPU_TABLE
+## Run time
+
+CPU time of one run of each bench at tt, on one thread of this machine, from the runs above.
+
+| bench | CPU time at tt | budget |
+|---|---|---|
+| sp_fwd_p1 (130 ns, before the start was shortened) | 20.5 min | 6 min |
+| gap_fwd, each mismatch sample | about 1.9 min | 1 min |
+| power | POWER_CPU | 1 min |
+| startup | STARTUP_CPU | 6 min |
+| stability | 2.5 s | 0.2 min |
+| p1db | not run yet | 10 min |
+
+The whole CI run was not completed in this session. The first one was stopped after 45 minutes, with
+four of its 18 S-parameter runs done and four more stopped by the run limit while other simulations
+shared the machine. From the run times above, the benches at their corners and samples come to about
+650 CPU-minutes, or about 80 minutes on 8 cores, over the 60 minutes aimed at. The S-parameter run is
+the longest, because the kit's PSP transistors cost about 15 us an evaluation and the circuit has about
+600 of them.
