@@ -18,8 +18,9 @@ print fwd_mw
 
 alter vdir dc = $&supply_volts
 tran 5p 30n uic
+meas tran rev_volts avg v(supply) from=10n to=30n
 meas tran rev_amps avg i(vsupply) from=10n to=30n
-let rev_mw = -rev_amps*supply_volts*1e3
+let rev_mw = -rev_amps*rev_volts*1e3
 print rev_mw
 .endc
 .end
