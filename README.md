@@ -28,7 +28,7 @@ benches named. The limits are the specification's. Rows not met are listed in `s
 | \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 15.4 | 10.8 | 41.3 | FF_CIRC | SF_CIRC | sp_fwd_p1 |
 | reversed: loss 1 to 3 / isolation 1 to 2 / S11 at 210 MHz (dB) | 5.0 / 15 / -10 | REV | | | | | sp_rev_p1 |
 | reversed: least gap at the gates, 8 mismatch samples (ps) | at least 15 | 16.8 | | | | | gap_rev |
-| supply power, forward / reversed (mW) | at most 20 | POWER | | | | | power |
+| supply power, forward / reversed (mW) | at most 20 | 15.05 / 15.05 | | | | | power |
 | start-up from a wrong counter state (ns) | at most 200 | STARTUP | | | | | startup |
 | loop phase margin of the input inverters (deg) | at least 45 | 86.7 | 86.3 | 81.5 | 88.0 | 86.6 | stability |
 | switch on-resistance (ohm) | budget 3.5 tt, 5 ss_hot | 3.29 | 4.93 | 3.81 | 2.65 | 2.63 | make ron |
@@ -89,7 +89,7 @@ CPU time of one run of each bench at tt, on one thread of this machine, from the
 |---|---|---|
 | sp_fwd_p1 (130 ns, before the start was shortened) | 20.5 min | 6 min |
 | gap_fwd, each mismatch sample | about 1.9 min | 1 min |
-| power | POWER_CPU | 1 min |
+| power (two 30 ns runs) | about 9.5 min | 1 min |
 | startup | STARTUP_CPU | 6 min |
 | stability | 2.5 s | 0.2 min |
 | p1db | not run yet | 10 min |
