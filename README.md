@@ -22,25 +22,31 @@ benches named. The limits are the specification's. Rows not met are listed in `s
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | sf_cold | bench |
 |---|---|---|---|---|---|---|---|
-| insertion loss 1 to 2, 30 / 210 / 390 MHz (dB) | at most 5.0 | 3.76 / 3.90 / 3.97 | 5.34 / 5.74 / 5.42 | 12.1 / 12.9 / 13.5 | FF_IL | SF_IL | sp_fwd_p1 |
-| isolation 1 to 3, 30 / 210 / 390 MHz (dB) | at least 15 | 19.3 / 19.3 / 19.1 | 16.2 / 16.5 / 16.1 | 55.6 / 54.2 / 43.5 | FF_ISO | SF_ISO | sp_fwd_p1 |
-| S11, 30 / 210 / 390 MHz (dB) | at most -10 | -12.4 / -13.5 / -12.2 | -10.5 / -13.3 / -11.1 | -2.5 / -2.5 / -2.7 | FF_S11 | SF_S11 | sp_fwd_p1 |
-| \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 15.4 | 10.8 | 41.3 | FF_CIRC | SF_CIRC | sp_fwd_p1 |
-| reversed: loss 1 to 3 / isolation 1 to 2 / S11 at 210 MHz (dB) | 5.0 / 15 / -10 | REV | | | | | sp_rev_p1 |
+| insertion loss 1 to 2, 30 / 210 / 390 MHz (dB) | at most 5.0 | 3.76 / 3.90 / 3.97 | 5.34 / 5.74 / 5.42 | 12.1 / 12.9 / 13.5 | run not finished | 4.62 / 4.81 / 4.68 | sp_fwd_p1 |
+| isolation 1 to 3, 30 / 210 / 390 MHz (dB) | at least 15 | 19.3 / 19.3 / 19.1 | 16.2 / 16.5 / 16.1 | 55.6 / 54.2 / 43.5 | run not finished | 17.8 / 17.9 / 17.5 | sp_fwd_p1 |
+| S11, 30 / 210 / 390 MHz (dB) | at most -10 | -12.4 / -13.5 / -12.2 | -10.5 / -13.3 / -11.1 | -2.5 / -2.5 / -2.7 | run not finished | -11.0 / -12.9 / -11.4 | sp_fwd_p1 |
+| \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 15.4 | 10.8 | 41.3 | run not finished | 13.1 | sp_fwd_p1 |
+| reversed: loss 1 to 3, 30 / 210 / 390 MHz (dB) | at most 5.0 | 4.74 / 4.95 / 4.81 | | | | | sp_rev_p1 |
+| reversed: isolation 1 to 2, 30 / 210 / 390 MHz (dB) | at least 15 | 17.6 / 17.8 / 17.4 | | | | | sp_rev_p1 |
+| reversed: S11, 30 / 210 / 390 MHz (dB) | at most -10 | -10.9 / -12.8 / -11.3 | | | | | sp_rev_p1 |
 | reversed: least gap at the gates, 8 mismatch samples (ps) | at least 15 | 16.8 | | | | | gap_rev |
 | supply power, forward / reversed (mW) | at most 20 | 15.05 / 15.05 | | | | | power |
-| start-up from a wrong counter state (ns) | at most 200 | STARTUP | | | | | startup |
+| start-up from a wrong counter state (ns) | at most 200 | runs not finished | | | | | startup |
 | loop phase margin of the input inverters (deg) | at least 45 | 86.7 | 86.3 | 81.5 | 88.0 | 86.6 | stability |
 | switch on-resistance (ohm) | budget 3.5 tt, 5 ss_hot | 3.29 | 4.93 | 3.81 | 2.65 | 2.63 | make ron |
 | layer node capacitance (pF) | 3.0 at tt | 2.99 | | | | | make layer_cap |
 
 The tt S-parameters come from a 130 ns run with a 30 ns start, made before the start was shortened to
 15 ns. The ss_hot and ss_cold figures come from the first whole sign-off run, in which the tt, ff_cold
-and sf_cold runs of sp_fwd_p1 were stopped by the 30-minute run limit (since raised). Port 2 driven gave
+and sf_cold runs of sp_fwd_p1 were stopped by the 30-minute run limit (since raised). The sf_cold figures,
+the reversed ones and the power come from single-bench runs of the present circuit. The ff_cold and
+start-up runs were stopped unfinished at the end of the session. Port 2 driven gave
 the same figures within 0.01 dB at ss_hot and ss_cold. At tt the design circulates with 3.9 dB of loss
 and 19 dB of isolation, close to the hand calculation (4.2 dB and 18 dB). At ss_hot the loss misses 5 dB
 by up to 0.74 dB, and at ss_cold the counter drops pulses in the whole circuit, so the ports are
-connected only part of the time.
+connected only part of the time. The reversed rotation loses about 0.9 dB more than the forward one at
+tt, with only 0.05 dB of margin at 210 MHz, because its gaps at the gates are uneven (17 to 53 ps over
+8 mismatch samples in gap_rev, against about 27 ps forward at tt without mismatch).
 
 ## Pins
 
@@ -90,7 +96,7 @@ CPU time of one run of each bench at tt, on one thread of this machine, from the
 | sp_fwd_p1 (130 ns, before the start was shortened) | 20.5 min | 6 min |
 | gap_fwd, each mismatch sample | about 1.9 min | 1 min |
 | power (two 30 ns runs) | about 9.5 min | 1 min |
-| startup | STARTUP_CPU | 6 min |
+| startup | over 27 min, not finished | 6 min |
 | stability | 2.5 s | 0.2 min |
 | p1db | not run yet | 10 min |
 
