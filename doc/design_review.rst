@@ -44,7 +44,7 @@ some corner, and *risk* where the margin was gone. A later reading of the plan a
    * - DR5
      - Ron at ss_hot is 1.6 times that at tt, so a 100 um switch of 5 ohm at tt is 8.2 ohm at ss_hot.
      - risk
-     - Wider switches, sized from ``make ron`` to stay at 5 ohm at ss_hot (190 um, see the datasheet).
+     - Wider switches, sized from ``make ron`` to stay at 5 ohm at ss_hot (190 um, 4.9 ohm at ss_hot in make ron).
      - ``make ron`` at every corner
    * - DR6
      - Three 0.97 pF MIM parts leave 90 fF for three switches, the on channel and the wire, so the layer is

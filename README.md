@@ -75,7 +75,7 @@ The project needs `signoff`, the sign-off command installed on this machine, wit
 IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which CI prints.
 
-Simulate the typical S-parameters of all six sp benches and print their table (about 6 CPU-minutes each,
+Simulate the typical S-parameters of all six sp benches and print their table (about 20 CPU-minutes each,
 run side by side):
 
     make -j6 sparam
