@@ -22,10 +22,10 @@ benches named. The limits are the specification's. Rows not met are listed in `s
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | sf_cold | bench |
 |---|---|---|---|---|---|---|---|
-| insertion loss 1 to 2, 30 / 210 / 390 MHz (dB) | at most 5.0 | 3.76 / 3.90 / 3.97 | 5.34 / 5.74 / 5.42 | 12.1 / 12.9 / 13.5 | run not finished | 4.62 / 4.81 / 4.68 | sp_fwd_p1 |
-| isolation 1 to 3, 30 / 210 / 390 MHz (dB) | at least 15 | 19.3 / 19.3 / 19.1 | 16.2 / 16.5 / 16.1 | 55.6 / 54.2 / 43.5 | run not finished | 17.8 / 17.9 / 17.5 | sp_fwd_p1 |
-| S11, 30 / 210 / 390 MHz (dB) | at most -10 | -12.4 / -13.5 / -12.2 | -10.5 / -13.3 / -11.1 | -2.5 / -2.5 / -2.7 | run not finished | -11.0 / -12.9 / -11.4 | sp_fwd_p1 |
-| \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 15.4 | 10.8 | 41.3 | run not finished | 13.1 | sp_fwd_p1 |
+| insertion loss 1 to 2, 30 / 210 / 390 MHz (dB) | at most 5.0 | 3.76 / 3.90 / 3.97 | 5.34 / 5.74 / 5.42 | 12.1 / 12.9 / 13.5 | 4.47 / 4.58 / 4.55 | 4.62 / 4.81 / 4.68 | sp_fwd_p1 |
+| isolation 1 to 3, 30 / 210 / 390 MHz (dB) | at least 15 | 19.3 / 19.3 / 19.1 | 16.2 / 16.5 / 16.1 | 55.6 / 54.2 / 43.5 | 19.5 / 19.5 / 19.2 | 17.8 / 17.9 / 17.5 | sp_fwd_p1 |
+| S11, 30 / 210 / 390 MHz (dB) | at most -10 | -12.4 / -13.5 / -12.2 | -10.5 / -13.3 / -11.1 | -2.5 / -2.5 / -2.7 | -10.6 / -11.7 / -10.9 | -11.0 / -12.9 / -11.4 | sp_fwd_p1 |
+| \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 15.4 | 10.8 | 41.3 | 14.9 | 13.1 | sp_fwd_p1 |
 | reversed: loss 1 to 3, 30 / 210 / 390 MHz (dB) | at most 5.0 | 4.74 / 4.95 / 4.81 | | | | | sp_rev_p1 |
 | reversed: isolation 1 to 2, 30 / 210 / 390 MHz (dB) | at least 15 | 17.6 / 17.8 / 17.4 | | | | | sp_rev_p1 |
 | reversed: S11, 30 / 210 / 390 MHz (dB) | at most -10 | -10.9 / -12.8 / -11.3 | | | | | sp_rev_p1 |
@@ -38,9 +38,9 @@ benches named. The limits are the specification's. Rows not met are listed in `s
 
 The tt S-parameters come from a 130 ns run with a 30 ns start, made before the start was shortened to
 15 ns. The ss_hot and ss_cold figures come from the first whole sign-off run, in which the tt, ff_cold
-and sf_cold runs of sp_fwd_p1 were stopped by the 30-minute run limit (since raised). The sf_cold figures,
-the reversed ones and the power come from single-bench runs of the present circuit. The ff_cold and
-start-up runs were stopped unfinished at the end of the session. Port 2 driven gave
+and sf_cold runs of sp_fwd_p1 were stopped by the 30-minute run limit (since raised). The ff_cold and
+sf_cold figures, the reversed ones and the power come from single-bench runs of the present circuit.
+The start-up runs were stopped unfinished, after 30 CPU-minutes each, at the end of the session. Port 2 driven gave
 the same figures within 0.01 dB at ss_hot and ss_cold. At tt the design circulates with 3.9 dB of loss
 and 19 dB of isolation, close to the hand calculation (4.2 dB and 18 dB). At ss_hot the loss misses 5 dB
 by up to 0.74 dB, and at ss_cold the counter drops pulses in the whole circuit, so the ports are
