@@ -96,13 +96,13 @@ CPU time of one run of each bench at tt, on one thread of this machine, from the
 | sp_fwd_p1 (130 ns, before the start was shortened) | 20.5 min | 6 min |
 | gap_fwd, each mismatch sample | about 1.9 min | 1 min |
 | power (two 30 ns runs) | about 9.5 min | 1 min |
-| startup | over 27 min, not finished | 6 min |
+| startup | over 30 min, not finished | 6 min |
 | stability | 2.5 s | 0.2 min |
 | p1db | not run yet | 10 min |
 
 The whole CI run was not completed in this session. The first one was stopped after 45 minutes, with
 four of its 18 S-parameter runs done and four more stopped by the run limit while other simulations
 shared the machine. From the run times above, the benches at their corners and samples come to about
-650 CPU-minutes, or about 80 minutes on 8 cores, over the 60 minutes aimed at. The S-parameter run is
+750 CPU-minutes, or 80 to 95 minutes on 8 cores, over the 60 minutes aimed at. The S-parameter run is
 the longest, because the kit's PSP transistors cost about 15 us an evaluation and the circuit has about
 600 of them.
