@@ -92,9 +92,10 @@ Gap spread under mismatch
    nominal gap near 30 ps would cure it at some extra power. In the whole circuit the reversed rotation's
    least gap over 8 samples is 16.8 ps (gap_rev at tt).
 
-Counter at ss_cold in the whole circuit
+Missing pulses at ss_cold in the whole circuit
    In the first sign-off run the ss_cold S-parameter runs gave 12 to 13 dB of loss and -2.5 dB of S11,
    with 40 to 55 dB of isolation: the ports are connected only part of the time, so pulses are missing.
-   The counter's own testbench toggles at ss_cold from an ideal-edged clock, so the cause lies in the
-   chain (clock buffer edges of about 30 ps at ss_cold, or the pulse generator's threshold inverter near
+   The counter's own testbench toggles at ss_cold, and a start-up run of the whole circuit from a supply
+   ramp reached eight correct pulses at ss_cold in 17.6 ns, so the cause may lie in the S-parameter
+   benches' pre-charged clock input at that corner or elsewhere in the chain (clock buffer edges of about 30 ps at ss_cold, or the pulse generator's threshold inverter near
    subthreshold, which gave a 61 ps gap in its testbench). It is not found yet.

@@ -43,7 +43,7 @@ sf_cold figures, the reversed ones and the power come from single-bench runs of 
 The start-up runs were stopped unfinished, after 30 CPU-minutes each, at the end of the session. Port 2 driven gave
 the same figures within 0.01 dB at ss_hot and ss_cold. At tt the design circulates with 3.9 dB of loss
 and 19 dB of isolation, close to the hand calculation (4.2 dB and 18 dB). At ss_hot the loss misses 5 dB
-by up to 0.74 dB, and at ss_cold the counter drops pulses in the whole circuit, so the ports are
+by up to 0.74 dB, and at ss_cold switch pulses go missing in the whole circuit (cause not found), so the ports are
 connected only part of the time. The reversed rotation loses about 0.9 dB more than the forward one at
 tt, with only 0.05 dB of margin at 210 MHz, because its gaps at the gates are uneven (17 to 53 ps over
 8 mismatch samples in gap_rev, against about 27 ps forward at tt without mismatch).
