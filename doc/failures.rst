@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause and its fix. Figures come from schematic runs of
-the block testbenches or of the sign-off benches named in each note.
+Each failure met while designing, with its cause and its fix. Every figure comes from a schematic
+run. Under Clock input buffer they come from the clkbuf_tb testbench, under Pulse generator and drivers
+from swdrv_tb and nonoverlap_tb unless another bench is named, and elsewhere from the bench named in the
+note.
 
 Core
 ----
