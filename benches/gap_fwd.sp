@@ -6,12 +6,13 @@ Vquiet1 src1 0 0
 Vquiet2 src2 0 0
 Vquiet3 src3 0 0
 
-* Three revolutions let the counter and the supply bond wire settle, then two whole revolutions are
-* written on a 1 ps grid; the step is capped at 5 ps so that the run stays short.
+* The supply ramp, the clock buffer and the counter settle in six revolutions (ss needs more than
+* three), then two whole revolutions are written on a 1 ps grid; the step is capped at 5 ps to keep
+* the run short.
 .control
 set num_threads=1
 save v(xdut.g1_0) v(xdut.g1_1) v(xdut.g1_2) v(xdut.g1_3) v(xdut.g1_4) v(xdut.g1_5) v(xdut.g1_6) v(xdut.g1_7) v(xdut.g2_0) v(xdut.g2_1) v(xdut.g2_2) v(xdut.g2_3) v(xdut.g2_4) v(xdut.g2_5) v(xdut.g2_6) v(xdut.g2_7) v(xdut.g3_0) v(xdut.g3_1) v(xdut.g3_2) v(xdut.g3_3) v(xdut.g3_4) v(xdut.g3_5) v(xdut.g3_6) v(xdut.g3_7)
-tran 1p 12.5n 7.5n 5p uic
+tran 1p 20n 15n 5p uic
 linearize v(xdut.g1_0) v(xdut.g1_1) v(xdut.g1_2) v(xdut.g1_3) v(xdut.g1_4) v(xdut.g1_5) v(xdut.g1_6) v(xdut.g1_7) v(xdut.g2_0) v(xdut.g2_1) v(xdut.g2_2) v(xdut.g2_3) v(xdut.g2_4) v(xdut.g2_5) v(xdut.g2_6) v(xdut.g2_7) v(xdut.g3_0) v(xdut.g3_1) v(xdut.g3_2) v(xdut.g3_3) v(xdut.g3_4) v(xdut.g3_5) v(xdut.g3_6) v(xdut.g3_7)
 set wr_singlescale
 set wr_vecnames

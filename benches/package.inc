@@ -1,5 +1,5 @@
 * Package and sources around the top level. A deck sets dir_level and drives src1..src3.
-.param clock_peak=0.3
+.param clock_peak=0.6
 
 * supply bond wire
 * Every bench starts from zero with uic, so the supply ramps rather than steps into the 1 nH wire.
@@ -8,6 +8,7 @@ Lsupply supply vdd_wire 1n
 Rsupply vdd_wire vdd 0.2
 
 * clock, 50 ohm a leg
+* 0.6 V of EMF gives 0.3 V peak at each pin across the 100 ohm termination.
 Vclkp clkp_source 0 sin(0 {clock_peak} 3.2g 0 0 0)
 Rclkp clkp_source clkp 50
 Vclkn clkn_source 0 sin(0 {clock_peak} 3.2g 0 0 180)

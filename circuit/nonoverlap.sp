@@ -26,11 +26,11 @@ XMnor_na0 A0 QB0 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd
 XMnor_ne0 A0 ENB VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; EN low holds A and so P low, with or without PH
 XMdel_pa0 Y0 S0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; only restores Y between pulses
 XMdel_pb0 Y0 S5 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMdel_na0 Y0 S0 XC0 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; strong pull-down, small against the 4 kohm of the delay
+XMdel_na0 Y0 S0 XC0 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; strong pull-down, small against the 3.8 kohm of the delay
 XMdel_nb0 XC0 S5 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nc0 Y0 S5 XD0 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nd0 XD0 S0 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XRd0 Y0 Z0 VSS rppd w=0.5u l=7.55u ; about 4 kohm; with the MIM and the threshold inverter's gate, the delay that sets the gap
+XRd0 Y0 Z0 VSS rppd w=0.5u l=7.15u ; about 3.8 kohm; with the MIM and the threshold inverter's gate, the delay that sets the gap
 XCd0 Z0 VSS cap_cmim w=3.5u l=3.5u ; about 19 fF, kept small for power; rppd and MIM spread less over corners than a gate chain
 XMt_n0 D0 Z0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; balanced threshold, near VDD/2 at every corner
 XMt_p0 D0 Z0 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -62,7 +62,7 @@ XMdel_na1 Y1 S1 XC1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68
 XMdel_nb1 XC1 S6 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nc1 Y1 S6 XD1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nd1 XD1 S1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XRd1 Y1 Z1 VSS rppd w=0.5u l=7.55u
+XRd1 Y1 Z1 VSS rppd w=0.5u l=7.15u
 XCd1 Z1 VSS cap_cmim w=3.5u l=3.5u
 XMt_n1 D1 Z1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMt_p1 D1 Z1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -94,7 +94,7 @@ XMdel_na2 Y2 S2 XC2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68
 XMdel_nb2 XC2 S7 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nc2 Y2 S7 XD2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nd2 XD2 S2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XRd2 Y2 Z2 VSS rppd w=0.5u l=7.55u
+XRd2 Y2 Z2 VSS rppd w=0.5u l=7.15u
 XCd2 Z2 VSS cap_cmim w=3.5u l=3.5u
 XMt_n2 D2 Z2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMt_p2 D2 Z2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -126,7 +126,7 @@ XMdel_na3 Y3 S3 XC3 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68
 XMdel_nb3 XC3 S0 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nc3 Y3 S0 XD3 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nd3 XD3 S3 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XRd3 Y3 Z3 VSS rppd w=0.5u l=7.55u
+XRd3 Y3 Z3 VSS rppd w=0.5u l=7.15u
 XCd3 Z3 VSS cap_cmim w=3.5u l=3.5u
 XMt_n3 D3 Z3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMt_p3 D3 Z3 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -158,7 +158,7 @@ XMdel_na4 Y4 S4 XC4 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68
 XMdel_nb4 XC4 S1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nc4 Y4 S1 XD4 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nd4 XD4 S4 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XRd4 Y4 Z4 VSS rppd w=0.5u l=7.55u
+XRd4 Y4 Z4 VSS rppd w=0.5u l=7.15u
 XCd4 Z4 VSS cap_cmim w=3.5u l=3.5u
 XMt_n4 D4 Z4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMt_p4 D4 Z4 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -190,7 +190,7 @@ XMdel_na5 Y5 S5 XC5 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68
 XMdel_nb5 XC5 S2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nc5 Y5 S2 XD5 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nd5 XD5 S5 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XRd5 Y5 Z5 VSS rppd w=0.5u l=7.55u
+XRd5 Y5 Z5 VSS rppd w=0.5u l=7.15u
 XCd5 Z5 VSS cap_cmim w=3.5u l=3.5u
 XMt_n5 D5 Z5 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMt_p5 D5 Z5 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -222,7 +222,7 @@ XMdel_na6 Y6 S6 XC6 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68
 XMdel_nb6 XC6 S3 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nc6 Y6 S3 XD6 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nd6 XD6 S6 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XRd6 Y6 Z6 VSS rppd w=0.5u l=7.55u
+XRd6 Y6 Z6 VSS rppd w=0.5u l=7.15u
 XCd6 Z6 VSS cap_cmim w=3.5u l=3.5u
 XMt_n6 D6 Z6 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMt_p6 D6 Z6 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -254,7 +254,7 @@ XMdel_na7 Y7 S7 XC7 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68
 XMdel_nb7 XC7 S4 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nc7 Y7 S4 XD7 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XMdel_nd7 XD7 S7 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XRd7 Y7 Z7 VSS rppd w=0.5u l=7.55u
+XRd7 Y7 Z7 VSS rppd w=0.5u l=7.15u
 XCd7 Z7 VSS cap_cmim w=3.5u l=3.5u
 XMt_n7 D7 Z7 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMt_p7 D7 Z7 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u

@@ -75,7 +75,7 @@ foreach period 312.5e-12 250e-12
   meas tran first_edge when v(ck)=$&half rise=1
   let t_window = first_edge + 4e-9
   meas tran phase_edge when v(ph0)=$&half cross=1 from=$&t_window
-  let t_sample = phase_edge + $period/2
+  let t_sample = phase_edge + $period/2 - $period*floor((phase_edge - t_window)/$period)
   set t_first = "$&t_sample"
   set level = "$&half"
   linearize ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7

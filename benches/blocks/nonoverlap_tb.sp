@@ -9,54 +9,54 @@ Rdir DIRS DIR 10k
 Ven ENS 0 {vdd}
 Ren ENS EN 10k
 
-* counter phases, 45 deg apart, each from two kit inverters
+* counter phases, 45 deg apart, each through the counter's output inverter
 Vph0 SRC0 0 pulse(0 {vdd} 0.5n 30p 30p 1220p 2.5n)
-XMa_n0 PHB0 SRC0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMa_p0 PHB0 SRC0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_n0 PH0 PHB0 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_p0 PH0 PHB0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMa_n0 PHB0 SRC0 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMa_p0 PHB0 SRC0 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMb_n0 PH0 PHB0 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XMb_p0 PH0 PHB0 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
 Cw_ph0 PH0 0 20f
 Vph1 SRC1 0 pulse(0 {vdd} 0.8125n 30p 30p 1220p 2.5n)
-XMa_n1 PHB1 SRC1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMa_p1 PHB1 SRC1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_n1 PH1 PHB1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_p1 PH1 PHB1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMa_n1 PHB1 SRC1 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMa_p1 PHB1 SRC1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMb_n1 PH1 PHB1 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XMb_p1 PH1 PHB1 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
 Cw_ph1 PH1 0 20f
 Vph2 SRC2 0 pulse(0 {vdd} 1.125n 30p 30p 1220p 2.5n)
-XMa_n2 PHB2 SRC2 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMa_p2 PHB2 SRC2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_n2 PH2 PHB2 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_p2 PH2 PHB2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMa_n2 PHB2 SRC2 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMa_p2 PHB2 SRC2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMb_n2 PH2 PHB2 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XMb_p2 PH2 PHB2 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
 Cw_ph2 PH2 0 20f
 Vph3 SRC3 0 pulse(0 {vdd} 1.4375n 30p 30p 1220p 2.5n)
-XMa_n3 PHB3 SRC3 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMa_p3 PHB3 SRC3 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_n3 PH3 PHB3 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_p3 PH3 PHB3 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMa_n3 PHB3 SRC3 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMa_p3 PHB3 SRC3 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMb_n3 PH3 PHB3 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XMb_p3 PH3 PHB3 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
 Cw_ph3 PH3 0 20f
 Vph4 SRC4 0 pulse(0 {vdd} 1.75n 30p 30p 1220p 2.5n)
-XMa_n4 PHB4 SRC4 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMa_p4 PHB4 SRC4 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_n4 PH4 PHB4 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_p4 PH4 PHB4 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMa_n4 PHB4 SRC4 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMa_p4 PHB4 SRC4 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMb_n4 PH4 PHB4 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XMb_p4 PH4 PHB4 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
 Cw_ph4 PH4 0 20f
 Vph5 SRC5 0 pulse(0 {vdd} 2.0625n 30p 30p 1220p 2.5n)
-XMa_n5 PHB5 SRC5 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMa_p5 PHB5 SRC5 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_n5 PH5 PHB5 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_p5 PH5 PHB5 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMa_n5 PHB5 SRC5 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMa_p5 PHB5 SRC5 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMb_n5 PH5 PHB5 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XMb_p5 PH5 PHB5 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
 Cw_ph5 PH5 0 20f
 Vph6 SRC6 0 pulse(0 {vdd} 2.375n 30p 30p 1220p 2.5n)
-XMa_n6 PHB6 SRC6 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMa_p6 PHB6 SRC6 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_n6 PH6 PHB6 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_p6 PH6 PHB6 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMa_n6 PHB6 SRC6 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMa_p6 PHB6 SRC6 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMb_n6 PH6 PHB6 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XMb_p6 PH6 PHB6 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
 Cw_ph6 PH6 0 20f
 Vph7 SRC7 0 pulse(0 {vdd} 2.6875n 30p 30p 1220p 2.5n)
-XMa_n7 PHB7 SRC7 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMa_p7 PHB7 SRC7 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_n7 PH7 PHB7 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMb_p7 PH7 PHB7 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMa_n7 PHB7 SRC7 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMa_p7 PHB7 SRC7 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMb_n7 PH7 PHB7 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XMb_p7 PH7 PHB7 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
 Cw_ph7 PH7 0 20f
 
 Xdut PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 DIR EN P0 P1 P2 P3 P4 P5 P6 P7 VDDP 0 nonoverlap
