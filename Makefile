@@ -7,15 +7,19 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCKS := benches/blocks/blocks.toml
 
-.PHONY: test measure signoff sparam $(SP_BENCHES) ron layer_cap blocks
+.PHONY: setup test measure signoff sparam $(SP_BENCHES) ron layer_cap blocks
 
 test: measure signoff
 
-measure:
+# Python packages of the post scripts and their tests
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+measure: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff:
+signoff: setup
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -26,7 +30,7 @@ sparam: $(SP_BENCHES)
 	@head -n 2 build/signoff/carotor.sim.sp_fwd_p1/spec/table.md
 	@for bench in $(SP_BENCHES); do tail -n +3 build/signoff/carotor.sim.$$bench/spec/table.md; done
 
-$(SP_BENCHES):
+$(SP_BENCHES): setup
 	@mkdir -p build && $(SIGNOFF) sim signoff/carotor.toml $@ --corner tt > build/$@.tt.txt 2>&1 || { cat build/$@.tt.txt; exit 1; }
 
 # switch on-resistance at every corner
