@@ -1,10 +1,11 @@
 * Carotor switch-capacitor core
 .subckt sc_core P1 P2 P3 G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G1_6 G1_7 G2_0 G2_1 G2_2 G2_3 G2_4 G2_5 G2_6 G2_7 G3_0 G3_1 G3_2 G3_3 G3_4 G3_5 G3_6 G3_7 VSS
 
-* Each switch is 32 fingers of 5 um, 160 um in all, for 3.5 ohm at tt and under 5 ohm at ss_hot.
+* Each switch is 38 fingers of 5 um, 190 um in all, for 3.3 ohm at tt and 4.9 ohm at ss_hot (make ron).
 * Drain strips face the layer node and source strips the port bus.
-* Each layer's MIM is three 0.85 pF parts, one beside each of its switches, so that MIM plus switch
-* overlap, junction and channel charge plus wire makes the 3.0 pF layer node at tt.
+* Each layer's MIM is three parts of about 0.81 pF (23.2 um square), one beside each of its switches,
+* so that MIM plus switch overlap, junction and channel charge plus wire makes the 3.0 pF layer node
+* at tt.
 
 * layer 0
 XM1_0 L0_1 G1_0 B1_0 VSS sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
