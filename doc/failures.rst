@@ -56,11 +56,17 @@ Operating point of the whole circuit
 
 S-parameter run over its CPU budget
    A full S-parameter run took 20.5 CPU-minutes at tt (130 ns, sp_fwd_p1, schematic), where 6 were
-   budgeted. The kit's PSP model costs about 15 us a device evaluation, and the circuit has about 600
-   devices at about four iterations for each 3 ps step. A looser ``reltol`` of 1e-3 made the first run
-   stall with no switching at all, so it stays at 1e-4. A 10 ps output step and a 15 ns start, rather
-   than 5 ps and 30 ns, shortened it. The dual-rail counter (192 devices) and the four-stage drivers
-   (192) are the next places to save.
+   budgeted. The kit's PSP model costs about 12 us a device evaluation, and the circuit has about 660
+   devices. ngspice's own count for sp_fwd_p1 at tt (115 ns) is 14,000 accepted and 3,500 rejected
+   time points at about four Newton iterations each, and 90 % of the time goes into loading the
+   devices. A ``reltol`` of 1e-3 had made a first run stall, but that run had the half-amplitude clock
+   described under the missing pulses at ss_cold. With the clock corrected, ``reltol`` 1e-3 moves every figure of sp_fwd_p1 at tt by
+   0.04 dB or less against 1e-4 (loss 4.54, 4.74 and 4.63 dB against 4.56, 4.76 and 4.65 dB) and takes
+   7.8 CPU-minutes rather than 20, so the sign-off configuration now uses it. A larger step limit
+   (40 ps) saved nothing, since the step is held by the truncation error, not by the limit.
+   Trapezoidal integration took 6.8 CPU-minutes with 0.03 dB of difference at tt, but it is not used,
+   because it was run at tt alone and the kit's devices are known to stop with "timestep too small"
+   under it.
 
 Pulse generator and drivers
 ---------------------------
@@ -96,8 +102,10 @@ Gap spread under mismatch
 
 Missing pulses at ss_cold in the whole circuit
    In the first sign-off run the ss_cold S-parameter runs gave 12 to 13 dB of loss and -2.5 dB of S11,
-   with 40 to 55 dB of isolation: the ports are connected only part of the time, so pulses are missing.
-   The counter's own testbench toggles at ss_cold, and a start-up run of the whole circuit from a supply
-   ramp reached eight correct pulses at ss_cold in 17.6 ns, so the cause may lie in the S-parameter
-   benches' pre-charged clock input at that corner or elsewhere in the chain (clock buffer edges of about 30 ps at ss_cold, or the pulse generator's threshold inverter near
-   subthreshold, which gave a 61 ps gap in its testbench). It is not found yet.
+   with 40 to 55 dB of isolation, so the ports were connected only part of the time. The cause was the
+   benches' clock drive. Each leg had 0.3 V of EMF behind 50 ohm, so each pin saw only 0.15 V, half the
+   0.3 V that the benches are meant to apply. At ss_cold the clock buffer's third stage then toggled
+   only now and then, and the counter stood still. The benches now drive 0.6 V of EMF a leg, which puts
+   0.3 V at each pin. With that, sp_fwd_p1 at ss_cold (schematic) circulates again, but with 6.7, 7.3
+   and 6.6 dB of loss at 30, 210 and 390 MHz and S11 of -8.7 dB at 30 MHz. That loss is the dead time
+   around each slot at ss_cold, where the gate edges are slow and the gap is wide.
