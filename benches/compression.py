@@ -8,7 +8,7 @@ import numpy as np
 from waves import MeasureError, phasors, read_columns
 
 TONE_HZ = 100e6
-STEP_S = 25e-9
+STEP_S = 15e-9
 SETTLE_S = 5e-9
 DATA_FILE = "tone.txt"
 COLUMNS = ("v(src1)", "v(out2)")
@@ -40,7 +40,8 @@ def sweep(data):
 def compression_point(power, gain):
     """Input power at which the gain first falls 1 dB below that of the lowest step, and whether it was reached."""
     loss = gain[0] - gain
-    beyond = np.nonzero(loss >= 1.0)[0]
+    # A loss of exactly 1 dB can come out of the Fourier sums a few 1e-15 dB short, so it gets a small allowance.
+    beyond = np.nonzero(loss >= 1.0 - 1e-9)[0]
     if len(beyond) == 0:
         return power[-1], False
     index = beyond[0]

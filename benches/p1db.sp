@@ -5,17 +5,19 @@ Carotor input 1 dB compression, port 1 to port 2
 Vquiet2 src2 0 0
 Vquiet3 src3 0 0
 
-* After 10 ns to start, a 100 MHz tone steps in power every 25 ns, always at a zero crossing. Levels in dBm of
-* available power: -20 -4 -2 0 2 4 6 8, so the EMF peak is sqrt(0.4 * 10^(dBm/10)).
-Venvelope envelope 0 pwl(0 0.0632 35n 0.0632 35.001n 0.3991 60n 0.3991 60.001n 0.5024 85n 0.5024
-+ 85.001n 0.6325 110n 0.6325 110.001n 0.7962 135n 0.7962 135.001n 1.0024 160n 1.0024
-+ 160.001n 1.2619 185n 1.2619 185.001n 1.5887 210n 1.5887)
+* After 10 ns to start, a 100 MHz tone steps in power every 15 ns, always at a zero crossing, and each
+* step is read over its last 10 ns. Steps of 25 ns gave the same gains within 0.002 dB (p1db at tt,
+* schematic). Levels in dBm of available power: -20 -4 -2 0 2 4 6 8, so the EMF peak is
+* sqrt(0.4 * 10^(dBm/10)).
+Venvelope envelope 0 pwl(0 0.0632 25n 0.0632 25.001n 0.3991 40n 0.3991 40.001n 0.5024 55n 0.5024
++ 55.001n 0.6325 70n 0.6325 70.001n 0.7962 85n 0.7962 85.001n 1.0024 100n 1.0024
++ 100.001n 1.2619 115n 1.2619 115.001n 1.5887 130n 1.5887)
 Btone src1 0 V = v(envelope)*sin(2*pi*100e6*time)
 
 .control
 set num_threads=1
 save v(src1) v(out2)
-tran 10p 210n 10n uic
+tran 10p 130n 10n uic
 linearize v(src1) v(out2)
 set wr_singlescale
 set wr_vecnames
