@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCKS := benches/blocks/blocks.toml
 
-.PHONY: setup test measure signoff sparam $(SP_BENCHES) ron layer_cap blocks
+.PHONY: setup test measure signoff sparam $(SP_BENCHES) ron layer_cap blocks cputime
 
 test: measure signoff
 
@@ -44,3 +44,7 @@ layer_cap:
 # every block testbench at tt
 blocks:
 	@for bench in clkbuf_tb johnson_tb nonoverlap_tb swdrv_tb; do $(SIGNOFF) sim $(BLOCKS) $$bench --corner tt | head -n 1; done
+
+# CPU minutes of every run of the last sign-off or sim runs
+cputime:
+	@$(PYTHON) benches/cpu_table.py build/signoff

@@ -43,8 +43,8 @@ def main(folder):
     total = sum(sum(times) for times in table.values())
     print(f"\nall runs: {total / 60:.0f} CPU-minutes")
     for path in missing:
-        print(f"no analysis time in {path}")
-    return 1 if missing else 0
+        print(f"not recorded: {path}")
+    return 0
 
 
 if __name__ == "__main__":
