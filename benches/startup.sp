@@ -1,17 +1,19 @@
-Carotor start-up from a wrong counter state, after a supply ramp and at full supply
+Carotor start-up from an unused counter state, after a supply ramp and at full supply
 .include ../circuit/carotor.sp
 
-* supply_start is 0 for the ramp run and 1 for the runs at full supply
-.param supply_start=0 t_ramp=10n t_release=10n t_clock=10.2n fade_end=10.02n
-* seeded counter state, bit k is Q<k>
-.param s0=0 s1=1 s2=0 s3=0
+* full_supply is 0 for the ramp run and 1 for the runs that start at full supply.
+* state is the seeded counter state, bit k being Q<k>.
+.param full_supply=0 t_ramp=10n state=2
+.param t_release={t_ramp} t_clock={t_ramp + 0.2n}
+.param q0={state - 2*floor(state/2)} q1={floor(state/2) - 2*floor(state/4)}
+.param q2={floor(state/4) - 2*floor(state/8)} q3={floor(state/8)}
 
 * package
-Vsupply supply 0 pwl(0 {supply_start*vdd} {t_ramp} {vdd})
+Vsupply supply 0 pwl(0 {full_supply*vdd} {t_ramp} {vdd})
 Lsupply supply vdd_wire 1n
 Rsupply vdd_wire vdd 0.2
 
-* clock: 0.3 V peak at each pin, from 50 ohm a leg into the 100 ohm termination, held off until t_clock
+* clock, 0.3 V peak at each pin, held off until t_clock
 Vclkp clkp_source 0 sin(0 0.6 3.2g {t_clock} 0 0)
 Rclkp clkp_source clkp 50
 Vclkn clkn_source 0 sin(0 0.6 3.2g {t_clock} 0 180)
@@ -21,7 +23,7 @@ Rclkn clkn_source clkn 50
 Rdir dir 0 10k
 Ren supply en 10k
 
-* ports, quiet
+* quiet ports
 Rterm1 out1 0 50
 Rterm2 out2 0 50
 Rterm3 out3 0 50
@@ -34,176 +36,144 @@ Rbond3 bond3 pin3 0.5
 
 Xdut pin1 pin2 pin3 clkp clkn dir en vdd 0 carotor
 
-* Seeds: 1 mS into each node of the counter's flip-flops, toward the seeded level scaled by the chip
-* supply as it ramps, so that no junction is forced; the conductance fades out over 20 ps at t_release.
-* With no clock at its pins the clock buffer rests with CK high, so each flip-flop is seeded as if it
-* had just taken the seeded state: X<k>C = Q<k> and Y<k>C = !Q<k> (X<k>T and Y<k>T the complements).
-* CK high then holds the state until the clock starts.
-Bseed_q0 0 xdut.xjohnson.q0 I = 1m*max(0, min(1, ({fade_end} - time)/20p))*({s0}*v(vdd) - v(xdut.xjohnson.q0))
-Bseed_qb0 0 xdut.xjohnson.qb0 I = 1m*max(0, min(1, ({fade_end} - time)/20p))*((1 - {s0})*v(vdd) - v(xdut.xjohnson.qb0))
-Bseed_x0c 0 xdut.xjohnson.x0c I = 1m*max(0, min(1, ({fade_end} - time)/20p))*({s0}*v(vdd) - v(xdut.xjohnson.x0c))
-Bseed_x0t 0 xdut.xjohnson.x0t I = 1m*max(0, min(1, ({fade_end} - time)/20p))*((1 - {s0})*v(vdd) - v(xdut.xjohnson.x0t))
-Bseed_y0c 0 xdut.xjohnson.y0c I = 1m*max(0, min(1, ({fade_end} - time)/20p))*((1 - {s0})*v(vdd) - v(xdut.xjohnson.y0c))
-Bseed_y0t 0 xdut.xjohnson.y0t I = 1m*max(0, min(1, ({fade_end} - time)/20p))*({s0}*v(vdd) - v(xdut.xjohnson.y0t))
-Bseed_q1 0 xdut.xjohnson.q1 I = 1m*max(0, min(1, ({fade_end} - time)/20p))*({s1}*v(vdd) - v(xdut.xjohnson.q1))
-Bseed_qb1 0 xdut.xjohnson.qb1 I = 1m*max(0, min(1, ({fade_end} - time)/20p))*((1 - {s1})*v(vdd) - v(xdut.xjohnson.qb1))
-Bseed_x1c 0 xdut.xjohnson.x1c I = 1m*max(0, min(1, ({fade_end} - time)/20p))*({s1}*v(vdd) - v(xdut.xjohnson.x1c))
-Bseed_x1t 0 xdut.xjohnson.x1t I = 1m*max(0, min(1, ({fade_end} - time)/20p))*((1 - {s1})*v(vdd) - v(xdut.xjohnson.x1t))
-Bseed_y1c 0 xdut.xjohnson.y1c I = 1m*max(0, min(1, ({fade_end} - time)/20p))*((1 - {s1})*v(vdd) - v(xdut.xjohnson.y1c))
-Bseed_y1t 0 xdut.xjohnson.y1t I = 1m*max(0, min(1, ({fade_end} - time)/20p))*({s1}*v(vdd) - v(xdut.xjohnson.y1t))
-Bseed_q2 0 xdut.xjohnson.q2 I = 1m*max(0, min(1, ({fade_end} - time)/20p))*({s2}*v(vdd) - v(xdut.xjohnson.q2))
-Bseed_qb2 0 xdut.xjohnson.qb2 I = 1m*max(0, min(1, ({fade_end} - time)/20p))*((1 - {s2})*v(vdd) - v(xdut.xjohnson.qb2))
-Bseed_x2c 0 xdut.xjohnson.x2c I = 1m*max(0, min(1, ({fade_end} - time)/20p))*({s2}*v(vdd) - v(xdut.xjohnson.x2c))
-Bseed_x2t 0 xdut.xjohnson.x2t I = 1m*max(0, min(1, ({fade_end} - time)/20p))*((1 - {s2})*v(vdd) - v(xdut.xjohnson.x2t))
-Bseed_y2c 0 xdut.xjohnson.y2c I = 1m*max(0, min(1, ({fade_end} - time)/20p))*((1 - {s2})*v(vdd) - v(xdut.xjohnson.y2c))
-Bseed_y2t 0 xdut.xjohnson.y2t I = 1m*max(0, min(1, ({fade_end} - time)/20p))*({s2}*v(vdd) - v(xdut.xjohnson.y2t))
-Bseed_q3 0 xdut.xjohnson.q3 I = 1m*max(0, min(1, ({fade_end} - time)/20p))*({s3}*v(vdd) - v(xdut.xjohnson.q3))
-Bseed_qb3 0 xdut.xjohnson.qb3 I = 1m*max(0, min(1, ({fade_end} - time)/20p))*((1 - {s3})*v(vdd) - v(xdut.xjohnson.qb3))
-Bseed_x3c 0 xdut.xjohnson.x3c I = 1m*max(0, min(1, ({fade_end} - time)/20p))*({s3}*v(vdd) - v(xdut.xjohnson.x3c))
-Bseed_x3t 0 xdut.xjohnson.x3t I = 1m*max(0, min(1, ({fade_end} - time)/20p))*((1 - {s3})*v(vdd) - v(xdut.xjohnson.x3t))
-Bseed_y3c 0 xdut.xjohnson.y3c I = 1m*max(0, min(1, ({fade_end} - time)/20p))*((1 - {s3})*v(vdd) - v(xdut.xjohnson.y3c))
-Bseed_y3t 0 xdut.xjohnson.y3t I = 1m*max(0, min(1, ({fade_end} - time)/20p))*({s3}*v(vdd) - v(xdut.xjohnson.y3t))
+* counter seeds
+* Each seed is 1 mS toward its level times the chip supply, so that no junction is forced during the
+* ramp, and it fades out over the 20 ps before t_release.
+.subckt seed node vdd level=0
+Bseed 0 node I = 1m*max(0, min(1, ({t_release} - time)/20p))*({level}*v(vdd) - v(node))
+.ends seed
+
+* The inner nodes get the levels that hold Q<k> while CK is high (X<k>C = Q<k>, Y<k>C = !Q<k>, and
+* the complements on the T rail), since CK rests high at full supply. Right after the ramp CK is
+* still low, because the clock buffer's self-bias lags the supply, so the hold pairs keep Q<k>.
+Xseed_q0 xdut.xjohnson.q0 vdd seed level={q0}
+Xseed_qb0 xdut.xjohnson.qb0 vdd seed level={1 - q0}
+Xseed_x0c xdut.xjohnson.x0c vdd seed level={q0}
+Xseed_x0t xdut.xjohnson.x0t vdd seed level={1 - q0}
+Xseed_y0c xdut.xjohnson.y0c vdd seed level={1 - q0}
+Xseed_y0t xdut.xjohnson.y0t vdd seed level={q0}
+Xseed_q1 xdut.xjohnson.q1 vdd seed level={q1}
+Xseed_qb1 xdut.xjohnson.qb1 vdd seed level={1 - q1}
+Xseed_x1c xdut.xjohnson.x1c vdd seed level={q1}
+Xseed_x1t xdut.xjohnson.x1t vdd seed level={1 - q1}
+Xseed_y1c xdut.xjohnson.y1c vdd seed level={1 - q1}
+Xseed_y1t xdut.xjohnson.y1t vdd seed level={q1}
+Xseed_q2 xdut.xjohnson.q2 vdd seed level={q2}
+Xseed_qb2 xdut.xjohnson.qb2 vdd seed level={1 - q2}
+Xseed_x2c xdut.xjohnson.x2c vdd seed level={q2}
+Xseed_x2t xdut.xjohnson.x2t vdd seed level={1 - q2}
+Xseed_y2c xdut.xjohnson.y2c vdd seed level={1 - q2}
+Xseed_y2t xdut.xjohnson.y2t vdd seed level={q2}
+Xseed_q3 xdut.xjohnson.q3 vdd seed level={q3}
+Xseed_qb3 xdut.xjohnson.qb3 vdd seed level={1 - q3}
+Xseed_x3c xdut.xjohnson.x3c vdd seed level={q3}
+Xseed_x3t xdut.xjohnson.x3t vdd seed level={1 - q3}
+Xseed_y3c xdut.xjohnson.y3c vdd seed level={1 - q3}
+Xseed_y3t xdut.xjohnson.y3t vdd seed level={q3}
 
 .control
 set num_threads=1
-save vdd xdut.xjohnson.q0 xdut.xjohnson.q1 xdut.xjohnson.q2 xdut.xjohnson.q3 xdut.pulse0 xdut.pulse1 xdut.pulse2 xdut.pulse3 xdut.pulse4 xdut.pulse5 xdut.pulse6 xdut.pulse7
+set unused = ( 2 4 5 6 9 10 11 13 )
 
-* Run 0 ramps the supply from 0 in 10 ns, seeded to state 2 (Q1 alone high), and may last 220 ns.
-* Runs 1 to 8 start at full supply from each unused state, the clock at 1.2 ns, and may last 9 ns.
-* In every run the counter state is read where the clock starts and must be an unused one. startup_ns
-* runs from the release of the seeds to the end of the eighth of eight consecutive slots in each of
-* which exactly one pulse, the next in forward order, is high at the slot centre. A run stops at the
-* first check after that point (every 10 ns, and every 0.5 ns in the short runs), since the rest of it
-* cannot change the figure; it runs to its end when the pulses never come right.
+* Run 0 ramps the supply in 10 ns with the counter seeded to state 2. Runs 1 to 8 start at full
+* supply from each unused state.
 foreach run 0 1 2 3 4 5 6 7 8
   if $run eq 0
-    set t_stop = 220e-9
-    set t_check = 30e-9
-    set t_chunk = 10e-9
-    set t_release = 10e-9
-    set t_clock = 10.2e-9
+    set t_release = 10n
+    set t_clock = 10.2n
+    set t_check = 13.2n
+    set t_limit = 210n
   else
-    set t_stop = 9e-9
-    set t_check = 4.5e-9
-    set t_chunk = 0.5e-9
-    set t_release = 1e-9
-    set t_clock = 1.2e-9
-    alterparam supply_start = 1
-    alterparam t_ramp = 0.1n
-    alterparam t_release = 1n
-    alterparam t_clock = 1.2n
-    alterparam fade_end = 1.02n
-    let state_run = 2*($run eq 1) + 4*($run eq 2) + 5*($run eq 3) + 6*($run eq 4) + 9*($run eq 5) + 10*($run eq 6) + 11*($run eq 7) + 13*($run eq 8)
-    let s_0 = state_run - 2*floor(state_run/2)
-    let s_1 = floor(state_run/2) - 2*floor(state_run/4)
-    let s_2 = floor(state_run/4) - 2*floor(state_run/8)
-    let s_3 = floor(state_run/8)
-    alterparam s0 = $&s_0
-    alterparam s1 = $&s_1
-    alterparam s2 = $&s_2
-    alterparam s3 = $&s_3
+    alterparam full_supply = 1
+    alterparam t_ramp = 0.2n
+    alterparam state = $unused[$run]
+    set t_release = 0.2n
+    set t_clock = 0.4n
+    set t_check = 3.4n
+    set t_limit = 200.2n
   end
   reset
+
+  * delete all also clears the save list, so the list follows it
   delete all
+  save vdd xdut.xjohnson.q0 xdut.xjohnson.q1 xdut.xjohnson.q2 xdut.xjohnson.q3 xdut.pulse0 xdut.pulse1 xdut.pulse2 xdut.pulse3 xdut.pulse4 xdut.pulse5 xdut.pulse6 xdut.pulse7
   stop when time > $t_check
-  tran 10p $t_stop
+  tran 12.5p $t_limit 0 50p
   set tran_plot = $curplot
 
   * state where the clock starts
-  let supply = v(vdd)[length(v(vdd)) - 1]
-  let half = supply/2
+  meas tran supply find v(vdd) at=$t_clock
   meas tran b0 find v(xdut.xjohnson.q0) at=$t_clock
   meas tran b1 find v(xdut.xjohnson.q1) at=$t_clock
   meas tran b2 find v(xdut.xjohnson.q2) at=$t_clock
   meas tran b3 find v(xdut.xjohnson.q3) at=$t_clock
+  let half = supply/2
   let start_state = (b0 gt half) + 2*(b1 gt half) + 4*(b2 gt half) + 8*(b3 gt half)
   print start_state
-  let on_cycle = (start_state eq 0) or (start_state eq 1) or (start_state eq 3) or (start_state eq 7) or (start_state eq 15) or (start_state eq 14) or (start_state eq 12) or (start_state eq 8)
-  set wrong_start = "$&on_cycle"
-  set level = "$&half"
-  set started = -1
-  set going = 1
+  let on_cycle = (start_state eq 0) or (start_state eq 1) or (start_state eq 3) or (start_state eq 7) or (start_state eq 8) or (start_state eq 12) or (start_state eq 14) or (start_state eq 15)
+  if on_cycle
+    echo "run $run: the counter was on its eight-state cycle when the clock started"
+    quit 1
+  end
+  set half = "$&half"
 
-  while $going eq 1
-    setplot $tran_plot
+  * Check the pulses every 0.25 ns on a grid of 25 points a slot. linearize fills the grid up to
+  * t_limit, so only the points up to the last simulated time n are read.
+  set started = 0
+  while $started eq 0
     let t_now = time[length(time) - 1]
-    set t_data = "$&t_now"
+    set t_now = "$&t_now"
     linearize xdut.pulse0 xdut.pulse1 xdut.pulse2 xdut.pulse3 xdut.pulse4 xdut.pulse5 xdut.pulse6 xdut.pulse7
-    set lin_plot = $curplot
-    let step = time[1] - time[0]
-    let half = $level
-    let points = length(time)
+    let n = floor($t_now/12.5p)
+    let p0 = v(xdut.pulse0)[0,n] gt $half
+    let p1 = v(xdut.pulse1)[0,n] gt $half
+    let p2 = v(xdut.pulse2)[0,n] gt $half
+    let p3 = v(xdut.pulse3)[0,n] gt $half
+    let p4 = v(xdut.pulse4)[0,n] gt $half
+    let p5 = v(xdut.pulse5)[0,n] gt $half
+    let p6 = v(xdut.pulse6)[0,n] gt $half
+    let p7 = v(xdut.pulse7)[0,n] gt $half
+    let count = p0 + p1 + p2 + p3 + p4 + p5 + p6 + p7
+    let code = p1 + 2*p2 + 3*p3 + 4*p4 + 5*p5 + 6*p6 + 7*p7
+    let clashes = avg(count gt 1)*(vector(n + 1) + 1)
 
-    * slot centres, placed from the last whole PULSE0 so far
-    let index = vector(points)
-    let high0 = v(xdut.pulse0) gt half
-    let rises = index[1,points-1]*(high0[1,points-1] gt high0[0,points-2])
-    let falls = index[1,points-1]*(high0[1,points-1] lt high0[0,points-2])
-    let last_rise = vecmax(rises)
-    let last_fall = vecmax(falls)
-    let found = -1
-    if (last_rise > 0) and (last_fall > last_rise)
-      let centre = step*(last_rise + last_fall)/2
-      let first_slot = centre - 312.5e-12*floor((centre - $t_clock)/312.5e-12)
-      let slots = floor((time[points - 1] - first_slot)/312.5e-12)
-      let run_length = 0
-      let previous = -1
-      let m = 0
-      while (m < slots) and (found < 0)
-        let t = first_slot + m*312.5e-12
-        let i = floor(t/step + 0.5)
-        let h0 = v(xdut.pulse0)[i] gt half
-        let h1 = v(xdut.pulse1)[i] gt half
-        let h2 = v(xdut.pulse2)[i] gt half
-        let h3 = v(xdut.pulse3)[i] gt half
-        let h4 = v(xdut.pulse4)[i] gt half
-        let h5 = v(xdut.pulse5)[i] gt half
-        let h6 = v(xdut.pulse6)[i] gt half
-        let h7 = v(xdut.pulse7)[i] gt half
-        let high = h0 + h1 + h2 + h3 + h4 + h5 + h6 + h7
-        let which = h1 + 2*h2 + 3*h3 + 4*h4 + 5*h5 + 6*h6 + 7*h7
-        if high eq 1
-          if (previous ge 0) and (which eq (previous + 1 - 8*floor((previous + 1)/8)))
-            let run_length = run_length + 1
-          else
-            let run_length = 1
-          end
-          let previous = which
-        else
-          let run_length = 0
-          let previous = -1
-        end
-        if run_length ge 8
-          let found = t + 312.5e-12/2
-        end
-        let m = m + 1
-      end
+    * A grid point is right when one pulse alone is high from 50 ps before it to 50 ps after it,
+    * and that pulse is the next after the one a slot earlier. The window keeps the glitches of a
+    * counter that leaves a wrong state from counting as slots. right[i] is for grid point i + 29.
+    let alone = (count[0,n-8] eq 1) and (count[4,n-4] eq 1) and (count[8,n] eq 1) and (code[0,n-8] eq code[4,n-4]) and (code[8,n] eq code[4,n-4])
+    let advance = code[29,n-4] - code[4,n-29]
+    let right = alone[25,n-8] and alone[0,n-33] and ((advance eq 1) or (advance eq -7))
+
+    * eight[j] holds when the seven steps between the eight slots from grid point j + 26 are right
+    * and no two pulses are high together from a slot before the first to a slot after the last,
+    * which takes in the first pulse's rise and the last one's fall.
+    let m = n - 226
+    let calm = (clashes[226,m+226] - clashes[0,m]) lt 0.5
+    let eight = calm and right[22,m+22] and right[47,m+47] and right[72,m+72] and right[97,m+97] and right[122,m+122] and right[147,m+147] and right[172,m+172]
+    let first = vecmin(vector(m + 1) + 1e9*(1 - eight))
+    if first < 1e9
+      let last = code[first + 201]
+      let t_seen = (first + 201)*12.5p
+      set last = "$&last"
+      set started = "$&t_seen"
     end
-    set started = "$&found"
+    destroy $curplot
     setplot $tran_plot
-    destroy $lin_plot
-    if ($started > 0) or ($t_data >= $t_stop - 1e-12)
-      set going = 0
-    else
-      let t_next = $t_check + $t_chunk
-      set t_check = "$&t_next"
+
+    if $started eq 0
+      if $t_now >= $t_limit - 1p
+        echo "run $run: no eight correct slots within 200 ns of the release"
+        quit 1
+      end
+      let t_check = $t_now + 0.25n
       delete all
-      stop when time > $t_check
+      stop when time > $&t_check
       resume
     end
   end
 
-  if $wrong_start eq 1
-    echo "run $run: the counter sat on the eight-state cycle when the clock started; nothing was tested"
-    let startup_ns = 1000
-  else
-    if $started < 0
-      echo "run $run: no eight correct slots by the end of the run"
-      let startup_ns = 1000
-    else
-      let startup_ns = 1e9*($started - $t_release)
-    end
-  end
+  meas tran t_end when v(xdut.pulse$last)=$half fall=1 from=$started
+  let startup_ns = 1e9*(t_end - $t_release)
   print startup_ns
 end
 .endc
