@@ -22,6 +22,6 @@ linearize v(src1) v(out2)
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(src1) v(out2)
-rusage totaltime
+rusage time
 .endc
 .end

@@ -24,6 +24,6 @@ meas tran rev_volts avg v(supply) from=10n to=12.5n
 meas tran rev_amps avg i(vsupply) from=10n to=12.5n
 let rev_mw = -rev_amps*rev_volts*1e3
 print rev_mw
-rusage totaltime
+rusage time
 .endc
 .end

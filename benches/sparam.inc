@@ -7,5 +7,5 @@ linearize v(src1) v(src2) v(src3) v(out1) v(out2) v(out3)
 set wr_singlescale
 set wr_vecnames
 wrdata ports.txt v(src1) v(src2) v(src3) v(out1) v(out2) v(out3)
-rusage totaltime
+rusage time
 .endc

@@ -131,5 +131,6 @@ if unmeasured = 0
 else
   echo "no phase margin printed"
 end
+rusage time
 .endc
 .end

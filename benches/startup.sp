@@ -175,6 +175,7 @@ foreach run 0 1 2 3 4 5 6 7 8
   meas tran t_end when v(xdut.pulse$last)=$half fall=1 from=$started
   let startup_ns = 1e9*(t_end - $t_release)
   print startup_ns
+  rusage time
 end
 .endc
 .end
