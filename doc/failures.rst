@@ -68,6 +68,34 @@ S-parameter run over its CPU budget
    because it was run at tt alone and the kit's devices are known to stop with "timestep too small"
    under it.
 
+Gap run over its CPU budget
+   A gap run (one mismatch sample of gap_fwd) takes 2.0 to 2.3 CPU-minutes at every corner against 1.
+   Two things hold it there. The step must stay capped at 5 ps, since a 10 ps cap lowers the least gap
+   by 0.8 ps and raises the edges by up to 1.9 ps (gap_fwd at tt). And the first 15 ns cannot be cut,
+   because the supply's start-up ringing and the clock buffer's self-bias still move the gaps until
+   then. At tt the gaps settle within 0.3 ps from about 9 ns, at ss_hot from about 15 ns, and at
+   ss_cold they still drift by about 1 ps after 15 ns. The settled bias of the clock buffer's input
+   is 0.50 to 0.52 VDD, not the 0.46 VDD that the benches pre-charge, but a pre-charge of 0.51 or
+   0.54 VDD left the same drift at ss_cold. The larger, damped supply decoupling of the plan is the
+   fix for the ringing.
+
+Start-up bench that could not fail
+   The first start-up bench printed startup_ns = 1000 where the counter started on its cycle or no
+   start-up was seen, so a broken start-up read as a plain miss of the limit. Its check also read the
+   interpolated points that ``linearize`` adds past the last simulated time of a paused run, and it
+   looked for start-up only every 10 ns, so the ramp run went on long after start-up (7.0 CPU-minutes
+   at tt). Each run now stops with an error in those cases, reads only simulated points, and is
+   checked every 0.25 ns, which brought the bench to 4.1 to 5.2 CPU-minutes at the five corners. A
+   slot counts only when one pulse alone is high for 100 ps and is the next after the previous one,
+   because a version that took any single high point counted a 34 ps glitch of the counter at tt.
+
+Power equal in both rotations
+   The power bench printed 15.05 mW forward and reversed, to five digits, which raised the question of
+   whether the second run reversed at all. The circuit is symmetric under the reversal, since the
+   multiplexers only permute equal loads, and the shortened bench now gives 14.989 and 14.993 mW. A
+   separate run with the gates saved showed G2_0 rising three slots after G1_0 forward and five slots
+   after it reversed, so the reversal takes effect.
+
 Pulse generator and drivers
 ---------------------------
 
@@ -107,5 +135,15 @@ Missing pulses at ss_cold in the whole circuit
    0.3 V that the benches are meant to apply. At ss_cold the clock buffer's third stage then toggled
    only now and then, and the counter stood still. The benches now drive 0.6 V of EMF a leg, which puts
    0.3 V at each pin. With that, sp_fwd_p1 at ss_cold (schematic) circulates again, but with 6.7, 7.3
-   and 6.6 dB of loss at 30, 210 and 390 MHz and S11 of -8.7 dB at 30 MHz. That loss is the dead time
-   around each slot at ss_cold, where the gate edges are slow and the gap is wide.
+   and 6.6 dB of loss at 30, 210 and 390 MHz and S11 of -8.7 dB at 30 MHz. The rest of that loss
+   comes from the dead time around each slot, with slow gate edges and a wide gap at ss_cold, and from
+   the short even pulses of the next note.
+
+Short even pulses at ss_cold
+   Started at full supply from counter state 10 at ss_cold and run for 25 ns (the start-up bench's
+   circuit), the even slot pulses come out narrow at VDD/2 once the counter runs steadily: PULSE0 59 to
+   109 ps, PULSE2 about 150 ps, PULSE4 about 178 ps and PULSE6 93 to 120 ps, against 250 to 280 ps for
+   the odd ones. The counter's Q nodes cross VDD/2 and return within one clock, while CK is full swing
+   and regular (periods of 305 to 322 ps), so the fault lies in the counter or its output buffers at
+   ss_cold rather than in the clock buffer. It is a likely part of the ss_cold loss (7.3 dB at 210 MHz
+   in sp_fwd_p1). It is not fixed yet.
