@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Prints the README's results table from a sign-off run's spec/values.csv (generator of that table)."""
+import csv
+import os
+import sys
+from collections import defaultdict
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "sf_cold")
+TONES = ("f030", "f210", "f390")
+
+# table line, rows of the limits file it takes the worst of, worst is the larger value, limit, bench
+LINES = [
+    ("insertion loss, worst path, 30 / 210 / 390 MHz (dB)", ["fwd_il_12_{t}", "fwd_il_23_{t}", "fwd_il_31_{t}"], True, 5.0, "sp_fwd_p1..p3"),
+    ("isolation, worst path, 30 / 210 / 390 MHz (dB)", ["fwd_iso_13_{t}", "fwd_iso_21_{t}", "fwd_iso_32_{t}"], False, 15.0, "sp_fwd_p1..p3"),
+    ("return coefficient, worst port, 30 / 210 / 390 MHz (dB)", ["fwd_s11_{t}", "fwd_s22_{t}", "fwd_s33_{t}"], True, -10.0, "sp_fwd_p1..p3"),
+    ("reversed: insertion loss, worst path (dB)", ["rev_il_13_{t}", "rev_il_32_{t}", "rev_il_21_{t}"], True, 5.0, "sp_rev_p1..p3"),
+    ("reversed: isolation, worst path (dB)", ["rev_iso_12_{t}", "rev_iso_23_{t}", "rev_iso_31_{t}"], False, 15.0, "sp_rev_p1..p3"),
+    ("reversed: return coefficient, worst port (dB)", ["rev_s11_{t}", "rev_s22_{t}", "rev_s33_{t}"], True, -10.0, "sp_rev_p1..p3"),
+]
+SINGLE = [
+    ("\\|S21\\| over \\|S31\\| at 210 MHz (dB)", "function", False, 10.0, "sp_fwd_p1"),
+    ("least gap at the gates, 8 mismatch samples (ps)", "gap", False, 15.0, "gap_fwd"),
+    ("overlap at the gates, 8 mismatch samples (ps)", "overlap", True, 0.0, "gap_fwd"),
+    ("reversed: least gap, 8 mismatch samples (ps)", "rev_gap", False, 15.0, "gap_rev"),
+    ("reversed: overlap, 8 mismatch samples (ps)", "rev_overlap", True, 0.0, "gap_rev"),
+    ("supply power, forward (mW)", "power", True, 20.0, "power"),
+    ("supply power, reversed (mW)", "rev_power", True, 20.0, "power"),
+    ("start-up, worst of nine runs (ns)", "startup", True, 200.0, "startup"),
+    ("loop phase margin of the input inverters (deg)", "clkbuf_phase_margin", False, 45.0, "stability"),
+    ("input P1dB, port 1 to 2, stretch (dBm)", "p1db", False, 0.0, "p1db"),
+]
+
+
+def read_values(path):
+    values = defaultdict(lambda: defaultdict(list))
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            if corner not in CORNERS:
+                raise SystemExit(f"results_table: unknown corner in {record['where']!r}")
+            values[record["row"]][corner].append(float(record["value"]))
+    return values
+
+
+def worst(numbers, larger):
+    return max(numbers) if larger else min(numbers)
+
+
+def cell(numbers, larger, limit):
+    """The worst value, marked as a miss where it breaks the limit; empty where the row has no value."""
+    if not numbers:
+        return ""
+    value = worst(numbers, larger)
+    missed = value > limit if larger else value < limit
+    text = f"{value:.2f}"
+    return f"**{text} miss**" if missed else text
+
+
+def limit_text(larger, limit):
+    return f"at most {limit:g}" if larger else f"at least {limit:g}"
+
+
+def main(path):
+    values = read_values(path)
+    print("| figure | limit | " + " | ".join(CORNERS) + " | bench |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    for title, rows, larger, limit, bench in LINES:
+        cells = []
+        for corner in CORNERS:
+            tones = [cell([v for row in rows for v in values[row.format(t=tone)][corner]], larger, limit) for tone in TONES]
+            cells.append(" / ".join(tones) if any(tones) else "")
+        print(f"| {title} | {limit_text(larger, limit)} | " + " | ".join(cells) + f" | {bench} |")
+    for title, row, larger, limit, bench in SINGLE:
+        cells = [cell(values[row][corner], larger, limit) for corner in CORNERS]
+        print(f"| {title} | {limit_text(larger, limit)} | " + " | ".join(cells) + f" | {bench} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "signoff", "carotor", "spec", "values.csv"))
