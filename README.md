@@ -16,44 +16,66 @@ and Krishnaswamy), section III. A static pin (DIR) reverses the rotation.
 
 ## Results
 
-All figures below come from the schematic (the five blocks as transistors with estimated wire loads;
-no block is drawn yet), simulated by `signoff sim signoff/carotor.toml BENCH --corner CORNER` on the
-benches named. The limits are the specification's. Rows not met are listed in `signoff/pending`.
+Every figure below comes from the schematic: the five blocks as transistors with estimated wire loads,
+since no block is drawn yet. They are from one whole CI run (`.ci/run` on a clean clone, `signoff run
+signoff/carotor.toml`) of commit 59ef1f8 on 2026-12-20, whose circuits and benches are those of this
+commit. `python3 doc/results_table.py` prints the table from that run's `spec/values.csv`. Each cell is
+the worst value over the ports, paths or mismatch samples that the row covers, and **miss** marks a
+value outside the specification's limit. Misses are listed in `signoff/pending`.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | sf_cold | bench |
 |---|---|---|---|---|---|---|---|
-| insertion loss 1 to 2, 30 / 210 / 390 MHz (dB) | at most 5.0 | 3.76 / 3.90 / 3.97 | 5.34 / 5.74 / 5.42 | 12.1 / 12.9 / 13.5 | 4.47 / 4.58 / 4.55 | 4.62 / 4.81 / 4.68 | sp_fwd_p1 |
-| isolation 1 to 3, 30 / 210 / 390 MHz (dB) | at least 15 | 19.3 / 19.3 / 19.1 | 16.2 / 16.5 / 16.1 | 55.6 / 54.2 / 43.5 | 19.5 / 19.5 / 19.2 | 17.8 / 17.9 / 17.5 | sp_fwd_p1 |
-| S11, 30 / 210 / 390 MHz (dB) | at most -10 | -12.4 / -13.5 / -12.2 | -10.5 / -13.3 / -11.1 | -2.5 / -2.5 / -2.7 | -10.6 / -11.7 / -10.9 | -11.0 / -12.9 / -11.4 | sp_fwd_p1 |
-| \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 15.4 | 10.8 | 41.3 | 14.9 | 13.1 | sp_fwd_p1 |
-| reversed: loss 1 to 3, 30 / 210 / 390 MHz (dB) | at most 5.0 | 4.74 / 4.95 / 4.81 | | | | | sp_rev_p1 |
-| reversed: isolation 1 to 2, 30 / 210 / 390 MHz (dB) | at least 15 | 17.6 / 17.8 / 17.4 | | | | | sp_rev_p1 |
-| reversed: S11, 30 / 210 / 390 MHz (dB) | at most -10 | -10.9 / -12.8 / -11.3 | | | | | sp_rev_p1 |
-| reversed: least gap at the gates, 8 mismatch samples (ps) | at least 15 | 16.8 | | | | | gap_rev |
-| supply power, forward / reversed (mW) | at most 20 | 15.05 / 15.05 | | | | | power |
-| start-up from a wrong counter state (ns) | at most 200 | runs not finished | | | | | startup |
-| loop phase margin of the input inverters (deg) | at least 45 | 86.7 | 86.3 | 81.5 | 88.0 | 86.6 | stability |
-| switch on-resistance (ohm) | budget 3.5 tt, 5 ss_hot | 3.29 | 4.93 | 3.81 | 2.65 | 2.63 | make ron |
-| layer node capacitance (pF) | 3.0 at tt | 2.99 | | | | | make layer_cap |
+| insertion loss, worst path, 30 / 210 / 390 MHz (dB) | at most 5 | 4.54 / 4.74 / 4.63 | 5.00 / **5.35 miss** / **5.10 miss** | **6.66 miss** / **7.32 miss** / **6.63 miss** | 4.32 / 4.43 / 4.42 | 4.43 / 4.61 / 4.51 | sp_fwd_p1..p3 |
+| isolation, worst path, 30 / 210 / 390 MHz (dB) | at least 15 | 17.80 / 17.89 / 17.55 | 16.35 / 16.68 / 16.22 | 15.90 / 16.51 / 15.64 | 19.65 / 19.64 / 19.35 | 17.95 / 17.98 / 17.61 | sp_fwd_p1..p3 |
+| return coefficient, worst port, 30 / 210 / 390 MHz (dB) | at most -10 | -11.18 / -13.00 / -11.54 | -11.02 / -13.78 / -11.60 | **-8.66 miss** / -11.59 / **-9.17 miss** | -10.85 / -11.90 / -11.03 | -11.35 / -13.09 / -11.64 | sp_fwd_p1..p3 |
+| reversed: insertion loss, worst path (dB) | at most 5 | 4.54 / 4.74 / 4.63 |  |  |  |  | sp_rev_p1..p3 |
+| reversed: isolation, worst path (dB) | at least 15 | 17.80 / 17.91 / 17.55 |  |  |  |  | sp_rev_p1..p3 |
+| reversed: return coefficient, worst port (dB) | at most -10 | -11.18 / -13.00 / -11.54 |  |  |  |  | sp_rev_p1..p3 |
+| \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 13.21 | 11.33 | **9.19 miss** | 15.24 | 13.39 | sp_fwd_p1 |
+| least gap at the gates, 8 mismatch samples (ps) | at least 15 |  |  |  |  |  | gap_fwd |
+| overlap at the gates, 8 mismatch samples (ps) | at most 0 |  |  |  |  |  | gap_fwd |
+| reversed: least gap, 8 mismatch samples (ps) | at least 15 | **10.85 miss** |  |  |  |  | gap_rev |
+| reversed: overlap, 8 mismatch samples (ps) | at most 0 | 0.00 |  |  |  |  | gap_rev |
+| supply power, forward (mW) | at most 20 | 14.99 |  |  |  |  | power |
+| supply power, reversed (mW) | at most 20 | 14.99 |  |  |  |  | power |
+| start-up, worst of nine runs (ns) | at most 200 | 9.11 | 18.21 | 18.23 | 6.36 | 8.96 | startup |
+| loop phase margin of the input inverters (deg) | at least 45 | 86.70 | 86.32 | 81.50 | 87.99 | 86.60 | stability |
+| input P1dB, port 1 to 2, stretch (dBm) | at least 0 | **-1.60 miss** |  |  |  |  | p1db |
 
-The tt S-parameters come from a 130 ns run with a 30 ns start, made before the start was shortened to
-15 ns. The ss_hot and ss_cold figures come from the first whole sign-off run, in which the tt, ff_cold
-and sf_cold runs of sp_fwd_p1 were stopped by the 30-minute run limit (since raised). The ff_cold and
-sf_cold figures, the reversed ones and the power come from single-bench runs of the present circuit.
-The start-up runs were stopped unfinished, after 30 CPU-minutes each, at the end of the session. Port 2 driven gave
-the same figures within 0.01 dB at ss_hot and ss_cold. At tt the design circulates with 3.9 dB of loss
-and 19 dB of isolation, close to the hand calculation (4.2 dB and 18 dB). At ss_hot the loss misses 5 dB
-by up to 0.74 dB, and at ss_cold switch pulses go missing in the whole circuit (cause not found), so the ports are
-connected only part of the time. The reversed rotation loses about 0.9 dB more than the forward one at
-tt, with only 0.05 dB of margin at 210 MHz, because its gaps at the gates are uneven (17 to 53 ps over
-8 mismatch samples in gap_rev, against about 27 ps forward at tt without mismatch).
+The gap and overlap rows ended in an error in that run, because two ss_cold samples of gap_fwd lost
+gate pulses (14 or 15 rising edges of 16 on one port), so the table above has no value for them. The
+samples that did give values, read from the run's post logs:
+
+| gap_fwd, 8 mismatch samples | tt | ss_hot | ss_cold | ff_cold | sf_cold |
+|---|---|---|---|---|---|
+| least gap (ps), limit at least 15 | **12.27 miss** | **6.86 miss** | 39.73 (6 samples) | **13.80 miss** | 18.11 |
+| largest gap (ps) | 39.55 | 61.75 | 121.6 | 32.13 | 39.99 |
+| overlap (ps), limit at most 0 | 0 | 0 | 0 (6 samples) | 0 | 0 |
+| largest rising / falling gate edge, 10 to 90 % (ps) | 45.8 / 37.4 | 63.2 / 55.6 | 57.3 / 49.1 | 34.0 / 28.5 | 36.0 / 31.4 |
+
+Design runs outside sign-off, on the schematic (`make ron` and `make layer_cap`, 2026-12-20):
+
+| figure | budget | tt | ss_hot | ss_cold | ff_cold | sf_cold |
+|---|---|---|---|---|---|---|
+| switch on-resistance (ohm) | 3.5 at tt, 5 at ss_hot | 3.29 | 4.93 | 3.81 | 2.65 | 2.63 |
+| layer node capacitance (pF) | 3.0 at tt | 2.99 | | | | |
+
+At tt the circulator works in both rotations with 4.54 to 4.74 dB of loss, 17.5 dB or more of
+isolation and S11 of -11.2 dB or better, close to the hand calculation in the Budgets section of
+"Carotor architecture" (4.2 dB, 18 dB and -12 dB). The reversed rotation gives the same figures within 0.02 dB, as it should, since the
+reversal only permutes equal loads. The slow corners miss. At ss_hot the loss reaches 5.35 dB, because
+the gate edges slow to 63 ps and the gap spreads. At ss_cold the loss is 6.6 to 7.3 dB and S11 -8.7 dB,
+and some even slot pulses come out short or go missing (see the failure notes). The gap between
+adjacent gate pulses spreads from 6.9 to 122 ps over corners, boundaries and samples, so it misses its
+15 ps floor at tt, ss_hot and ff_cold in the worst samples. ff_cold and sf_cold meet every S-parameter
+row.
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | P1, P2, P3 | inout | RF ports, DC at VSS, to the package through a bond wire |
-| CLKP, CLKN | input | 3.2 GHz differential sine, 100 ohm differential termination, AC coupled |
+| CLKP, CLKN | input | 3.2 GHz differential sine, 100 ohm differential termination, AC coupled, 0.3 to 0.6 V peak at each pin |
 | DIR | input | 0 rotates 1 to 2 to 3 to 1, 1 rotates 1 to 3 to 2 to 1 |
 | EN | input | 1 circulates, 0 opens every switch |
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
@@ -67,16 +89,17 @@ tt, with only 0.05 dB of margin at 210 MHz, because its gaps at the gates are un
 | benches/blocks/ | block testbenches and design runs, with their own configuration |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code |
-| doc/ | review findings and design failures |
+| doc/ | review findings, design failures and the generator of the results table |
 
 ## Commands
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice and the
 IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which CI prints.
+off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which CI prints. Both
+commands below install the Python packages of the post scripts first (`make setup`).
 
-Simulate the typical S-parameters of all six sp benches and print their table (about 20 CPU-minutes each,
-run side by side):
+Simulate the typical S-parameters of all six sp benches and print their table (about 10 CPU-minutes
+each, run side by side):
 
     make -j6 sparam
 
@@ -85,24 +108,26 @@ Run the tests, the measurement tests and `signoff run` on every configuration in
     make test
 
 `make ron` prints the switch's on-resistance at every corner, `make layer_cap` each layer node's total
-capacitance at tt, and `make blocks` runs the block testbenches at tt.
+capacitance at tt, `make blocks` runs the block testbenches at tt, and `make cputime` tabulates the CPU
+time of every run left in `build/signoff`.
 
 ## Run time
 
-CPU time of one run of each bench at tt, on one thread of this machine, from the runs above.
+CPU time of each bench on one thread, from the CI run named above (`make cputime`), which ran the
+benches eight at a time on the 8 cores of this machine. Each deck prints ngspice's own analysis time.
 
-| bench | CPU time at tt | budget |
-|---|---|---|
-| sp_fwd_p1 (130 ns, before the start was shortened) | 20.5 min | 6 min |
-| gap_fwd, each mismatch sample | about 1.9 min | 1 min |
-| power (two 30 ns runs) | about 9.5 min | 1 min |
-| startup | over 30 min, not finished | 6 min |
-| stability | 2.5 s | 0.2 min |
-| p1db | not run yet | 10 min |
+| bench | CPU-min at tt | largest at any corner | budget |
+|---|---|---|---|
+| sp_fwd_p1..p3, sp_rev_p1..p3, each | 9.5 to 9.8 | 13.3 (ff_cold) | 6 |
+| gap_fwd, gap_rev, each mismatch sample | 2.1 | 2.1 | 1 |
+| power (two 12.5 ns runs) | 2.0 | | 2 |
+| startup (nine runs) | 4.8 | 5.3 | 6 |
+| stability | under 0.1 | under 0.1 | 0.2 |
+| p1db | 9.5 | | 15 |
 
-The whole CI run was not completed in this session. The first one was stopped after 45 minutes, with
-four of its 18 S-parameter runs done and four more stopped by the run limit while other simulations
-shared the machine. From the run times above, the benches at their corners and samples come to about
-750 CPU-minutes, or 80 to 95 minutes on 8 cores, over the 60 minutes aimed at. The S-parameter run is
-the longest, because the kit's PSP transistors cost about 15 us an evaluation and the circuit has about
-600 of them.
+All runs of that CI run took 307 CPU-minutes, and its sign-off step 44.5 minutes of wall time (2,670 s);
+the whole CI run took about 45 minutes. The S-parameter and gap runs miss their budgets, so they stand in
+`signoff/pending`. Loosening `reltol` from 1e-4 to 1e-3 halved the S-parameter run and moved no figure by
+more than 0.04 dB (sp_fwd_p1 at tt), and the gap run keeps its 5 ps step cap and 15 ns of settling
+because its figures move by up to 1.9 ps without them. The kit's PSP transistors cost about 12 us an
+evaluation and the circuit has about 660 of them, so fewer devices are the next lever.
