@@ -62,7 +62,8 @@ S-parameter run over its CPU budget
    devices. A ``reltol`` of 1e-3 had made a first run stall, but that run had the half-amplitude clock
    described under the missing pulses at ss_cold. With the clock corrected, ``reltol`` 1e-3 moves every figure of sp_fwd_p1 at tt by
    0.04 dB or less against 1e-4 (loss 4.54, 4.74 and 4.63 dB against 4.56, 4.76 and 4.65 dB) and takes
-   7.8 CPU-minutes rather than 20, so the sign-off configuration now uses it. A larger step limit
+   7.8 CPU-minutes rather than 20, so the sign-off configuration now uses it. With eight runs at once in
+   a CI run it takes 9.5 to 9.8 CPU-minutes at tt and up to 13.3 at ff_cold, still over the budget. A larger step limit
    (40 ps) saved nothing, since the step is held by the truncation error, not by the limit.
    Trapezoidal integration took 6.8 CPU-minutes with 0.03 dB of difference at tt, but it is not used,
    because it was run at tt alone and the kit's devices are known to stop with "timestep too small"

@@ -60,15 +60,15 @@ Design runs outside sign-off, on the schematic (`make ron` and `make layer_cap`,
 | switch on-resistance (ohm) | 3.5 at tt, 5 at ss_hot | 3.29 | 4.93 | 3.81 | 2.65 | 2.63 |
 | layer node capacitance (pF) | 3.0 at tt | 2.99 | | | | |
 
-At tt the circulator works in both rotations with 4.54 to 4.74 dB of loss, 17.5 dB or more of
-isolation and S11 of -11.2 dB or better, close to the hand calculation in the Budgets section of
-"Carotor architecture" (4.2 dB, 18 dB and -12 dB). The reversed rotation gives the same figures within 0.02 dB, as it should, since the
-reversal only permutes equal loads. The slow corners miss. At ss_hot the loss reaches 5.35 dB, because
-the gate edges slow to 63 ps and the gap spreads. At ss_cold the loss is 6.6 to 7.3 dB and S11 -8.7 dB,
-and some even slot pulses come out short or go missing (see the failure notes). The gap between
-adjacent gate pulses spreads from 6.9 to 122 ps over corners, boundaries and samples, so it misses its
-15 ps floor at tt, ss_hot and ff_cold in the worst samples. ff_cold and sf_cold meet every S-parameter
-row.
+At tt the circulator works in both rotations with 4.54 to 4.74 dB of loss, 17.5 dB or more of isolation
+and S11 of -11.2 dB or better, close to the hand calculation in the Budgets section of "Carotor
+architecture" (4.2 dB, 18 dB and -12 dB). The reversed rotation gives the same figures within 0.02 dB,
+as it should, since the reversal only permutes equal loads. The slow corners miss. At ss_hot the loss
+reaches 5.35 dB, because the gate edges slow to 63 ps and the gap spreads. At ss_cold the loss is 6.6 to
+7.3 dB and S11 -8.7 dB, and some even slot pulses come out short or go missing (see the failure notes).
+The gap between adjacent gate pulses spreads from 6.9 to 122 ps over corners, boundaries and samples, so
+it misses its 15 ps floor at tt, ss_hot and ff_cold in the worst samples. ff_cold and sf_cold meet every
+S-parameter row.
 
 ## Pins
 
@@ -125,9 +125,9 @@ benches eight at a time on the 8 cores of this machine. Each deck prints ngspice
 | stability | under 0.1 | under 0.1 | 0.2 |
 | p1db | 9.5 | | 15 |
 
-All runs of that CI run took 307 CPU-minutes, and its sign-off step 44.5 minutes of wall time (2,670 s);
-the whole CI run took about 45 minutes. The S-parameter and gap runs miss their budgets, so they stand in
-`signoff/pending`. Loosening `reltol` from 1e-4 to 1e-3 halved the S-parameter run and moved no figure by
+All runs of that CI run took 307 CPU-minutes. Its sign-off step took 44.5 minutes of wall time (2,670 s),
+and the whole CI run about 45 minutes. The S-parameter and gap runs miss their budgets, so they stand in
+`signoff/pending`. Loosening `reltol` from 1e-4 to 1e-3 cut the S-parameter run from about 20 to about 8 CPU-minutes and moved no figure by
 more than 0.04 dB (sp_fwd_p1 at tt), and the gap run keeps its 5 ps step cap and 15 ns of settling
 because its figures move by up to 1.9 ps without them. The kit's PSP transistors cost about 12 us an
 evaluation and the circuit has about 660 of them, so fewer devices are the next lever.
