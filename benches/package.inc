@@ -33,6 +33,7 @@ Rbond3 bond3 pin3 0.5
 
 Xdut pin1 pin2 pin3 clkp clkn dir en vdd 0 carotor
 
-* The clock buffer's coupling capacitors start charged to about the inverters' trip point, which
-* the 20 kohm self-bias would otherwise take some 12 ns to reach from zero.
+* The clock buffer's coupling capacitors start charged to 0.46 VDD, near its self-bias point, which
+* the 20 kohm feedback would otherwise take some 12 ns to reach from zero. The bias settles at 0.50 to
+* 0.52 VDD (gap_fwd, schematic), so the inputs still drift for a few ns after start.
 .ic v(xdut.xclkbuf.gate_p)={0.46*vdd} v(xdut.xclkbuf.gate_n)={0.46*vdd}

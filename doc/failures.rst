@@ -51,7 +51,7 @@ Operating point of the whole circuit
    DC solution holds the clock buffer chain at mid-rail, and the counter's clocked stages then have many
    near-solutions. Every top-level bench now starts from zero with ``uic`` and a 2 ns supply ramp. The
    S-parameter, gap, power and compression benches also start the clock buffer's coupling capacitors at
-   its trip point (about 0.46 VDD), which the self-bias would otherwise reach only after about 12 ns. The
+   0.46 VDD, near its self-bias point, which the feedback would otherwise reach only after about 12 ns. The
    startup bench keeps the true power-up from zero.
 
 S-parameter run over its CPU budget
@@ -85,15 +85,17 @@ Start-up bench that could not fail
    start-up was seen, so a broken start-up read as a plain miss of the limit. Its check also read the
    interpolated points that ``linearize`` adds past the last simulated time of a paused run, and it
    looked for start-up only every 10 ns, so the ramp run went on long after start-up (7.0 CPU-minutes
-   at tt). Each run now stops with an error in those cases, reads only simulated points, and is
-   checked every 0.25 ns, which brought the bench to 4.1 to 5.2 CPU-minutes at the five corners. A
+   in startup at tt). Each run now stops with an error in those cases, reads only simulated points,
+   and is checked every 0.25 ns, which brought the bench to 4.7 to 5.3 CPU-minutes at the five corners
+   in the CI run of 2026-12-20 (commit 59ef1f8). A
    slot counts only when one pulse alone is high for 100 ps and is the next after the previous one,
    because a version that took any single high point counted a 34 ps glitch of the counter at tt.
 
 Power equal in both rotations
    The power bench printed 15.05 mW forward and reversed, to five digits, which raised the question of
    whether the second run reversed at all. The circuit is symmetric under the reversal, since the
-   multiplexers only permute equal loads, and the shortened bench now gives 14.989 and 14.993 mW. A
+   multiplexers only permute equal loads, and the shortened bench gives 14.989 and 14.993 mW in the CI
+   run of 2026-12-20 (commit 59ef1f8). A
    separate run with the gates saved showed G2_0 rising three slots after G1_0 forward and five slots
    after it reversed, so the reversal takes effect.
 
