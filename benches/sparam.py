@@ -11,6 +11,10 @@ TONES_MHZ = (30, 210, 390)
 WINDOW_S = 100e-9
 DATA_FILE = "ports.txt"
 COLUMNS = ("v(src1)", "v(src2)", "v(src3)", "v(out1)", "v(out2)", "v(out3)")
+GATE_FILE = "gates.txt"
+GATE_COLUMNS = tuple(f"v(xdut.g1_{layer})" for layer in range(8))
+GATE_LEVEL_V = 0.3
+SETTLE_S = 10e-9
 
 
 def next_port(port, direction):
@@ -44,6 +48,34 @@ def s_parameters(data, driven):
     return result
 
 
+def first_pulse(gates):
+    """Time at which the first gate rises through GATE_LEVEL_V, interpolated between samples."""
+    time = gates[:, 0]
+    earliest = None
+    for column in gates[:, 1:].T:
+        above = np.flatnonzero(column >= GATE_LEVEL_V)
+        if above.size == 0:
+            continue
+        index = above[0]
+        if index == 0:
+            raise MeasureError("a gate is high at the start of the record")
+        fraction = (GATE_LEVEL_V - column[index - 1]) / (column[index] - column[index - 1])
+        crossing = time[index - 1] + fraction * (time[index] - time[index - 1])
+        earliest = crossing if earliest is None else min(earliest, crossing)
+    if earliest is None:
+        raise MeasureError("no gate pulse in the record")
+    return earliest
+
+
+def check_window(gates, window_start):
+    """First gate pulse; the window must open at least SETTLE_S after it, so the layers have settled."""
+    first = first_pulse(gates)
+    if window_start - first < SETTLE_S:
+        raise MeasureError(f"window opens {(window_start - first) * 1e9:.2f} ns after the first gate pulse, "
+                           f"less than {SETTLE_S * 1e9:.0f} ns")
+    return first
+
+
 def figures(data, direction, driven):
     through = next_port(driven, direction)
     isolated = next_port(through, direction)
@@ -66,7 +98,10 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         data = read_ports(os.path.join(folder, DATA_FILE))
+        gates = read_columns(os.path.join(folder, GATE_FILE), GATE_COLUMNS)
+        first = check_window(gates, data[-1, 0] - WINDOW_S)
         lines = figures(data, argv[1], int(argv[2]))
+        lines.append(("first_pulse_ns", first * 1e9))
     except MeasureError as error:
         print(f"sparam: {error}", file=sys.stderr)
         return 1

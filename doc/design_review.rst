@@ -96,3 +96,93 @@ some corner, and *risk* where the margin was gone. A later reading of the plan a
      - Estimated series resistors (Rw_) for gate lines, port buses and layer columns, with a temperature
        coefficient, in every schematic bench. The gate line is drawn 2 um wide, 5 ohm at 27 C.
      - every ``sp`` and ``gap`` bench; the drawn values are pending with the layout
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was run one bench at a time at tt, ss_hot and ss_cold, and its measured Ron,
+gate edges, gap and node capacitance were fed to the same hand calculation as the plan. DR12 to DR17
+and DR23 come from that reading, and DR18 to DR22 from a second review of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR12
+     - The benches gave each clock leg 0.3 V of EMF behind 50 ohm, so the pins saw 0.15 V. At ss_cold the
+       buffer's third stage toggled once or twice in 3 ns and the counter stood still.
+     - blocking
+     - 0.6 V of EMF (0.3 V at each pin) in every bench, and a filtered supply for the clock buffer, which
+       must still toggle at 0.2 V a pin at every corner.
+     - ``sp`` and ``gap`` rows at ss_cold; ``clkbuf_tb`` at 0.2 V a pin at five corners
+   * - DR13
+     - 44 pF of decoupling on the 1 nH supply wire rings near 760 MHz. VDD swung from 0.95 to 1.23 V in the
+       first 6 ns at ss_cold.
+     - risk
+     - See DR21.
+     - the supply ripple printed by ``power``
+   * - DR14
+     - The README's typical figures came from an earlier circuit and said that the reversed rotation loses
+       0.9 dB more.
+     - false figures
+     - Every figure in the README comes from one whole CI run of the commit that it describes.
+     - the README's results table, named with its run
+   * - DR15
+     - The dead time around each slot (the gap plus the part of each edge below threshold) sets the loss:
+       42/37 ps edges and a 33 ps gap gave 4.95 dB at tt and 5.3 to 5.7 dB at ss_hot.
+     - blocking
+     - Falling edges of at most 30 ps and a gap of 15 to 22 ps at the slow corners.
+     - ``sp_fwd`` rows at every corner; the gap bench's edges and largest gap
+   * - DR16
+     - The power bench printed the same power in both rotations and nothing showed that the second run
+       turned round.
+     - false pass
+     - Each run prints the slot in which G2_0 is high (3 forward, 6 reversed).
+     - ``power``
+   * - DR17
+     - A full S-parameter run took about 20 CPU-minutes at tt and the whole CI 100 minutes on 8 cores.
+     - blocking
+     - See DR20.
+     - the CPU table in the README
+   * - DR18
+     - Driver power buys edges slowly: 20 ps edges on 190 um switches would need about 36 mW for all 24
+       drivers.
+     - blocking
+     - Driver power goes into the falling edge, and the rest of the ss_hot loss is closed by a short gap,
+       a supply that does not sag, and a switch width balanced against its gate charge.
+     - ``sp_fwd`` rows at ss_hot; the switch-width sweep in the failure notes
+   * - DR19
+     - Once the control logic holds the switches open after start, the first gate pulse can come after the
+       S-parameter window has opened.
+     - blocking
+     - Each ``sp`` bench prints the time of the first gate pulse and fails if its window opens less than
+       10 ns after it.
+     - ``first_pulse_ns`` of every ``sp`` bench
+   * - DR20
+     - Trimming devices alone cannot bring the S-parameter run to its budget.
+     - blocking
+     - A budget of 10 CPU-minutes a run, the step and tolerance shown to be no tighter than the figures
+       need, fewer devices, and no run over 25 CPU-minutes.
+     - the CPU table in the README (``make cputime``)
+   * - DR21
+     - 150 pF cannot both damp the supply and hold its ripple.
+     - risk
+     - About 400 pF: 120 pF beside the drivers and 275 pF behind about 2.2 ohm of rsil, for a Q of about 2.
+     - supply ripple row of ``power``, at most 30 mV peak to peak at tt
+   * - DR22
+     - The planned 160 um switch gives 3.9 ohm at tt and 5.9 ohm at ss_hot.
+     - risk
+     - The switch is sized from the measured Ron·W and re-balanced against its gate charge.
+     - ``make ron`` at every corner
+   * - DR23
+     - The RC gap delay spread 2.4 times over corners (33 ps at tt, 80 ps at ss_cold) and 2.5 times across
+       boundaries and mismatch samples at tt.
+     - blocking
+     - A delay that tracks what it must cover (about half the falling edge at 0.3 V) plus a small fixed
+       part, with fast falling edges.
+     - ``gap``, ``overlap`` and ``rev_gap`` rows over 8 samples; the gap bench's largest gap

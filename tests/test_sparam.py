@@ -42,6 +42,26 @@ def write(path, data):
         np.savetxt(handle, data, fmt="%.9e")
 
 
+def gate_record(firsts, stop=130e-9, step=10e-12):
+    """Port 1's eight gates, gate k pulsing every 2.5 ns from firsts[k] on, 1.2 V slot pulses with 30 ps edges."""
+    time = step * np.arange(int(round(stop / step)) + 1)
+    columns = []
+    for first in firsts:
+        if first is None:
+            columns.append(np.zeros_like(time))
+            continue
+        phase = np.where(time >= first - 30e-12, (time - first + 30e-12) % 2.5e-9, np.inf)
+        ramp = np.clip(phase / 30e-12, 0, 1) * np.clip((342.5e-12 - phase) / 30e-12, 0, 1)
+        columns.append(1.2 * ramp)
+    return np.column_stack([time] + columns)
+
+
+def write_gates(path, data):
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(sparam.GATE_COLUMNS) + "\n")
+        np.savetxt(handle, data, fmt="%.9e")
+
+
 def run(folder, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, SCRIPT, *arguments], env=environment, capture_output=True, text=True)
@@ -57,6 +77,7 @@ def test_known_answer(tmp_path):
     isolated = [0.12j] * 3
     reflected = [-0.25] * 3
     write(tmp_path / "ports.txt", circulator(1, reflected, through, isolated))
+    write_gates(tmp_path / "gates.txt", gate_record([5e-9 + 0.3125e-9 * k for k in range(8)]))
     result = run(tmp_path, "fwd", "1")
     assert result.returncode == 0, result.stderr
     values = parse(result.stdout)
@@ -65,6 +86,38 @@ def test_known_answer(tmp_path):
         assert values[f"iso_13_f{tone}_db"] == pytest.approx(-20 * np.log10(0.12), abs=0.01)
         assert values[f"s11_f{tone}_db"] == pytest.approx(20 * np.log10(0.25), abs=0.01)
     assert values["circ_f210_db"] == pytest.approx(20 * np.log10(5), abs=0.01)
+    # 0.3 V is a quarter of the way up a 30 ps edge that reaches 1.2 V at 5 ns
+    assert values["first_pulse_ns"] == pytest.approx(5.0 - 0.0225, abs=0.002)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_pulse_is_the_earliest_gate(order):
+    firsts = [7e-9, 3.4e-9, 6e-9, None, 9e-9, 4e-9, 8e-9, 5e-9][::order]
+    assert sparam.first_pulse(gate_record(firsts)) == pytest.approx(3.4e-9 - 22.5e-12, abs=1e-12)
+
+
+def test_window_too_early(tmp_path):
+    # window opens at 30 ns, first pulse at 21 ns: 9 ns of settling is too little
+    write(tmp_path / "ports.txt", circulator(1, [0.1] * 3, [0.8] * 3, [0.05] * 3))
+    write_gates(tmp_path / "gates.txt", gate_record([21e-9] * 8))
+    result = run(tmp_path, "fwd", "1")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    write_gates(tmp_path / "gates.txt", gate_record([19.9e-9] * 8))
+    assert run(tmp_path, "fwd", "1").returncode == 0
+
+
+def test_no_gate_pulse(tmp_path):
+    write(tmp_path / "ports.txt", circulator(1, [0.1] * 3, [0.8] * 3, [0.05] * 3))
+    write_gates(tmp_path / "gates.txt", gate_record([None] * 8))
+    assert run(tmp_path, "fwd", "1").returncode != 0
+
+
+def test_missing_gate_file(tmp_path):
+    write(tmp_path / "ports.txt", circulator(1, [0.1] * 3, [0.8] * 3, [0.05] * 3))
+    result = run(tmp_path, "fwd", "1")
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_tones_kept_apart():
