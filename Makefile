@@ -6,8 +6,12 @@ SP_BENCHES := sp_fwd_p1 sp_fwd_p2 sp_fwd_p3 sp_rev_p1 sp_rev_p2 sp_rev_p3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCKS := benches/blocks/blocks.toml
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/layout/sc_core.gds
+PEX := build/layout/sc_core_pex.spice
 
-.PHONY: setup test measure signoff sparam $(SP_BENCHES) ron layer_cap blocks cputime
+.PHONY: setup test measure signoff sparam $(SP_BENCHES) ron layer_cap blocks cputime gds pex
 
 test: measure signoff
 
@@ -18,8 +22,19 @@ setup:
 measure: setup
 	$(PYTHON) -m pytest -q tests
 
+# drawn core, and its netlist with the fingers of each switch merged
+gds: $(GDS)
+pex: $(PEX)
+
+$(GDS): layout/sc_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/sc_core.py $@
+
+$(PEX): $(GDS) circuit/sc_core.sp layout/pex.py
+	$(SIGNOFF) extract signoff/sc_core.toml sc_core
+	$(PYTHON) layout/pex.py build/extracted/sc_core.spice $@
+
 # every configuration in signoff/, whole
-signoff: setup
+signoff: setup $(PEX)
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -30,16 +45,17 @@ sparam: $(SP_BENCHES)
 	@head -n 2 build/signoff/carotor.sim.sp_fwd_p1/spec/table.md
 	@for bench in $(SP_BENCHES); do tail -n +3 build/signoff/carotor.sim.$$bench/spec/table.md; done
 
-$(SP_BENCHES): setup
+$(SP_BENCHES): setup $(PEX)
 	@mkdir -p build && $(SIGNOFF) sim signoff/carotor.toml $@ --corner tt > build/$@.tt.txt 2>&1 || { cat build/$@.tt.txt; exit 1; }
 
 # switch on-resistance at every corner
 ron:
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(BLOCKS) ron --corner $$corner | head -n 1; done
 
-# each layer node's whole capacitance at tt
-layer_cap:
-	@$(SIGNOFF) sim $(BLOCKS) layer_cap --corner tt | head -n 1
+# each layer node's whole capacitance at tt, schematic then extracted
+layer_cap: $(PEX)
+	@$(SIGNOFF) sim $(BLOCKS) layer_cap --corner tt --out build/layer_cap/schematic | head -n 1
+	@$(SIGNOFF) sim signoff/sc_core.toml layer_cap --corner tt --out build/layer_cap/extracted | head -n 1
 
 # every block testbench at tt
 blocks:

@@ -15,6 +15,29 @@ Switch too narrow for ss_hot
    ss_hot) and shrank each MIM part from 23.8 um to 23.2 um square, which keeps the layer node at 3.0 pF
    in ``make layer_cap``. The port node grew to about 1.23 pF with its pad, just over the 1.2 pF budget.
 
+Drawn core
+----------
+
+Contacts and via arrays in the first layout
+   The first GDS of ``layout/sc_core.py`` failed the kit's DRC with 60 Cnt.g errors and thousands of
+   V1.b1 to V4.b1 errors. The gate bar ended flush with the outer fingers, so the contacts centred on
+   them stuck out of GatPoly, and via arrays larger than three by three need 0.29 um between cuts, not
+   the 0.22 um of a single pair. The bar now runs 0.1 um past the outer fingers and every array uses
+   0.29 um.
+
+One transistor a finger after extraction
+   Magic gives each 5 um finger as its own transistor and keeps the shorted dummies: 1,140 PSP
+   instances for the core where the schematic has 24 (``signoff extract``, 2026-12-20). Each costs a
+   full device evaluation at every time point, which would roughly triple the S-parameter runs.
+   ``layout/pex.py`` merges fingers that share all four terminals into one device with ``ng`` and
+   summed junction areas, drops the shorted dummies and keeps every capacitor, and both
+   configurations simulate that netlist through the ``extracted`` key.
+
+Corner name not seen by a deck
+   The first core_sp deck chose its pulse edges from ``$SIGNOFF_CORNER``, which ngspice reads from the
+   environment, but ``signoff`` sets it only for scripts, so the deck found no corner. The deck now
+   reads the temperature and supply back from an operating point.
+
 Clock input buffer
 ------------------
 
