@@ -38,6 +38,21 @@ Corner name not seen by a deck
    environment, but ``signoff`` sets it only for scripts, so the deck found no corner. The deck now
    reads the temperature and supply back from an operating point.
 
+Port node over its budget after extraction
+   ``make layer_cap`` at tt (2026-12-20) gives 1.58 pF on an open port of the extracted core against
+   0.98 pF on the schematic, so with its 100 fF pad the port node is about 1.68 pF, over the 1.25 pF
+   budget. The layer nodes grow less, from 2.95 to 3.17 pF. Most of the extra is the side-wall
+   coupling between each switch's source and drain Metal1 strips and their via patches, about 29 to
+   37 fF a switch in the extracted netlist, which the transistor model does not hold. It is not fixed
+   yet. Shorter drain and source straps over the fingers would cut it.
+
+Loss at ss_cold set by the pulse gap
+   core_sp on the extracted core (``signoff run signoff/sc_core.toml``, 2026-12-20) gives 4.48 dB at
+   tt, 4.91 dB at ss_hot, 4.61 dB at ff_cold and 4.53 dB at sf_cold, but 6.07 dB at ss_cold, where the
+   slot pulses of nonoverlap_tb have 78 ps of gap at VDD/2 (61 ps at the gates). The same deck with a
+   39 ps pulse gap and the same edges gives 4.61 dB at ss_cold, so the miss comes from the pulse
+   generator's gap, not from the drawn core.
+
 Clock input buffer
 ------------------
 
