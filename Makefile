@@ -29,8 +29,11 @@ pex: $(PEX)
 $(GDS): layout/sc_core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/sc_core.py $@
 
-$(PEX): $(GDS) circuit/sc_core.sp layout/pex.py
-	$(SIGNOFF) extract signoff/sc_core.toml sc_core
+# signoff extract hands back the project's netlist once the configuration names one, so Magic's
+# own extraction is asked for through a copy of the configuration without it
+$(PEX): $(GDS) circuit/sc_core.sp layout/pex.py signoff/sc_core.toml
+	sed -e '/^extracted *=/d' -e '/^\[\[fault\]\]/,$$d' signoff/sc_core.toml > build/layout/magic.toml
+	$(SIGNOFF) extract build/layout/magic.toml sc_core
 	$(PYTHON) layout/pex.py build/extracted/sc_core.spice $@
 
 # every configuration in signoff/, whole

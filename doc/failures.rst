@@ -38,13 +38,16 @@ Corner name not seen by a deck
    environment, but ``signoff`` sets it only for scripts, so the deck found no corner. The deck now
    reads the temperature and supply back from an operating point.
 
-Port node over its budget after extraction
-   ``make layer_cap`` at tt (2026-12-20) gives 1.58 pF on an open port of the extracted core against
-   0.98 pF on the schematic, so with its 100 fF pad the port node is about 1.68 pF, over the 1.25 pF
-   budget. The layer nodes grow less, from 2.95 to 3.17 pF. Most of the extra is the side-wall
-   coupling between each switch's source and drain Metal1 strips and their via patches, about 29 to
-   37 fF a switch in the extracted netlist, which the transistor model does not hold. It is not fixed
-   yet. Shorter drain and source straps over the fingers would cut it.
+Merged netlist that lost pre_layout=0 and the finger count
+   The first ``layout/pex.py`` kept only the sizes, so the merged switches lost Magic's
+   ``pre_layout=0``, and the model added its own overlap estimate on top of the extracted wiring. Once
+   the configuration named the merged file, ``signoff extract`` handed that file back, and merging it
+   again wrote ``ng=1``. A single 190 um finger gives 2.82 ohm at tt against 3.29 ohm for 38 fingers
+   (an on-resistance run like ``make ron``, 2026-12-20).
+   Together they showed an open port of 1.58 pF at tt. The script now keeps every flag, sums ``ng``,
+   and ``make pex`` asks for Magic's own extraction through a copy of the configuration without
+   ``extracted``. ``make layer_cap`` at tt (2026-12-20) then gives 1.13 pF on an open port and 2.94 pF
+   on each layer node of the extracted core, against 0.98 and 2.95 pF on the schematic.
 
 Loss at ss_cold set by the pulse gap
    core_sp on the extracted core (``signoff run signoff/sc_core.toml``, 2026-12-20) gives 4.48 dB at

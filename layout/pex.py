@@ -9,6 +9,7 @@ import re
 import sys
 from collections import OrderedDict
 
+SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
 
@@ -64,12 +65,15 @@ def merge(text):
                 continue
             fields = parameters(words[6:])
             first, second = sorted((drain, source))
-            key = (first, gate, second, bulk, model, fields["l"])
+            # pre_layout=0 and any other flag must survive, or the model adds its own estimate of
+            # the overlap capacitance that the extraction already holds
+            kept = tuple((name, text) for name, text in fields.items() if name not in SUMMED)
+            key = (first, gate, second, bulk, model, kept)
             swap = drain != first
             group = devices.setdefault(key, {"w": 0.0, "ng": 0, "a1": 0.0, "a2": 0.0, "p1": 0.0, "p2": 0.0,
                                              "name": words[0]})
             group["w"] += value(fields["w"])
-            group["ng"] += 1
+            group["ng"] += int(fields.get("ng", "1"))
             near, far = ("as", "ad") if swap else ("ad", "as")
             near_p, far_p = ("ps", "pd") if swap else ("pd", "ps")
             group["a1"] += value(fields[near])
@@ -86,10 +90,12 @@ def merge(text):
     if not devices:
         raise NetlistError("no transistor found")
     out = list(header)
-    for (first, gate, second, bulk, model, length), group in devices.items():
+    for (first, gate, second, bulk, model, kept), group in devices.items():
+        flags = " ".join(f"{name}={text}" for name, text in kept)
         out.append(f"{group['name']} {first} {gate} {second} {bulk} {model} "
-                   f"w={group['w'] * 1e6:.4g}u l={length} ng={group['ng']} ad={group['a1'] * 1e12:.5g}p as={group['a2'] * 1e12:.5g}p "
-                   f"pd={group['p1'] * 1e6:.5g}u ps={group['p2'] * 1e6:.5g}u")
+                   f"w={group['w'] * 1e6:.4g}u ng={group['ng']} ad={group['a1'] * 1e12:.5g}p "
+                   f"as={group['a2'] * 1e12:.5g}p pd={group['p1'] * 1e6:.5g}u "
+                   f"ps={group['p2'] * 1e6:.5g}u {flags}")
     out.extend(others)
     out.extend(footer)
     return "\n".join(out) + "\n", len(devices)

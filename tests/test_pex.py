@@ -10,9 +10,9 @@ MAGIC = """* sc_core, extracted by Magic
 .subckt sc_core P1 G1 L1 VSS
 X0 l1 VSS cap_cmim l=23.2u w=23.2u
 X1 VSS VSS VSS VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=0.13u
-X2 l1 G1 P1 VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.85p ps=5.34u w=5u l=0.13u
+X2 l1 G1 P1 VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.85p ps=5.34u w=5u l=0.13u pre_layout=0
 X3 P1 G1 l1 VSS sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u
-+ w=5u l=0.13u
++ w=5u l=0.13u pre_layout=0
 X4 VSS VSS cap_cmim l=23.2u w=23.2u
 C0 P1 VSS 12.5f
 .ends
@@ -32,6 +32,9 @@ def test_fingers_merged_and_dummies_dropped():
     fields = dict(word.split("=") for word in transistors[0][6:])
     assert fields["w"] == "10u"
     assert fields["ng"] == "2"
+    assert fields["l"] == "0.13u"
+    # without pre_layout=0 the model would add its own overlap estimate to the extracted wiring
+    assert fields["pre_layout"] == "0"
     # X2 has l1 as drain, X3 as source, so each side gets one 0.95p and one 0.85p or 0.95p
     assert transistors[0][1] == "P1" and transistors[0][3] == "l1"
     assert pex.value(fields["ad"]) == pytest.approx(0.85e-12 + 0.95e-12)
@@ -48,4 +51,4 @@ def test_no_subcircuit():
 
 def test_unreadable_value():
     with pytest.raises(pex.NetlistError):
-        pex.merge(MAGIC.replace("w=5u l=0.13u\n", "w=five l=0.13u\n"))
+        pex.merge(MAGIC.replace("w=5u l=0.13u pre_layout=0\n", "w=five l=0.13u pre_layout=0\n"))
