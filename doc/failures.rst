@@ -49,12 +49,13 @@ Merged netlist that lost pre_layout=0 and the finger count
    ``extracted``. ``make layer_cap`` at tt (2026-12-20) then gives 1.13 pF on an open port and 2.94 pF
    on each layer node of the extracted core, against 0.98 and 2.95 pF on the schematic.
 
-Loss at ss_cold set by the pulse gap
-   core_sp on the extracted core (``signoff run signoff/sc_core.toml``, 2026-12-20) gives 4.48 dB at
-   tt, 4.91 dB at ss_hot, 4.61 dB at ff_cold and 4.53 dB at sf_cold, but 6.07 dB at ss_cold, where the
-   slot pulses of nonoverlap_tb have 78 ps of gap at VDD/2 (61 ps at the gates). The same deck with a
-   39 ps pulse gap and the same edges gives 4.61 dB at ss_cold, so the miss comes from the pulse
-   generator's gap, not from the drawn core.
+Loss at the slow corners set by the pulse gap
+   core_sp on the extracted core (``signoff run signoff/sc_core.toml``, 2026-12-20) gives 4.51 dB at
+   tt, 4.61 dB at ff_cold and 4.55 dB at sf_cold, but 5.08 dB at ss_hot and 6.61 dB at ss_cold. The
+   slot pulses of nonoverlap_tb have 47 ps of gap at VDD/2 at ss_hot and 78 ps at ss_cold (25 and
+   61 ps at the gates). With the same edges and the gap cut to 42 ps at ss_hot and 39 ps at ss_cold,
+   the same deck gives 4.88 and 4.70 dB, so the misses come from the pulse generator's gap rather
+   than from the drawn core.
 
 Clock input buffer
 ------------------
