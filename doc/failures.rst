@@ -15,6 +15,48 @@ Switch too narrow for ss_hot
    ss_hot) and shrank each MIM part from 23.8 um to 23.2 um square, which keeps the layer node at 3.0 pF
    in ``make layer_cap``. The port node grew to about 1.23 pF with its pad, just over the 1.2 pF budget.
 
+Drawn core
+----------
+
+Contacts and via arrays in the first layout
+   The first GDS of ``layout/sc_core.py`` failed the kit's DRC with 60 Cnt.g errors and thousands of
+   V1.b1 to V4.b1 errors. The gate bar ended flush with the outer fingers, so the contacts centred on
+   them stuck out of GatPoly, and via arrays larger than three by three need 0.29 um between cuts, not
+   the 0.22 um of a single pair. The bar now runs 0.1 um past the outer fingers and every array uses
+   0.29 um.
+
+One transistor a finger after extraction
+   Magic gives each 5 um finger as its own transistor and keeps the shorted dummies: 1,140 PSP
+   instances for the core where the schematic has 24 (``signoff extract``, 2026-12-20). Each costs a
+   full device evaluation at every time point, which would roughly triple the S-parameter runs.
+   ``layout/pex.py`` merges fingers that share all four terminals into one device with ``ng`` and
+   summed junction areas, drops the shorted dummies and keeps every capacitor, and both
+   configurations simulate that netlist through the ``extracted`` key.
+
+Corner name not seen by a deck
+   The first core_sp deck chose its pulse edges from ``$SIGNOFF_CORNER``, which ngspice reads from the
+   environment, but ``signoff`` sets it only for scripts, so the deck found no corner. The deck now
+   reads the temperature and supply back from an operating point.
+
+Merged netlist that lost pre_layout=0 and the finger count
+   The first ``layout/pex.py`` kept only the sizes, so the merged switches lost Magic's
+   ``pre_layout=0``, and the model added its own overlap estimate on top of the extracted wiring. Once
+   the configuration named the merged file, ``signoff extract`` handed that file back, and merging it
+   again wrote ``ng=1``. A single 190 um finger gives 2.82 ohm at tt against 3.29 ohm for 38 fingers
+   (an on-resistance run like ``make ron``, 2026-12-20).
+   Together they showed an open port of 1.58 pF at tt. The script now keeps every flag, sums ``ng``,
+   and ``make pex`` asks for Magic's own extraction through a copy of the configuration without
+   ``extracted``. ``make layer_cap`` at tt (2026-12-20) then gives 1.13 pF on an open port and 2.94 pF
+   on each layer node of the extracted core, against 0.98 and 2.95 pF on the schematic.
+
+Loss at the slow corners set by the pulse gap
+   core_sp on the extracted core (``signoff run signoff/sc_core.toml``, 2026-12-20) gives 4.51 dB at
+   tt, 4.61 dB at ff_cold and 4.55 dB at sf_cold, but 5.08 dB at ss_hot and 6.61 dB at ss_cold. The
+   slot pulses of nonoverlap_tb have 47 ps of gap at VDD/2 at ss_hot and 78 ps at ss_cold (25 and
+   61 ps at the gates). With the same edges and the gap cut to 42 ps at ss_hot and 39 ps at ss_cold,
+   the same deck gives 4.88 and 4.70 dB, so the misses come from the pulse generator's gap rather
+   than from the drawn core.
+
 Clock input buffer
 ------------------
 
