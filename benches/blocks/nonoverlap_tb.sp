@@ -66,106 +66,106 @@ Cw_pulse0 P0 0 50f
 Xdrv0_1 P0 D0_1 VDD 0 swdrv
 Rw_g0_1 D0_1 GM0 5
 Cw_g0_1 GM0 0 30f
-XMsw0_1 0 GM0 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw0_1 0 GM0 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv0_2 P0 D0_2 VDD 0 swdrv
 Rw_g0_2 D0_2 G0_2 5
 Cw_g0_2 G0_2 0 30f
-XMsw0_2 0 G0_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw0_2 0 G0_2 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv0_3 P0 D0_3 VDD 0 swdrv
 Rw_g0_3 D0_3 G0_3 5
 Cw_g0_3 G0_3 0 30f
-XMsw0_3 0 G0_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw0_3 0 G0_3 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Cw_pulse1 P1 0 50f
 Xdrv1_1 P1 D1_1 VDD 0 swdrv
 Rw_g1_1 D1_1 GM1 5
 Cw_g1_1 GM1 0 30f
-XMsw1_1 0 GM1 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw1_1 0 GM1 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv1_2 P1 D1_2 VDD 0 swdrv
 Rw_g1_2 D1_2 G1_2 5
 Cw_g1_2 G1_2 0 30f
-XMsw1_2 0 G1_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw1_2 0 G1_2 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv1_3 P1 D1_3 VDD 0 swdrv
 Rw_g1_3 D1_3 G1_3 5
 Cw_g1_3 G1_3 0 30f
-XMsw1_3 0 G1_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw1_3 0 G1_3 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Cw_pulse2 P2 0 50f
 Xdrv2_1 P2 D2_1 VDD 0 swdrv
 Rw_g2_1 D2_1 GM2 5
 Cw_g2_1 GM2 0 30f
-XMsw2_1 0 GM2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw2_1 0 GM2 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv2_2 P2 D2_2 VDD 0 swdrv
 Rw_g2_2 D2_2 G2_2 5
 Cw_g2_2 G2_2 0 30f
-XMsw2_2 0 G2_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw2_2 0 G2_2 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv2_3 P2 D2_3 VDD 0 swdrv
 Rw_g2_3 D2_3 G2_3 5
 Cw_g2_3 G2_3 0 30f
-XMsw2_3 0 G2_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw2_3 0 G2_3 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Cw_pulse3 P3 0 50f
 Xdrv3_1 P3 D3_1 VDD 0 swdrv
 Rw_g3_1 D3_1 GM3 5
 Cw_g3_1 GM3 0 30f
-XMsw3_1 0 GM3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw3_1 0 GM3 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv3_2 P3 D3_2 VDD 0 swdrv
 Rw_g3_2 D3_2 G3_2 5
 Cw_g3_2 G3_2 0 30f
-XMsw3_2 0 G3_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw3_2 0 G3_2 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv3_3 P3 D3_3 VDD 0 swdrv
 Rw_g3_3 D3_3 G3_3 5
 Cw_g3_3 G3_3 0 30f
-XMsw3_3 0 G3_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw3_3 0 G3_3 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Cw_pulse4 P4 0 50f
 Xdrv4_1 P4 D4_1 VDD 0 swdrv
 Rw_g4_1 D4_1 GM4 5
 Cw_g4_1 GM4 0 30f
-XMsw4_1 0 GM4 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw4_1 0 GM4 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv4_2 P4 D4_2 VDD 0 swdrv
 Rw_g4_2 D4_2 G4_2 5
 Cw_g4_2 G4_2 0 30f
-XMsw4_2 0 G4_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw4_2 0 G4_2 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv4_3 P4 D4_3 VDD 0 swdrv
 Rw_g4_3 D4_3 G4_3 5
 Cw_g4_3 G4_3 0 30f
-XMsw4_3 0 G4_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw4_3 0 G4_3 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Cw_pulse5 P5 0 50f
 Xdrv5_1 P5 D5_1 VDD 0 swdrv
 Rw_g5_1 D5_1 GM5 5
 Cw_g5_1 GM5 0 30f
-XMsw5_1 0 GM5 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw5_1 0 GM5 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv5_2 P5 D5_2 VDD 0 swdrv
 Rw_g5_2 D5_2 G5_2 5
 Cw_g5_2 G5_2 0 30f
-XMsw5_2 0 G5_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw5_2 0 G5_2 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv5_3 P5 D5_3 VDD 0 swdrv
 Rw_g5_3 D5_3 G5_3 5
 Cw_g5_3 G5_3 0 30f
-XMsw5_3 0 G5_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw5_3 0 G5_3 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Cw_pulse6 P6 0 50f
 Xdrv6_1 P6 D6_1 VDD 0 swdrv
 Rw_g6_1 D6_1 GM6 5
 Cw_g6_1 GM6 0 30f
-XMsw6_1 0 GM6 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw6_1 0 GM6 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv6_2 P6 D6_2 VDD 0 swdrv
 Rw_g6_2 D6_2 G6_2 5
 Cw_g6_2 G6_2 0 30f
-XMsw6_2 0 G6_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw6_2 0 G6_2 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv6_3 P6 D6_3 VDD 0 swdrv
 Rw_g6_3 D6_3 G6_3 5
 Cw_g6_3 G6_3 0 30f
-XMsw6_3 0 G6_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw6_3 0 G6_3 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Cw_pulse7 P7 0 50f
 Xdrv7_1 P7 D7_1 VDD 0 swdrv
 Rw_g7_1 D7_1 GM7 5
 Cw_g7_1 GM7 0 30f
-XMsw7_1 0 GM7 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw7_1 0 GM7 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv7_2 P7 D7_2 VDD 0 swdrv
 Rw_g7_2 D7_2 G7_2 5
 Cw_g7_2 G7_2 0 30f
-XMsw7_2 0 G7_2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw7_2 0 G7_2 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Xdrv7_3 P7 D7_3 VDD 0 swdrv
 Rw_g7_3 D7_3 G7_3 5
 Cw_g7_3 G7_3 0 30f
-XMsw7_3 0 G7_3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw7_3 0 G7_3 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-swdrv bench: one slot pulse into three drivers, each on a 160 um switch gate
+swdrv bench: one slot pulse into three drivers, each on a 190 um switch gate
 .include ../../circuit/swdrv.sp
 
 Vsupply VDD 0 {vdd}
@@ -20,13 +20,13 @@ Xload3 P D3 VDD 0 swdrv
 * gate lines and switches
 Rw_g D G 5
 Cw_g G 0 30f
-XMsw 0 G 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw 0 G 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Rw_g2 D2 G2 5
 Cw_g2 G2 0 30f
-XMsw2 0 G2 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw2 0 G2 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 Rw_g3 D3 G3 5
 Cw_g3 G3 0 30f
-XMsw3 0 G3 0 0 sg13_lv_nmos w=160u l=0.13u ng=40 ad=30.4p as=31.6p pd=175.2u ps=183.8u
+XMsw3 0 G3 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u
 
 .control
 set num_threads=1
