@@ -34,7 +34,7 @@ XMrev_p PHR DIRF S VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u
 * rise delay, EN low holds X high and so every P low
 * The rppd sits on the drain side of the pull-down. On the source side it would see only VDD less a
 * threshold, and the delay would follow the threshold over corners.
-XRdel X XR VSS rppd w=1u l=4.7u ; about 1.3 kohm on the threshold gate's input, sets the gap
+XRdel X XR VSS rppd w=1u l=5.3u ; about 1.4 kohm on the threshold gate's input, sets the gap
 XMen_ns XR S XE VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; wide, so the rppd dominates the fall of X
 XMen_ne XE EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMen_ps X S VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; rise of X, the undelayed edge
