@@ -150,3 +150,48 @@ Short even pulses at ss_cold
    and regular (periods of 305 to 322 ps), so the fault lies in the counter or its output buffers at
    ss_cold rather than in the clock buffer. It is a likely part of the ss_cold loss (7.3 dB at 210 MHz
    in sp_fwd_p1). It is not fixed yet.
+
+Slot delay in the source of the pull-down
+   In an early cut of the sliced generator the delay rppd sat between the NAND's input NMOS and the EN
+   NMOS. The input NMOS then worked as a source follower, the rppd saw only VDD less a threshold, and
+   4 um more rppd (about 1 kohm) moved the gap at tt by 60 ps (nonoverlap_tb, schematic,
+   2026-12-20). The rppd now sits between X and the drain of the input NMOS, where it sees nearly the
+   whole swing.
+
+Slot delay in a ratioed stage
+   Another early cut put the rppd in the drain of an inverter's PMOS, fed by a slow NAND. The NMOS held
+   B low until its input fell below threshold, so the delay was a fight between the two devices. 3 um
+   more PMOS width moved the gap at tt by 25 ps and at ss_cold by 44 ps (nonoverlap_tb, schematic,
+   2026-12-20). The fall of X is now set by the rppd alone, and a balanced inverter reads it.
+
+Rotation through the AND stack
+   With a plain two-high NAND, the input that starts a slot sits at the top of the stack in one rotation
+   and at the bottom in the other, and the gaps differed by 5.5 ps at tt and 14 ps at ss_hot between the
+   rotations (nonoverlap_tb, schematic, 2026-12-20). The AND now has crossed stacks, as the first cut
+   had, and both rotations agree within 0.1 ps.
+
+Unbalanced gates on the two paths
+   The edge that starts a slot and the edge that ends the previous one pass four gates each, about
+   200 ps at tt. With the AND's PMOS at 3 um and its output NMOS at 6 um the end path was the slower,
+   and even with 2.6 kohm of rppd the gap at tt was -12 ps. The AND's PMOS is now 6 um and its output
+   stage 10/16 um, so that each gate rises and falls in about the same time and the rppd sets the gap.
+   With the rppd cut to 0.5 um the pulse nets then gave -7 ps at tt and -8 ps at ss_cold
+   (nonoverlap_tb, schematic, 2026-12-20).
+
+Gap spread under mismatch in the sliced generator
+   Each slot's gap is the difference of the two 200 ps paths, so about 1 % of mismatch on each moves it
+   by 3 ps. In nonoverlap_tb at tt (schematic, 2026-12-20, 4 samples, rppd 4.7 um) the least gap was
+   7.7 to 13.0 ps and the largest 20.9 to 27.6 ps, and one sample's slots ranged from 9 to 27 ps at the
+   pulse nets. The largest single term was the rise of X through the 3 um PMOS from the slow S of the
+   multiplexer (54 to 60 ps over the slices of that sample), followed by the skew of the phases
+   themselves. A wider rppd changed nothing, and a multiplexer and NAND 1.5 to 2 times wider changed
+   the spread by about 1 ps. Shorter paths with faster gates are the cure, and they cost power on the
+   P nets.
+
+Driver power on the falling edge
+   The output NMOS is now 76 um against an 80 um PMOS, with a 60 um PMOS in the third stage so that the
+   gate's fall starts fast. In swdrv_tb (190 um switch, schematic, 2026-12-20) the 24 drivers take
+   13.0 mW at tt, and the gate falls in 23, 34 and 30 ps and rises in 44, 63 and 57 ps at tt, ss_hot
+   and ss_cold. A 130 um PMOS brought the rise at ss_hot to 48 ps for 16.1 mW, and a 100 um NMOS the
+   fall to 31 ps for 16.6 mW, so falls of 30 ps and rises of 40 ps at ss_hot do not fit in 13 mW with
+   four tapered inverters.
