@@ -45,31 +45,32 @@ Bseed 0 node I = 1m*max(0, min(1, ({t_release} - time)/20p))*({level}*v(vdd) - v
 
 * The inner nodes get the levels that hold Q<k> while CK is high (X<k>C = Q<k>, Y<k>C = !Q<k>, and
 * the complements on the T rail), since CK rests high at full supply. Right after the ramp CK is
-* still low, because the clock buffer's self-bias lags the supply, so the hold pairs keep Q<k>.
+* still low, because the clock buffer's self-bias lags the supply, so both Y are precharged and the
+* output latches keep Q<k>.
 Xseed_q0 xdut.xjohnson.q0 vdd seed level={q0}
 Xseed_qb0 xdut.xjohnson.qb0 vdd seed level={1 - q0}
 Xseed_x0c xdut.xjohnson.x0c vdd seed level={q0}
 Xseed_x0t xdut.xjohnson.x0t vdd seed level={1 - q0}
-Xseed_y0c xdut.xjohnson.y0c vdd seed level={1 - q0}
-Xseed_y0t xdut.xjohnson.y0t vdd seed level={q0}
+Xseed_y0c xdut.xjohnson.xff0.yc vdd seed level={1 - q0}
+Xseed_y0t xdut.xjohnson.xff0.yt vdd seed level={q0}
 Xseed_q1 xdut.xjohnson.q1 vdd seed level={q1}
 Xseed_qb1 xdut.xjohnson.qb1 vdd seed level={1 - q1}
 Xseed_x1c xdut.xjohnson.x1c vdd seed level={q1}
 Xseed_x1t xdut.xjohnson.x1t vdd seed level={1 - q1}
-Xseed_y1c xdut.xjohnson.y1c vdd seed level={1 - q1}
-Xseed_y1t xdut.xjohnson.y1t vdd seed level={q1}
+Xseed_y1c xdut.xjohnson.xff1.yc vdd seed level={1 - q1}
+Xseed_y1t xdut.xjohnson.xff1.yt vdd seed level={q1}
 Xseed_q2 xdut.xjohnson.q2 vdd seed level={q2}
 Xseed_qb2 xdut.xjohnson.qb2 vdd seed level={1 - q2}
 Xseed_x2c xdut.xjohnson.x2c vdd seed level={q2}
 Xseed_x2t xdut.xjohnson.x2t vdd seed level={1 - q2}
-Xseed_y2c xdut.xjohnson.y2c vdd seed level={1 - q2}
-Xseed_y2t xdut.xjohnson.y2t vdd seed level={q2}
+Xseed_y2c xdut.xjohnson.xff2.yc vdd seed level={1 - q2}
+Xseed_y2t xdut.xjohnson.xff2.yt vdd seed level={q2}
 Xseed_q3 xdut.xjohnson.q3 vdd seed level={q3}
 Xseed_qb3 xdut.xjohnson.qb3 vdd seed level={1 - q3}
 Xseed_x3c xdut.xjohnson.x3c vdd seed level={q3}
 Xseed_x3t xdut.xjohnson.x3t vdd seed level={1 - q3}
-Xseed_y3c xdut.xjohnson.y3c vdd seed level={1 - q3}
-Xseed_y3t xdut.xjohnson.y3t vdd seed level={q3}
+Xseed_y3c xdut.xjohnson.xff3.yc vdd seed level={1 - q3}
+Xseed_y3t xdut.xjohnson.xff3.yt vdd seed level={q3}
 
 .control
 set num_threads=1

@@ -23,42 +23,55 @@ Cw_ckb ckb 0 30f ; 200 um
 .control
 set num_threads=1
 save v(ck) v(ckb) v(vdd) i(vdd)
-tran 0.25p 37.5n 0 1p
 
-* The coupling bias takes tens of ns to settle at small input, so 100 periods go by before
-* the 20 whole periods that are measured on a uniform grid.
-linearize v(ck) v(ckb) v(vdd) i(vdd)
-let step = 0.25e-12
-let first = 125000
-let last = 149999
-let edges = 20
-let supply = v(vdd)[0]
-let ck_win = v(ck)[first,last]
-let ckb_win = v(ckb)[first,last]
-let slope = deriv(v(ck))
-let slope_win = slope[first,last]
+* 0.2 V a pin is the margin case that must still toggle at every corner, 0.3 and 0.6 V the
+* specified range. The coupling bias takes tens of ns to settle at small input, so 100 periods go by
+* before the 20 whole periods that are measured on a uniform grid.
+foreach level 200mv 300mv 600mv
+  if $level eq 200mv
+    alterparam pin_peak = 0.2
+  end
+  if $level eq 300mv
+    alterparam pin_peak = 0.3
+  end
+  if $level eq 600mv
+    alterparam pin_peak = 0.6
+  end
+  reset
+  tran 0.25p 37.5n 0 1p
+  linearize v(ck) v(ckb) v(vdd) i(vdd)
+  let step = 0.25e-12
+  let first = 125000
+  let last = 149999
+  let edges = 20
+  let supply = v(vdd)[0]
+  let ck_win = v(ck)[first,last]
+  let ckb_win = v(ckb)[first,last]
+  let slope = deriv(v(ck))
+  let slope_win = slope[first,last]
 
-* duty at half supply, and the rising crossings, which must be one a period
-let high = ck_win gt 0.5 * supply
-let count = length(high)
-let ck_cycles = (count - 1) * mean(high[1,count-1] gt high[0,count-2])
-let ck_duty_pct = 100 * mean(high)
-let ckb_duty_pct = 100 * mean(ckb_win gt 0.5 * supply)
-let power_mw = -1e3 * supply * mean(i(vdd)[first,last])
-print ck_cycles
-print ck_duty_pct
-print ckb_duty_pct
-print power_mw
+  * duty at half supply, and the rising crossings, which must be one a period
+  let high = ck_win gt 0.5 * supply
+  let count = length(high)
+  let ck_cycles_$level = (count - 1) * mean(high[1,count-1] gt high[0,count-2])
+  let ck_duty_pct_$level = 100 * mean(high)
+  let ckb_duty_pct_$level = 100 * mean(ckb_win gt 0.5 * supply)
+  let power_mw_$level = -1e3 * supply * mean(i(vdd)[first,last])
+  print ck_cycles_$level
+  print ck_duty_pct_$level
+  print ckb_duty_pct_$level
+  print power_mw_$level
 
-* 20-80 % edges, time inside the band split by the sign of the slope
-if abs(ck_cycles - edges) lt 0.5
-  let band = (ck_win gt 0.2 * supply) and (ck_win lt 0.8 * supply)
-  let ck_rise_ps = 1e12 * step * count * mean(band and (slope_win gt 0)) / edges
-  let ck_fall_ps = 1e12 * step * count * mean(band and (slope_win lt 0)) / edges
-  print ck_rise_ps
-  print ck_fall_ps
-else
-  echo "CK does not make one clean edge a period; no edge figures"
+  * 20-80 % edges, time inside the band split by the sign of the slope
+  if abs(ck_cycles_$level - edges) lt 0.5
+    let band = (ck_win gt 0.2 * supply) and (ck_win lt 0.8 * supply)
+    let ck_rise_ps_$level = 1e12 * step * count * mean(band and (slope_win gt 0)) / edges
+    let ck_fall_ps_$level = 1e12 * step * count * mean(band and (slope_win lt 0)) / edges
+    print ck_rise_ps_$level
+    print ck_fall_ps_$level
+  else
+    echo "CK does not make one clean edge a period at $level a pin; no edge figures"
+  end
 end
 .endc
 .end

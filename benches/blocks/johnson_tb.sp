@@ -47,7 +47,7 @@ Cw_pulse6 p6 0 50f
 Cw_pulse7 p7 0 50f
 
 * Seeds: 1 mS into each storage node, toward the seeded level, fading to nothing over 20 ps at trel.
-* The clock is low meanwhile, so only the weak hold pairs resist.
+* The clock is low meanwhile, so only the output latches resist.
 Bseed_q0 0 xdut.q0 I = 1m*max(0, min(1, ({trel} + 20p - time)/20p))*({s0}*{vdd} - v(xdut.q0))
 Bseed_qb0 0 xdut.qb0 I = 1m*max(0, min(1, ({trel} + 20p - time)/20p))*((1 - {s0})*{vdd} - v(xdut.qb0))
 Bseed_q1 0 xdut.q1 I = 1m*max(0, min(1, ({trel} + 20p - time)/20p))*({s1}*{vdd} - v(xdut.q1))
@@ -103,10 +103,24 @@ foreach period 312.5e-12 250e-12
     let k = k + 1
   end
   set good_steps = "$&good"
+
+  * Every phase rises exactly once in 8 clocks, so 32 rising crossings in all over the 32 clocks.
+  * A glitch across half supply adds crossings even where the sampled states are right.
+  let i_first = floor(t_sample/step + 0.5)
+  let i_last = floor((t_sample + 32*$period)/step + 0.5)
+  let rises = 0
+  foreach phase ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+    let high = v($phase)[i_first,i_last] gt half
+    let n = length(high)
+    let rises = rises + (n - 1)*mean(high[1,n-1] gt high[0,n-2])
+  end
+  set phase_rises = "$&rises"
   setplot $tran_plot
   if $period > 300e-12
     let correct_3g2 = $good_steps
+    let phase_rises_3g2 = $phase_rises
     print correct_3g2
+    print phase_rises_3g2
     let t_end = t_window + 32*$period
     meas tran counter_amps avg i(vcounter) from=$&t_window to=$&t_end
     let power_mw = -1e3*supply*counter_amps
@@ -153,7 +167,9 @@ foreach period 312.5e-12 250e-12
     print ph_fall_ps
   else
     let correct_4g0 = $good_steps
+    let phase_rises_4g0 = $phase_rises
     print correct_4g0
+    print phase_rises_4g0
   end
 end
 
