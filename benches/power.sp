@@ -18,8 +18,10 @@ Vquiet3 src3 0 0
 set num_threads=1
 save i(vsupply) v(supply) v(vdd) v(xdut.g1_0) v(xdut.g2_0)
 
-foreach rotation fwd rev
-  if $rotation eq rev
+foreach reversed 0 1
+  set rotation = fwd
+  if $reversed eq 1
+    set rotation = rev
     alter vdir dc = $&supply_volts
   end
   tran 7p 12.5n uic

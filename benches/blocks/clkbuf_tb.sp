@@ -27,15 +27,14 @@ save v(ck) v(ckb) v(vdd) i(vdd)
 * 0.2 V a pin is the margin case that must still toggle at every corner, 0.3 and 0.6 V the
 * specified range. The coupling bias takes tens of ns to settle at small input, so 100 periods go by
 * before the 20 whole periods that are measured on a uniform grid.
-foreach level 200mv 300mv 600mv
-  if $level eq 200mv
-    alterparam pin_peak = 0.2
+foreach peak 0.2 0.3 0.6
+  alterparam pin_peak = $peak
+  set level = 200mv
+  if $peak gt 0.25
+    set level = 300mv
   end
-  if $level eq 300mv
-    alterparam pin_peak = 0.3
-  end
-  if $level eq 600mv
-    alterparam pin_peak = 0.6
+  if $peak gt 0.45
+    set level = 600mv
   end
   reset
   tran 0.25p 37.5n 0 1p
