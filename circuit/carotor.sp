@@ -111,7 +111,8 @@ Cw_pad3 P3 VSS 100f ; pad
 
 * supply decoupling
 * The 1 nH supply wire rings with any plain capacitor, so most of the decoupling sits behind a
-* damping resistor (supply Q about 2). Gate capacitance is 0.635 pF per 10 x 5 um finger at 1.2 V (kit, tt).
+* damping resistor (supply Q about 2). The kit's gate capacitance is 0.635 pF per 10 x 5 um finger
+* at 1.2 V and tt.
 XMdec VSS VDD VSS VSS sg13_lv_nmos w=10u l=5u ng=1 m=189 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 120 pF beside the drivers, carries each slot's burst
 XRdamp VDD VDD_DAMP VSS rsil w=20u l=5u ; 2.2 ohm, damps the wire against the bank below
 XMdec_damp VSS VDD_DAMP VSS VSS sg13_lv_nmos w=10u l=5u ng=1 m=433 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 275 pF

@@ -6,9 +6,10 @@ XRterm INP INN VSS rppd w=30u l=11.27u ; 100 ohm; 30 um wide for 8.5 mA rms at 0
 
 * filtered supply of stages 1 to 4
 * The drivers draw each slot's charge from VDD, and the self-biased stages would turn that ripple into
-* duty error, so they run from their own RC-filtered rail (corner near 130 MHz).
-XRflt VDD VDDF VSS rppd w=20u l=2u ; 30 ohm, about 40 mV of drop at stage 1's bias current
-XMflt VSS VDDF VSS VSS sg13_lv_nmos w=10u l=5u ng=1 m=63 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 40 pF of gate, 0.635 pF per finger
+* duty error, so they run from their own RC-filtered rail. Stages 5 and 6 carry the CK load and stay
+* on VDD.
+XRflt VDD VDDF VSS rppd w=20u l=2u ; 30 ohm, corner near 130 MHz with the bank below, well under fs
+XMflt VSS VDDF VSS VSS sg13_lv_nmos w=10u l=5u ng=1 m=63 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 40 pF of gate, 0.635 pF per finger at tt
 
 * coupling and self-bias
 XCc_p INP GATE_P cap_cmim w=24u l=24u ; 0.87 pF, passes 93 % of the pin swing to the first gate with its Miller part

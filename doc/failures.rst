@@ -149,4 +149,49 @@ Short even pulses at ss_cold
    the odd ones. The counter's Q nodes cross VDD/2 and return within one clock, while CK is full swing
    and regular (periods of 305 to 322 ps), so the fault lies in the counter or its output buffers at
    ss_cold rather than in the clock buffer. It is a likely part of the ss_cold loss (7.3 dB at 210 MHz
-   in sp_fwd_p1). It is not fixed yet.
+   in sp_fwd_p1). The cause and the fix are under Johnson counter below.
+
+Johnson counter
+---------------
+
+Q dips in the TSPC output stage
+   Each flip-flop pulled Q down through CK and its own Y node in series. Y is precharged high while
+   CK is low, so when CK rose on a flip-flop whose Q had to stay high, both devices conducted until Y
+   had fallen, and Q dipped on every clock. In the johnson_tb circuit at ss_cold (a hand run at
+   3.2 GHz on 2026-12-20, schematic) a held-high Q fell to 0.72 V of 1.08 V. In the whole circuit the
+   dip crossed VDD/2 and gave the short even pulses. Q is now pulled down through CK and XT, the other
+   rail's input node. XT is high at the clock edge only when Q is to fall, and while CK is high it can
+   only fall. The same hand run at 4 GHz then gives 1.03 V as the lowest held-high Q. johnson_tb now
+   also counts the phases' rising edges (32 in 32 clocks), so a glitch across VDD/2 fails it.
+
+NAND latch too slow at ss_cold
+   A NAND latch set by the two precharged Y nodes also removes the dip, but at ss_cold Q rose about
+   120 ps after CK and QB fell a stage later. The next flip-flop's input node can rise only while CK
+   is low, and it missed every second clock (correct_3g2 = 16 of 32 in johnson_tb at ss_cold). It is
+   not used.
+
+Third device in the pull-down
+   XT as a third device under CK and Y put 1.5 um more gate on each X node, whose rise must finish in
+   half a period, and the counter lost clocks at 4 GHz at ss_cold (hand run). Y is not needed in the
+   pull-down once XT is there, so the stack is CK and XT only.
+
+Skew of the shorter output buffers
+   The output buffers are now three stages from the opposite rail with one cross-coupled pair, 64
+   devices in place of 96, and the counter has 160 devices in place of 192. With the pair at 0.6 of
+   stage 2 the rising phase led its falling complement by up to 10.2 ps (skew_ps in johnson_tb at
+   ss_cold), which would come straight off every gap. With the pair as strong as stage 2 the skew is
+   2.3 ps.
+
+Edge read across two edges
+   johnson_tb searched both crossings of PH0's falling edge from the start of its window, so at tt
+   the 20 % crossing came from an earlier edge than the 80 % one and ph_fall_ps read -2459 ps. Each
+   second crossing is now searched from the first.
+
+Supply
+------
+
+Decoupling smaller than its comment
+   The single bank was written as 2800 um2 of gate and about 44 pF, but the kit's sg13_lv_nmos gives
+   0.635 pF for a 10 x 5 um finger at 1.2 V (12.7 fF/um2, a hand AC run at tt), so it was about 36 pF.
+   The new banks (120 pF beside the drivers, 275 pF behind 2.2 ohm of rsil) are sized from that
+   figure. The power bench at tt gives 10.2 mV of ripple with them.

@@ -158,9 +158,9 @@ foreach period 312.5e-12 250e-12
     let low_level = 0.2*supply
     let high_level = 0.8*supply
     meas tran rise_lo when v(ph0)=$&low_level rise=1 from=$&t_window
-    meas tran rise_hi when v(ph0)=$&high_level rise=1 from=$&t_window
+    meas tran rise_hi when v(ph0)=$&high_level rise=1 from=$&rise_lo
     meas tran fall_hi when v(ph0)=$&high_level fall=1 from=$&t_window
-    meas tran fall_lo when v(ph0)=$&low_level fall=1 from=$&t_window
+    meas tran fall_lo when v(ph0)=$&low_level fall=1 from=$&fall_hi
     let ph_rise_ps = 1e12*(rise_hi - rise_lo)
     let ph_fall_ps = 1e12*(fall_lo - fall_hi)
     print ph_rise_ps
