@@ -45,8 +45,7 @@ Bseed 0 node I = 1m*max(0, min(1, ({t_release} - time)/20p))*({level}*v(vdd) - v
 
 * The inner nodes get the levels that hold Q<k> while CK is high (X<k>C = Q<k>, Y<k>C = !Q<k>, and
 * the complements on the T rail), since CK rests high at full supply. Right after the ramp CK is
-* still low, because the clock buffer's self-bias lags the supply, so both Y are precharged and the
-* output latches keep Q<k>.
+* still low, because the clock buffer's self-bias lags the supply, so the hold pairs keep Q<k>.
 Xseed_q0 xdut.xjohnson.q0 vdd seed level={q0}
 Xseed_qb0 xdut.xjohnson.qb0 vdd seed level={1 - q0}
 Xseed_x0c xdut.xjohnson.x0c vdd seed level={q0}

@@ -47,7 +47,7 @@ Cw_pulse6 p6 0 50f
 Cw_pulse7 p7 0 50f
 
 * Seeds: 1 mS into each storage node, toward the seeded level, fading to nothing over 20 ps at trel.
-* The clock is low meanwhile, so only the output latches resist.
+* The clock is low meanwhile, so only the weak hold pairs resist.
 Bseed_q0 0 xdut.q0 I = 1m*max(0, min(1, ({trel} + 20p - time)/20p))*({s0}*{vdd} - v(xdut.q0))
 Bseed_qb0 0 xdut.qb0 I = 1m*max(0, min(1, ({trel} + 20p - time)/20p))*((1 - {s0})*{vdd} - v(xdut.qb0))
 Bseed_q1 0 xdut.q1 I = 1m*max(0, min(1, ({trel} + 20p - time)/20p))*({s1}*{vdd} - v(xdut.q1))
