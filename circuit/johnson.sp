@@ -95,4 +95,21 @@ Xff2 X2C X2T CK Q2 QB2 PH2 PH6 VDD VSS johnson_stage
 Xin3 QB2 Q2 CK X3C X3T VDD VSS johnson_input
 Xff3 X3C X3T CK Q3 QB3 PH3 PH7 VDD VSS johnson_stage
 
+* load balance
+* Flip-flop 2's input loads QB0 and QB2 with 3.1 um of gate and the other storage nodes with less.
+* The buffers after a more heavily loaded node switch later, so every node is topped up to 3.1 um,
+* half NMOS and half PMOS, to keep the eight phases evenly spaced.
+XMload_nq0 VSS Q0 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMload_pq0 VDD Q0 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMload_nq1 VSS Q1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMload_pq1 VDD Q1 VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XMload_nqb1 VSS QB1 VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
+XMload_pqb1 VDD QB1 VDD VDD sg13_lv_pmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
+XMload_nq2 VSS Q2 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMload_pq2 VDD Q2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMload_nq3 VSS Q3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+XMload_pq3 VDD Q3 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+XMload_nqb3 VSS QB3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+XMload_pqb3 VDD QB3 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+
 .ends johnson

@@ -27,14 +27,15 @@ save v(ck) v(ckb) v(vdd) i(vdd)
 * 0.2 V a pin is the margin case that must still toggle at every corner, 0.3 and 0.6 V the
 * specified range. The coupling bias takes tens of ns to settle at small input, so 100 periods go by
 * before the 20 whole periods that are measured on a uniform grid.
+* The figure tags start with a letter, because ngspice stores a value such as 200mv as a number.
 foreach peak 0.2 0.3 0.6
   alterparam pin_peak = $peak
-  set level = 200mv
+  set tag = at200mv
   if $peak gt 0.25
-    set level = 300mv
+    set tag = at300mv
   end
   if $peak gt 0.45
-    set level = 600mv
+    set tag = at600mv
   end
   reset
   tran 0.25p 37.5n 0 1p
@@ -52,24 +53,24 @@ foreach peak 0.2 0.3 0.6
   * duty at half supply, and the rising crossings, which must be one a period
   let high = ck_win gt 0.5 * supply
   let count = length(high)
-  let ck_cycles_$level = (count - 1) * mean(high[1,count-1] gt high[0,count-2])
-  let ck_duty_pct_$level = 100 * mean(high)
-  let ckb_duty_pct_$level = 100 * mean(ckb_win gt 0.5 * supply)
-  let power_mw_$level = -1e3 * supply * mean(i(vdd)[first,last])
-  print ck_cycles_$level
-  print ck_duty_pct_$level
-  print ckb_duty_pct_$level
-  print power_mw_$level
+  let ck_cycles_$tag = (count - 1) * mean(high[1,count-1] gt high[0,count-2])
+  let ck_duty_pct_$tag = 100 * mean(high)
+  let ckb_duty_pct_$tag = 100 * mean(ckb_win gt 0.5 * supply)
+  let power_mw_$tag = -1e3 * supply * mean(i(vdd)[first,last])
+  print ck_cycles_$tag
+  print ck_duty_pct_$tag
+  print ckb_duty_pct_$tag
+  print power_mw_$tag
 
   * 20-80 % edges, time inside the band split by the sign of the slope
-  if abs(ck_cycles_$level - edges) lt 0.5
+  if abs(ck_cycles_$tag - edges) lt 0.5
     let band = (ck_win gt 0.2 * supply) and (ck_win lt 0.8 * supply)
-    let ck_rise_ps_$level = 1e12 * step * count * mean(band and (slope_win gt 0)) / edges
-    let ck_fall_ps_$level = 1e12 * step * count * mean(band and (slope_win lt 0)) / edges
-    print ck_rise_ps_$level
-    print ck_fall_ps_$level
+    let ck_rise_ps_$tag = 1e12 * step * count * mean(band and (slope_win gt 0)) / edges
+    let ck_fall_ps_$tag = 1e12 * step * count * mean(band and (slope_win lt 0)) / edges
+    print ck_rise_ps_$tag
+    print ck_fall_ps_$tag
   else
-    echo "CK does not make one clean edge a period at $level a pin; no edge figures"
+    echo "CK does not make one clean edge a period at $tag a pin; no edge figures"
   end
 end
 .endc
