@@ -3,11 +3,11 @@
 * input stage of a flip-flop, one rail for D and one for its complement
 .subckt johnson_input DC DT CK XC XT VDD VSS
 XMin_nc XC DC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; X falls any time, no hurry
-XMin_pc XPC DC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; X rises only while CK is low: half a period at ss
-XMck_pc XC CK XPC VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMin_pc XPC DC VDD VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u ; X rises only while CK is low: half a period at ss
+XMck_pc XC CK XPC VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
 XMin_nt XT DT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMin_pt XPT DT VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMck_pt XT CK XPT VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMin_pt XPT DT VDD VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
+XMck_pt XT CK XPT VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
 .ends johnson_input
 
 * evaluation, output and buffers of a flip-flop, both rails (PH follows Q, PHB follows QB)
@@ -26,10 +26,10 @@ XMev_xt YNT XT VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1
 * until YC has fallen, since YC is still precharged then. XT is high at the edge only when Q is to
 * fall, and while CK is high it can only fall.
 XMout_pc Q YC VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; rise follows Y
-XMout_kc Q CK ZC VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 1 um pair sets the 4 GHz margin at ss
+XMout_kc Q CK ZC VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u ; wider than XT's device, so Q falls in time for the next input at 4 GHz at ss
 XMout_xc ZC XT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; adds 1 um to X, which still rises within half a period
 XMout_pt QB YT VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMout_kt QB CK ZT VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMout_kt QB CK ZT VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
 XMout_xt ZT XC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * hold while CK is low or stopped
@@ -77,18 +77,18 @@ Xff1 X1C X1T CK Q1 QB1 PH1 PH5 VDD VSS johnson_stage
 XMin_n2c X2C QB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; same as a plain input
 XMside_na2c X2C QB0 XN2C VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; side path, minimum
 XMside_nb2c XN2C QB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMin_p2c XS2C QB1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; three in series: 1.5 um keeps the plain 2 x 1 um drive
-XMside_pa2c XP2C QB0 XS2C VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMside_pb2c XP2C QB2 XS2C VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMck_p2c X2C CK XP2C VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMin_p2c XS2C QB1 VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 ad=0.663p as=0.663p pd=4.58u ps=4.58u ; three in series: 1.5 um keeps the plain 2 x 1 um drive
+XMside_pa2c XP2C QB0 XS2C VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 ad=0.663p as=0.663p pd=4.58u ps=4.58u
+XMside_pb2c XP2C QB2 XS2C VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 ad=0.663p as=0.663p pd=4.58u ps=4.58u
+XMck_p2c X2C CK XP2C VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 ad=0.663p as=0.663p pd=4.58u ps=4.58u
 * X2T = !(Q1 (Q0 + Q2)); the Q0/Q2 pull-up is a side path, the Q1 path carries the count
 XMin_n2t X2T Q1 XN2T VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; two in series: double width
 XMside_na2t XN2T Q0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMside_nb2t XN2T Q2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMin_p2t XP2T Q1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as a plain input
+XMin_p2t XP2T Q1 VDD VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u ; same as a plain input
 XMside_pa2t XS2T Q0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; side path, minimum
 XMside_pb2t XP2T Q2 XS2T VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMck_p2t X2T CK XP2T VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMck_p2t X2T CK XP2T VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 ad=0.442p as=0.442p pd=3.28u ps=3.28u
 Xff2 X2C X2T CK Q2 QB2 PH2 PH6 VDD VSS johnson_stage
 
 * flip-flop 3
@@ -96,20 +96,20 @@ Xin3 QB2 Q2 CK X3C X3T VDD VSS johnson_input
 Xff3 X3C X3T CK Q3 QB3 PH3 PH7 VDD VSS johnson_stage
 
 * load balance
-* Flip-flop 2's input loads QB0 and QB2 with 3.1 um of gate and the other storage nodes with less.
-* The buffers after a more heavily loaded node switch later, so every node is topped up to 3.1 um,
-* half NMOS and half PMOS, to keep the eight phases evenly spaced.
-XMload_nq0 VSS Q0 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMload_pq0 VDD Q0 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMload_nq1 VSS Q1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XMload_pq1 VDD Q1 VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XMload_nqb1 VSS QB1 VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
-XMload_pqb1 VDD QB1 VDD VDD sg13_lv_pmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u
-XMload_nq2 VSS Q2 VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMload_pq2 VDD Q2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMload_nq3 VSS Q3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XMload_pq3 VDD Q3 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XMload_nqb3 VSS QB3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XMload_pqb3 VDD QB3 VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+* Flip-flop 2's input puts more gate on QB0 and QB2 than a plain input puts on the other storage
+* nodes. The buffers after a more heavily loaded node switch later, so every node is topped up to
+* 3.85 um of input gate, half NMOS and half PMOS, to keep the eight phases evenly spaced.
+XMload_nq0 VSS Q0 VSS VSS sg13_lv_nmos w=0.675u l=0.13u ng=1 ad=0.2295p as=0.2295p pd=2.03u ps=2.03u ; Q0 carries 2.50 um
+XMload_pq0 VDD Q0 VDD VDD sg13_lv_pmos w=0.675u l=0.13u ng=1 ad=0.2295p as=0.2295p pd=2.03u ps=2.03u
+XMload_nq1 VSS Q1 VSS VSS sg13_lv_nmos w=0.975u l=0.13u ng=1 ad=0.3315p as=0.3315p pd=2.63u ps=2.63u ; Q1 carries 1.90 um
+XMload_pq1 VDD Q1 VDD VDD sg13_lv_pmos w=0.975u l=0.13u ng=1 ad=0.3315p as=0.3315p pd=2.63u ps=2.63u
+XMload_nqb1 VSS QB1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u ; QB1 carries 2.25 um
+XMload_pqb1 VDD QB1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMload_nq2 VSS Q2 VSS VSS sg13_lv_nmos w=0.675u l=0.13u ng=1 ad=0.2295p as=0.2295p pd=2.03u ps=2.03u ; Q2 carries 2.50 um
+XMload_pq2 VDD Q2 VDD VDD sg13_lv_pmos w=0.675u l=0.13u ng=1 ad=0.2295p as=0.2295p pd=2.03u ps=2.03u
+XMload_nq3 VSS Q3 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1 ad=0.3825p as=0.3825p pd=2.93u ps=2.93u ; Q3 carries 1.60 um
+XMload_pq3 VDD Q3 VDD VDD sg13_lv_pmos w=1.125u l=0.13u ng=1 ad=0.3825p as=0.3825p pd=2.93u ps=2.93u
+XMload_nqb3 VSS QB3 VSS VSS sg13_lv_nmos w=1.125u l=0.13u ng=1 ad=0.3825p as=0.3825p pd=2.93u ps=2.93u ; QB3 carries 1.60 um
+XMload_pqb3 VDD QB3 VDD VDD sg13_lv_pmos w=1.125u l=0.13u ng=1 ad=0.3825p as=0.3825p pd=2.93u ps=2.93u
 
 .ends johnson

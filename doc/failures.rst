@@ -159,10 +159,21 @@ Q dips in the TSPC output stage
    CK is low, so when CK rose on a flip-flop whose Q had to stay high, both devices conducted until Y
    had fallen, and Q dipped on every clock. In the johnson_tb circuit at ss_cold (a hand run at
    3.2 GHz on 2026-12-20, schematic) a held-high Q fell to 0.72 V of 1.08 V. In the whole circuit the
-   dip crossed VDD/2 and gave the short even pulses. Q is now pulled down through CK and XT, the other
-   rail's input node. XT is high at the clock edge only when Q is to fall, and while CK is high it can
-   only fall. The same hand run at 4 GHz then gives 1.03 V as the lowest held-high Q. johnson_tb now
+   dip crossed VDD/2, one of the two causes of the short even pulses (the other is in the next
+   note). Q is now pulled down through CK and XT, the other rail's input node. XT is high at the
+   clock edge only when Q is to fall, and while CK is high it can only fall. The same hand run at 4 GHz then gives 1.03 V as the lowest held-high Q. johnson_tb now
    also counts the phases' rising edges (32 in 32 clocks), so a glitch across VDD/2 fails it.
+
+Even phases late
+   With the dip gone, gap_fwd at ss_cold still lost a gate pulse on port 1 in mismatch sample 2, and
+   its even gate pulses were 33 to 220 ps wide at VDD/2 against 214 to 269 ps for the odd ones (from
+   the run's gates.txt). A hand run of the same sample with the counter saved showed every Q and QB
+   switching 50 to 100 ps after CK, but the phases 45 to 81 ps after the next edge, with PH0 and PH2
+   rising last. Flip-flop 2's input stage puts 1.8 um of extra gate on QB0 and QB2 and 0.9 um on Q0
+   and Q2, and the slow first buffer stage turns a slower storage node into a later phase. Dummy
+   gates now bring every storage node to the same 3.1 um of input load. gap_fwd at ss_cold then
+   passes in both samples (least gap 31.2 and 43.4 ps, no lost pulse), with even gate pulses of 187
+   to 256 ps and odd ones of 191 to 247 ps.
 
 NAND latch too slow at ss_cold
    A NAND latch set by the two precharged Y nodes also removes the dip, but at ss_cold Q rose about
