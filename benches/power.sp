@@ -8,7 +8,8 @@ Vquiet3 src3 0 0
 
 * Each run measures one whole revolution from 10 ns, after the supply's start-up ringing.
 * The step is capped at 7 ps. Against eight revolutions with a 5 ps cap the power reads 0.02 mW
-* high, and a 10 ps cap reads 0.05 mW high (power at tt, schematic, with the 44 pF decoupling).
+* high, and a 10 ps cap reads 0.05 mW high (power at tt, schematic, with the earlier single
+* decoupling bank).
 *
 * The slot in which G2_0 is high, counted from G1_0's pulse, shows which way the layers turn. Port 2
 * of layer 0 closes on pulse 3, which comes 3 slots after pulse 0 forward and 5 slots after it

@@ -188,10 +188,16 @@ Third device in the pull-down
 
 Skew of the shorter output buffers
    The output buffers are now three stages from the opposite rail with one cross-coupled pair, 64
-   devices in place of 96, and the counter has 160 devices in place of 192. With the pair at 0.6 of
-   stage 2 the rising phase led its falling complement by up to 10.2 ps (skew_ps in johnson_tb at
-   ss_cold), which would come straight off every gap. With the pair as strong as stage 2 the skew is
-   2.3 ps.
+   devices in place of 96. With the pair at 0.6 of stage 2 the rising phase led its falling
+   complement by up to 10.2 ps (skew_ps in johnson_tb at ss_cold), which would come straight off
+   every gap. With the pair as strong as stage 2 the skew is 3.0 ps there. The counter has 172
+   devices in place of 192, 12 of them the dummy loads of "Even phases late".
+
+Dummy loads cost the 4 GHz margin
+   The first set of dummy loads slowed the storage nodes, and johnson_tb counted only 29 of 32 steps
+   at 4 GHz at ss_cold and 28 at ss_hot. The input stage's PMOS went from 1.0 to 1.3 um and the
+   clocked pull-down from 1.0 to 1.3 um, and the dummies were sized again for the new input load.
+   The counter then steps 32 of 32 at 4 GHz at ss_cold.
 
 Edge read across two edges
    johnson_tb searched both crossings of PH0's falling edge from the start of its window, so at tt
