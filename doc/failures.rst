@@ -171,9 +171,10 @@ Even phases late
    switching 50 to 100 ps after CK, but the phases 45 to 81 ps after the next edge, with PH0 and PH2
    rising last. Flip-flop 2's input stage puts 1.8 um of extra gate on QB0 and QB2 and 0.9 um on Q0
    and Q2, and the slow first buffer stage turns a slower storage node into a later phase. Dummy
-   gates now bring every storage node to the same input load (3.85 um with the input stage of the
-   note after next). gap_fwd at ss_cold then passes in both samples (least gap 28.9 and 41.1 ps, no
-   lost pulse), with even gate pulses of 194 to 259 ps and odd ones of 192 to 249 ps at VDD/2.
+   gates now bring every storage node to the same input load, 3.85 um with the input stage of
+   "Dummy loads cost the 4 GHz margin". gap_fwd at ss_cold then passes in both samples (least gap
+   28.9 and 41.1 ps, no lost pulse), with even gate pulses of 194 to 259 ps and odd ones of 192 to
+   249 ps at VDD/2.
 
 NAND latch too slow at ss_cold
    A NAND latch set by the two precharged Y nodes also removes the dip, but at ss_cold Q rose about
