@@ -43,6 +43,14 @@ Duty under mismatch at 0.15 V
    amplified into a level shift at stage 3. No cheap fix was found. A self-biased differential receiver
    or a slow duty-correction loop would fix it. The benches drive 0.3 V a pin, where all samples pass.
 
+CK duty still settling in the whole circuit
+   In a hand run of gap_fwd's mismatch sample 2 at ss_cold (2026-12-20, schematic, CK saved), CK's
+   high time grew from 104 to 136 ps between 10 and 20 ns, a duty of 33 to 44 %, while clkbuf_tb at
+   ss_cold reads 49.8 % after 31 ns. The coupling bias settles through 20 kohm and 0.87 pF, about
+   17 ns, from the benches' pre-charge of 0.46 VDD. The counter keeps counting through it, but
+   every bench whose window opens before about 20 ns measures with an off-centre CK. It is not fixed
+   yet. A pre-charge at the settled bias, or a faster bias loop, would fix it.
+
 Top level
 ---------
 
