@@ -220,4 +220,5 @@ Decoupling smaller than its comment
    The single bank was written as 2800 um2 of gate and about 44 pF, but the kit's sg13_lv_nmos gives
    0.635 pF for a 10 x 5 um finger at 1.2 V (12.7 fF/um2, a hand AC run at tt), so it was about 36 pF.
    The new banks (120 pF beside the drivers, 275 pF behind 2.2 ohm of rsil) are sized from that
-   figure. The power bench at tt gives 10.2 mV of ripple with them.
+   figure. The power bench at tt (2026-12-20, schematic) gives 10.4 mV of ripple with them in each
+   rotation.
