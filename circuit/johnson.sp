@@ -77,7 +77,7 @@ Xff1 X1C X1T CK Q1 QB1 PH1 PH5 VDD VSS johnson_stage
 XMin_n2c X2C QB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; same as a plain input
 XMside_na2c X2C QB0 XN2C VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; side path, minimum
 XMside_nb2c XN2C QB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMin_p2c XS2C QB1 VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 ad=0.663p as=0.663p pd=4.58u ps=4.58u ; three in series: 1.5 um keeps the plain 2 x 1 um drive
+XMin_p2c XS2C QB1 VDD VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 ad=0.663p as=0.663p pd=4.58u ps=4.58u ; three in series: 1.5 times the plain width keeps its drive
 XMside_pa2c XP2C QB0 XS2C VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 ad=0.663p as=0.663p pd=4.58u ps=4.58u
 XMside_pb2c XP2C QB2 XS2C VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 ad=0.663p as=0.663p pd=4.58u ps=4.58u
 XMck_p2c X2C CK XP2C VDD sg13_lv_pmos w=1.95u l=0.13u ng=1 ad=0.663p as=0.663p pd=4.58u ps=4.58u
