@@ -51,6 +51,15 @@ CK duty still settling in the whole circuit
    every bench whose window opens before about 20 ns measures with an off-centre CK. It is not fixed
    yet. A pre-charge at the settled bias, or a faster bias loop, would fix it.
 
+Loop margin with the filtered supply
+   With stages 1 to 4 on the RC-filtered rail, the stability bench reads a phase margin of 188 to
+   268 deg at a crossover of 23 to 41 MHz and 0.7 to 38 dB of loop gain at 100 kHz over the five
+   corners (2026-12-20, schematic), where the same bench gave 86.7 deg at 101 MHz and 24.8 dB at tt
+   without the filter. A margin over 180 deg means the measured loop gain has positive phase at
+   crossover, which a single inverter with resistive feedback should not have, so the figure is not
+   trusted yet. A separate filter for each side reads 268.8 deg at tt, so the coupling of the two
+   sides through the shared rail is not the cause.
+
 Top level
 ---------
 
