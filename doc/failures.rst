@@ -56,8 +56,9 @@ Loop margin with the filtered supply
    268 deg at a crossover of 23 to 41 MHz and 0.7 to 38 dB of loop gain at 100 kHz over the five
    corners (2026-12-20, schematic), where the same bench gave 86.7 deg at 101 MHz and 24.8 dB at tt
    without the filter. A margin over 180 deg means the measured loop gain has positive phase at
-   crossover, which a single inverter with resistive feedback should not have, so the figure is not
-   trusted yet. A separate filter for each side reads 268.8 deg at tt, so the coupling of the two
+   crossover, which a single inverter with resistive feedback should not have. At tt the loop gain
+   falls from 18.8 dB at 100 kHz to 9.8 dB at 10 MHz while its phase rises to +51 deg (a hand run of
+   the bench's deck). The figure is not trusted yet. A separate filter for each side reads 268.8 deg at tt, so the coupling of the two
    sides through the shared rail is not the cause.
 
 Top level
