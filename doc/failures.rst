@@ -58,8 +58,8 @@ Loop margin with the filtered supply
    without the filter. A margin over 180 deg means the measured loop gain has positive phase at
    crossover, which a single inverter with resistive feedback should not have. At tt the loop gain
    falls from 18.8 dB at 100 kHz to 9.8 dB at 10 MHz while its phase rises to +51 deg (a hand run of
-   the bench's deck). The figure is not trusted yet. A separate filter for each side reads 268.8 deg at tt, so the coupling of the two
-   sides through the shared rail is not the cause.
+   the bench's deck). The figure is not trusted yet. A separate filter for each side reads 268.8 deg
+   at tt, so the coupling of the two sides through the shared rail is not the cause.
 
 Top level
 ---------
@@ -179,8 +179,9 @@ Q dips in the TSPC output stage
    3.2 GHz on 2026-12-20, schematic) a held-high Q fell to 0.72 V of 1.08 V. In the whole circuit the
    dip crossed VDD/2, one of the two causes of the short even pulses (the other is in the next
    note). Q is now pulled down through CK and XT, the other rail's input node. XT is high at the
-   clock edge only when Q is to fall, and while CK is high it can only fall. The same hand run at 4 GHz then gives 1.03 V as the lowest held-high Q. johnson_tb now
-   also counts the phases' rising edges (32 in 32 clocks), so a glitch across VDD/2 fails it.
+   clock edge only when Q is to fall, and while CK is high it can only fall. The same hand run at
+   4 GHz then gives 1.03 V as the lowest held-high Q. johnson_tb now also counts the phases' rising
+   edges (32 in 32 clocks), so a glitch across VDD/2 fails it.
 
 Even phases late
    With the dip gone, gap_fwd at ss_cold still lost a gate pulse on port 1 in mismatch sample 2, and
@@ -216,7 +217,7 @@ Dummy loads cost the 4 GHz margin
    The first set of dummy loads slowed the storage nodes, and johnson_tb counted only 29 of 32 steps
    at 4 GHz at ss_cold and 28 at ss_hot. The input stage's PMOS went from 1.0 to 1.3 um and the
    clocked pull-down from 1.0 to 1.3 um, and the dummies were sized again for the new input load.
-   The counter then steps 32 of 32 at 4 GHz at ss_cold.
+   The counter then steps 32 of 32 at 4 GHz at ss_cold and at ss_hot.
 
 Edge read across two edges
    johnson_tb searched both crossings of PH0's falling edge from the start of its window, so at tt
