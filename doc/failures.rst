@@ -85,6 +85,24 @@ Duty under mismatch at 0.15 V
    amplified into a level shift at stage 3. No cheap fix was found. A self-biased differential receiver
    or a slow duty-correction loop would fix it. The benches drive 0.3 V a pin, where all samples pass.
 
+CK duty still settling in the whole circuit
+   In a hand run of gap_fwd's mismatch sample 2 at ss_cold (2026-12-20, schematic, CK saved), CK's
+   high time grew from 104 to 136 ps between 10 and 20 ns, a duty of 33 to 44 %, while clkbuf_tb at
+   ss_cold reads 49.8 % after 31 ns. The coupling bias settles through 20 kohm and 0.87 pF, about
+   17 ns, from the benches' pre-charge of 0.46 VDD. The counter keeps counting through it, but
+   every bench whose window opens before about 20 ns measures with an off-centre CK. It is not fixed
+   yet. A pre-charge at the settled bias, or a faster bias loop, would fix it.
+
+Loop margin with the filtered supply
+   With stages 1 to 4 on the RC-filtered rail, the stability bench reads a phase margin of 188 to
+   268 deg at a crossover of 23 to 41 MHz and 0.7 to 38 dB of loop gain at 100 kHz over the five
+   corners (2026-12-20, schematic), where the same bench gave 86.7 deg at 101 MHz and 24.8 dB at tt
+   without the filter. A margin over 180 deg means the measured loop gain has positive phase at
+   crossover, which a single inverter with resistive feedback should not have. At tt the loop gain
+   falls from 18.8 dB at 100 kHz to 9.8 dB at 10 MHz while its phase rises to +51 deg (a hand run of
+   the bench's deck). The figure is not trusted yet. A separate filter for each side reads 268.8 deg
+   at tt, so the coupling of the two sides through the shared rail is not the cause.
+
 Top level
 ---------
 
@@ -191,7 +209,7 @@ Short even pulses at ss_cold
    the odd ones. The counter's Q nodes cross VDD/2 and return within one clock, while CK is full swing
    and regular (periods of 305 to 322 ps), so the fault lies in the counter or its output buffers at
    ss_cold rather than in the clock buffer. It is a likely part of the ss_cold loss (7.3 dB at 210 MHz
-   in sp_fwd_p1). It is not fixed yet.
+   in sp_fwd_p1). The cause and the fix are under Johnson counter below.
 
 Slot delay in the source of the pull-down
    In an early cut of the sliced generator the delay rppd sat between the NAND's input NMOS and the EN
@@ -237,3 +255,69 @@ Driver power on the falling edge
    and ss_cold. A 130 um PMOS brought the rise at ss_hot to 48 ps for 16.1 mW, and a 100 um NMOS the
    fall to 31 ps for 16.6 mW, so falls of 30 ps and rises of 40 ps at ss_hot do not fit in 13 mW with
    four tapered inverters.
+
+
+Johnson counter
+---------------
+
+Q dips in the TSPC output stage
+   Each flip-flop pulled Q down through CK and its own Y node in series. Y is precharged high while
+   CK is low, so when CK rose on a flip-flop whose Q had to stay high, both devices conducted until Y
+   had fallen, and Q dipped on every clock. In the johnson_tb circuit at ss_cold (a hand run at
+   3.2 GHz on 2026-12-20, schematic) a held-high Q fell to 0.72 V of 1.08 V. In the whole circuit the
+   dip crossed VDD/2, one of the two causes of the short even pulses (the other is in the next
+   note). Q is now pulled down through CK and XT, the other rail's input node. XT is high at the
+   clock edge only when Q is to fall, and while CK is high it can only fall. The same hand run at
+   4 GHz then gives 1.03 V as the lowest held-high Q. johnson_tb now also counts the phases' rising
+   edges (32 in 32 clocks), so a glitch across VDD/2 fails it.
+
+Even phases late
+   With the dip gone, gap_fwd at ss_cold still lost a gate pulse on port 1 in mismatch sample 2, and
+   its even gate pulses were 33 to 220 ps wide at VDD/2 against 214 to 269 ps for the odd ones (from
+   the run's gates.txt). A hand run of the same sample with the counter saved showed every Q and QB
+   switching 50 to 100 ps after CK, but the phases 45 to 81 ps after the next edge, with PH0 and PH2
+   rising last. Flip-flop 2's input stage puts 1.8 um of extra gate on QB0 and QB2 and 0.9 um on Q0
+   and Q2, and the slow first buffer stage turns a slower storage node into a later phase. Dummy
+   gates now bring every storage node to the same input load, 3.85 um with the input stage of
+   "Dummy loads cost the 4 GHz margin". gap_fwd at ss_cold then passes in both samples (least gap
+   28.9 and 41.1 ps, no lost pulse), with even gate pulses of 194 to 259 ps and odd ones of 192 to
+   249 ps at VDD/2.
+
+NAND latch too slow at ss_cold
+   A NAND latch set by the two precharged Y nodes also removes the dip, but at ss_cold Q rose about
+   120 ps after CK and QB fell a stage later. The next flip-flop's input node can rise only while CK
+   is low, and it missed every second clock (correct_3g2 = 16 of 32 in johnson_tb at ss_cold). It is
+   not used.
+
+Third device in the pull-down
+   XT as a third device under CK and Y put 1.5 um more gate on each X node, whose rise must finish in
+   half a period, and the counter lost clocks at 4 GHz at ss_cold (hand run). Y is not needed in the
+   pull-down once XT is there, so the stack is CK and XT only.
+
+Skew of the shorter output buffers
+   The output buffers are now three stages from the opposite rail with one cross-coupled pair, 64
+   devices in place of 96. With the pair at 0.6 of stage 2 the rising phase led its falling
+   complement by up to 10.2 ps (skew_ps in johnson_tb at ss_cold), which would come straight off
+   every gap. With the pair as strong as stage 2 the skew is 3.0 ps there. The counter has 172
+   devices in place of 192, 12 of them the dummy loads of "Even phases late".
+
+Dummy loads cost the 4 GHz margin
+   The first set of dummy loads slowed the storage nodes, and johnson_tb counted only 29 of 32 steps
+   at 4 GHz at ss_cold and 28 at ss_hot. The input stage's PMOS went from 1.0 to 1.3 um and the
+   clocked pull-down from 1.0 to 1.3 um, and the dummies were sized again for the new input load.
+   The counter then steps 32 of 32 at 4 GHz at ss_cold and at ss_hot.
+
+Edge read across two edges
+   johnson_tb searched both crossings of PH0's falling edge from the start of its window, so at tt
+   the 20 % crossing came from an earlier edge than the 80 % one and ph_fall_ps read -2459 ps. Each
+   second crossing is now searched from the first.
+
+Supply
+------
+
+Decoupling smaller than its comment
+   The single bank was written as 2800 um2 of gate and about 44 pF, but the kit's sg13_lv_nmos gives
+   0.635 pF for a 10 x 5 um finger at 1.2 V (12.7 fF/um2, a hand AC run at tt), so it was about 36 pF.
+   The new banks (120 pF beside the drivers, 275 pF behind 2.2 ohm of rsil) are sized from that
+   figure. The power bench at tt (2026-12-20, schematic) gives 10.4 mV of ripple with them in each
+   rotation.

@@ -103,10 +103,24 @@ foreach period 312.5e-12 250e-12
     let k = k + 1
   end
   set good_steps = "$&good"
+
+  * Every phase rises exactly once in 8 clocks, so 32 rising crossings in all over the 32 clocks.
+  * A glitch across half supply adds crossings even where the sampled states are right.
+  let i_first = floor(t_sample/step + 0.5)
+  let i_last = floor((t_sample + 32*$period)/step + 0.5)
+  let rises = 0
+  foreach phase ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+    let high = v($phase)[i_first,i_last] gt half
+    let n = length(high)
+    let rises = rises + (n - 1)*mean(high[1,n-1] gt high[0,n-2])
+  end
+  set phase_rises = "$&rises"
   setplot $tran_plot
   if $period > 300e-12
     let correct_3g2 = $good_steps
+    let phase_rises_3g2 = $phase_rises
     print correct_3g2
+    print phase_rises_3g2
     let t_end = t_window + 32*$period
     meas tran counter_amps avg i(vcounter) from=$&t_window to=$&t_end
     let power_mw = -1e3*supply*counter_amps
@@ -144,16 +158,18 @@ foreach period 312.5e-12 250e-12
     let low_level = 0.2*supply
     let high_level = 0.8*supply
     meas tran rise_lo when v(ph0)=$&low_level rise=1 from=$&t_window
-    meas tran rise_hi when v(ph0)=$&high_level rise=1 from=$&t_window
+    meas tran rise_hi when v(ph0)=$&high_level rise=1 from=$&rise_lo
     meas tran fall_hi when v(ph0)=$&high_level fall=1 from=$&t_window
-    meas tran fall_lo when v(ph0)=$&low_level fall=1 from=$&t_window
+    meas tran fall_lo when v(ph0)=$&low_level fall=1 from=$&fall_hi
     let ph_rise_ps = 1e12*(rise_hi - rise_lo)
     let ph_fall_ps = 1e12*(fall_lo - fall_hi)
     print ph_rise_ps
     print ph_fall_ps
   else
     let correct_4g0 = $good_steps
+    let phase_rises_4g0 = $phase_rises
     print correct_4g0
+    print phase_rises_4g0
   end
 end
 
