@@ -6,10 +6,10 @@ Vsupply vdd 0 {vdd}
 
 * slot pulses
 * Each corner's edges (10 to 90 %) and gap (between VDD/2 crossings) are those of the slot pulses
-* in the nonoverlap_tb circuit (schematic, commit e206cd6), the largest edge and least gap of the
-* eight pulses, which agree within 0.5 ps. Pulse k crosses VDD/2 rising at k slots plus half the
+* in the nonoverlap_tb circuit (schematic, 2026-12-20, with the sliced generator), the largest edge
+* and least gap of the eight pulses. Pulse k crosses VDD/2 rising at k slots plus half the
 * gap and falling one slot later less half the gap.
-.param slot=312.5p start=1n rise=65p fall=62p gap=45p
+.param slot=312.5p start=1n rise=67p fall=46p gap=22p
 .param ramp_rise={rise/0.8} ramp_fall={fall/0.8} width={slot-gap-ramp_rise/2-ramp_fall/2}
 Vp0 p0 0 pulse(0 {vdd} {start+0*slot+gap/2-ramp_rise/2} {ramp_rise} {ramp_fall} {width} {8*slot})
 Vp1 p1 0 pulse(0 {vdd} {start+1*slot+gap/2-ramp_rise/2} {ramp_rise} {ramp_fall} {width} {8*slot})
@@ -95,7 +95,7 @@ Rterm3 0 out3 50
 Vtone src1 0 sin(0 0.0632456 210meg)
 
 * The corner is told by its temperature and supply, read back from an operating point. ff_cold and
-* sf_cold share both, so both get sf_cold's figures, the slower pair (ff_cold: 46.0, 44.6 and 41.1 ps).
+* sf_cold share both, so both get sf_cold's figures, the slower pair (ff_cold: 46.7, 32.7 and 26.3 ps).
 * An unknown corner writes no data, so the post script fails.
 Btemperature temperature 0 v=temper
 .control
@@ -105,28 +105,28 @@ let celsius = v(temperature)
 let supply = v(vdd)
 let known = 0
 if abs(celsius - 27) < 1
-  alterparam rise = 65.7p
-  alterparam fall = 62.3p
-  alterparam gap = 44.6p
+  alterparam rise = 66.7p
+  alterparam fall = 45.7p
+  alterparam gap = 22.4p
   let known = 1
 end
 if abs(celsius - 125) < 1
-  alterparam rise = 97.9p
-  alterparam fall = 97.2p
-  alterparam gap = 47.3p
+  alterparam rise = 99.5p
+  alterparam fall = 69.8p
+  alterparam gap = 20.4p
   let known = 1
 end
 if abs(celsius + 40) < 1
   if abs(supply - 1.08) < 0.01
-    alterparam rise = 85.9p
-    alterparam fall = 86.5p
-    alterparam gap = 78.3p
+    alterparam rise = 87.5p
+    alterparam fall = 61.9p
+    alterparam gap = 30.1p
     let known = 1
   end
   if abs(supply - 1.32) < 0.01
-    alterparam rise = 49.5p
-    alterparam fall = 50.9p
-    alterparam gap = 47.9p
+    alterparam rise = 50.1p
+    alterparam fall = 37.6p
+    alterparam gap = 25.3p
     let known = 1
   end
 end

@@ -142,7 +142,7 @@ and DR23 come from that reading, and DR18 to DR22 from a second review of the re
      - The power bench printed the same power in both rotations and nothing showed that the second run
        turned round.
      - false pass
-     - Each run prints the slot in which G2_0 is high (3 forward, 6 reversed).
+     - Each run prints the slot in which G2_0 is high (3 forward, 5 reversed, as the phase map gives).
      - ``power``
    * - DR17
      - A full S-parameter run took about 20 CPU-minutes at tt and the whole CI 100 minutes on 8 cores.

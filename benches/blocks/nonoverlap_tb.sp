@@ -182,6 +182,10 @@ foreach dir 0 1
   let vl = 0.3
   let gates = vector(8)
   let pulses = vector(8)
+  let rises = vector(8)
+  let falls = vector(8)
+  let v10 = 0.1*vs
+  let v90 = 0.9*vs
 
   * one boundary a slot in the third period, previous gate falling to next gate rising
   foreach k 0 1 2 3 4 5 6 7
@@ -198,6 +202,14 @@ foreach dir 0 1
     let tfrom = tfall - 150p
     meas tran trise when v(p$&kn)=$&vh rise=1 td=$&tfrom
     let pulses[$k] = (trise - tfall)*1e12
+
+    * slot pulse edges, 10 to 90 %
+    meas tran tlow when v(p$k)=$&v10 rise=1 td=5n
+    meas tran thigh when v(p$k)=$&v90 rise=1 td=5n
+    let rises[$k] = (thigh - tlow)*1e12
+    meas tran thigh when v(p$k)=$&v90 fall=1 td=5n
+    meas tran tlow when v(p$k)=$&v10 fall=1 td=5n
+    let falls[$k] = (tlow - thigh)*1e12
   end
   meas tran ipulse avg i(vpulse) from=5n to=7.5n
   let power_mw = -ipulse*vs*1e3
@@ -207,7 +219,9 @@ foreach dir 0 1
     let gap_fwd_max_ps = vecmax(gates)
     let pulse_gap_fwd_ps = vecmin(pulses)
     let power_fwd_mw = power_mw
-    print gap_fwd_min_ps gap_fwd_max_ps pulse_gap_fwd_ps power_fwd_mw
+    let pulse_rise_ps = vecmax(rises)
+    let pulse_fall_ps = vecmax(falls)
+    print gap_fwd_min_ps gap_fwd_max_ps pulse_gap_fwd_ps power_fwd_mw pulse_rise_ps pulse_fall_ps
   else
     let gap_rev_min_ps = vecmin(gates)
     let gap_rev_max_ps = vecmax(gates)
