@@ -56,6 +56,10 @@ Loss at the slow corners set by the pulse gap
    61 ps at the gates). With the same edges and the gap cut to 42 ps at ss_hot and 39 ps at ss_cold,
    the same deck gives 4.88 and 4.70 dB, so the misses come from the pulse generator's gap rather
    than from the drawn core.
+   With the sliced generator's slot pulses (nonoverlap_tb, 2026-12-20: a gap of 20 ps at VDD/2 at
+   ss_hot and 30 ps at ss_cold, with rising edges of 100 and 88 ps), core_sp gives 4.92 dB at ss_hot
+   and 5.15 dB at ss_cold (``signoff sim``, 2026-12-20). The slow rising edges of the slot pulses and
+   of the gates are what is left at ss_cold.
 
 Clock input buffer
 ------------------
@@ -321,3 +325,30 @@ Decoupling smaller than its comment
    The new banks (120 pF beside the drivers, 275 pF behind 2.2 ohm of rsil) are sized from that
    figure. The power bench at tt (2026-12-20, schematic) gives 10.4 mV of ripple with them in each
    rotation.
+
+Whole circuit
+-------------
+
+Switch width at ss_hot
+   With the sliced generator and the re-weighted drivers, sp_fwd_p1 at ss_hot was run side by side for
+   three switch widths on the schematic core (2026-12-20, without the drawn wiring). The MIM parts were
+   resized with the width (23.7, 23.2 and 22.65 um) so that each layer node stays near 3.0 pF, and the
+   drivers were left as designed for 190 um.
+
+   =============  =====================  =====================  ============
+   switch width   loss 30/210/390 MHz    isolation, worst       S11, worst
+   =============  =====================  =====================  ============
+   150 um         4.70 / 4.99 / 4.74 dB  16.4 dB                -11.5 dB
+   190 um         4.65 / 4.94 / 4.73 dB  16.6 dB                -11.5 dB
+   230 um         4.69 / 4.98 / 4.82 dB  16.8 dB                -11.4 dB
+   =============  =====================  =====================  ============
+
+   The loss is flat within 0.05 dB from 150 to 230 um, because a narrower switch gains edge speed
+   about as fast as it loses conductance. 190 um stays, and the width is no lever for the ss_hot
+   loss. The extracted core adds about 0.1 dB at ss_hot (5.05 dB at 210 MHz in sp_fwd_p1, same day).
+
+Crossed corners
+   Each block's shortest bench was run once outside CI at the crossings that the specification's
+   ranges allow (benches/blocks/blocks.toml: ss at 1.32 V and -40 C, ff at 1.08 V and 125 C, and tt
+   with resistors and capacitors at wcs and at bcs), on the schematic, 2026-12-20. The results are
+   in the table of the README. No block stopped working there.

@@ -8,6 +8,10 @@ from collections import defaultdict
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "sf_cold")
 TONES = ("f030", "f210", "f390")
 
+# Benches of the whole circuit simulate the extracted core with the other blocks as schematics.
+WHOLE = "extracted core"
+ALONE = "schematic"
+
 # table line, rows of the limits file it takes the worst of, worst is the larger value, limit, bench
 LINES = [
     ("insertion loss, worst path, 30 / 210 / 390 MHz (dB)", ["fwd_il_12_{t}", "fwd_il_23_{t}", "fwd_il_31_{t}"], True, 5.0, "sp_fwd_p1..p3"),
@@ -28,7 +32,13 @@ SINGLE = [
     ("start-up, worst of nine runs (ns)", "startup", True, 200.0, "startup"),
     ("loop phase margin of the input inverters (deg)", "clkbuf_phase_margin", False, 45.0, "stability"),
     ("input P1dB, port 1 to 2, stretch (dBm)", "p1db", False, 0.0, "p1db"),
+    ("supply ripple after start-up, peak to peak (mV)", "supply_ripple", True, 30.0, "power"),
 ]
+# rows of the drawn core's own configuration
+CORE = [
+    ("drawn core alone: insertion loss 1 to 2 at 210 MHz (dB)", "core_il_12_f210", True, 5.0, "core_sp"),
+]
+VIEWS = {"stability": ALONE}
 
 
 def read_values(path):
@@ -60,20 +70,26 @@ def limit_text(larger, limit):
     return f"at most {limit:g}" if larger else f"at least {limit:g}"
 
 
-def main(path):
+def main(path, core_path=None):
     values = read_values(path)
-    print("| figure | limit | " + " | ".join(CORNERS) + " | bench |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    print("| figure | limit | " + " | ".join(CORNERS) + " | bench | view |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
     for title, rows, larger, limit, bench in LINES:
         cells = []
         for corner in CORNERS:
             tones = [cell([v for row in rows for v in values[row.format(t=tone)][corner]], larger, limit) for tone in TONES]
             cells.append(" / ".join(tones) if any(tones) else "")
-        print(f"| {title} | {limit_text(larger, limit)} | " + " | ".join(cells) + f" | {bench} |")
-    for title, row, larger, limit, bench in SINGLE:
-        cells = [cell(values[row][corner], larger, limit) for corner in CORNERS]
-        print(f"| {title} | {limit_text(larger, limit)} | " + " | ".join(cells) + f" | {bench} |")
+        print(f"| {title} | {limit_text(larger, limit)} | " + " | ".join(cells) + f" | {bench} | {WHOLE} |")
+    singles = [(line, values) for line in SINGLE]
+    if core_path:
+        core_values = read_values(core_path)
+        singles += [(line, core_values) for line in CORE]
+    for (title, row, larger, limit, bench), table in singles:
+        cells = [cell(table[row][corner], larger, limit) for corner in CORNERS]
+        view = VIEWS.get(bench, WHOLE)
+        print(f"| {title} | {limit_text(larger, limit)} | " + " | ".join(cells) + f" | {bench} | {view} |")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "signoff", "carotor", "spec", "values.csv"))
+    default = os.path.join("build", "signoff", "carotor", "spec", "values.csv")
+    main(sys.argv[1] if len(sys.argv) > 1 else default, sys.argv[2] if len(sys.argv) > 2 else None)
