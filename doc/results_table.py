@@ -63,6 +63,8 @@ def cell(numbers, larger, limit):
     value = worst(numbers, larger)
     missed = value > limit if larger else value < limit
     text = f"{value:.2f}"
+    if missed and float(text) == limit:
+        text = f"{value:.3f}"
     return f"**{text} miss**" if missed else text
 
 

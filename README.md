@@ -16,59 +16,124 @@ and Krishnaswamy), section III. A static pin (DIR) reverses the rotation.
 
 ## Results
 
-Every figure below comes from the schematic: the five blocks as transistors with estimated wire loads,
-since no block is drawn yet. They are from one whole CI run (`.ci/run` on a clean clone, `signoff run
-signoff/carotor.toml`) of commit 59ef1f8 on 2026-12-20, whose circuits and benches are those of this
-commit. `python3 doc/results_table.py` prints the table from that run's `spec/values.csv`. Each cell is
-the worst value over the ports, paths or mismatch samples that the row covers, and **miss** marks a
-value outside the specification's limit. Misses are listed in `signoff/pending`.
+The figures below come from one whole CI run (`.ci/run` on a clean clone with an empty HOME, which runs
+`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit 79a24b3 on 2026-12-20.
+The circuits, layout and benches of that commit are those of this one. Every whole-circuit bench
+simulates the drawn core as extracted in the same run (capacitance only, with the drawn wire resistance
+at its pins), with the clock buffer, counter, pulse generator and drivers as schematics. The stability
+bench simulates the clock buffer's schematic alone. `python3 doc/results_table.py VALUES [CORE_VALUES]`
+prints the table from the run's `spec/values.csv` files. Each cell is the worst value over the ports,
+paths or mismatch samples that the row covers, and **miss** marks a value outside the specification's
+limit. Misses are listed in `signoff/pending`.
 
-| figure | limit | tt | ss_hot | ss_cold | ff_cold | sf_cold | bench |
-|---|---|---|---|---|---|---|---|
-| insertion loss, worst path, 30 / 210 / 390 MHz (dB) | at most 5 | 4.54 / 4.74 / 4.63 | 5.00 / **5.35 miss** / **5.10 miss** | **6.66 miss** / **7.32 miss** / **6.63 miss** | 4.32 / 4.43 / 4.42 | 4.43 / 4.61 / 4.51 | sp_fwd_p1..p3 |
-| isolation, worst path, 30 / 210 / 390 MHz (dB) | at least 15 | 17.80 / 17.89 / 17.55 | 16.35 / 16.68 / 16.22 | 15.90 / 16.51 / 15.64 | 19.65 / 19.64 / 19.35 | 17.95 / 17.98 / 17.61 | sp_fwd_p1..p3 |
-| return coefficient, worst port, 30 / 210 / 390 MHz (dB) | at most -10 | -11.18 / -13.00 / -11.54 | -11.02 / -13.78 / -11.60 | **-8.66 miss** / -11.59 / **-9.17 miss** | -10.85 / -11.90 / -11.03 | -11.35 / -13.09 / -11.64 | sp_fwd_p1..p3 |
-| reversed: insertion loss, worst path (dB) | at most 5 | 4.54 / 4.74 / 4.63 |  |  |  |  | sp_rev_p1..p3 |
-| reversed: isolation, worst path (dB) | at least 15 | 17.80 / 17.91 / 17.55 |  |  |  |  | sp_rev_p1..p3 |
-| reversed: return coefficient, worst port (dB) | at most -10 | -11.18 / -13.00 / -11.54 |  |  |  |  | sp_rev_p1..p3 |
-| \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 13.21 | 11.33 | **9.19 miss** | 15.24 | 13.39 | sp_fwd_p1 |
-| least gap at the gates, 8 mismatch samples (ps) | at least 15 |  |  |  |  |  | gap_fwd |
-| overlap at the gates, 8 mismatch samples (ps) | at most 0 |  |  |  |  |  | gap_fwd |
-| reversed: least gap, 8 mismatch samples (ps) | at least 15 | **10.85 miss** |  |  |  |  | gap_rev |
-| reversed: overlap, 8 mismatch samples (ps) | at most 0 | 0.00 |  |  |  |  | gap_rev |
-| supply power, forward (mW) | at most 20 | 14.99 |  |  |  |  | power |
-| supply power, reversed (mW) | at most 20 | 14.99 |  |  |  |  | power |
-| start-up, worst of nine runs (ns) | at most 200 | 9.11 | 18.21 | 18.23 | 6.36 | 8.96 | startup |
-| loop phase margin of the input inverters (deg) | at least 45 | 86.70 | 86.32 | 81.50 | 87.99 | 86.60 | stability |
-| input P1dB, port 1 to 2, stretch (dBm) | at least 0 | **-1.60 miss** |  |  |  |  | p1db |
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | sf_cold | bench | view |
+|---|---|---|---|---|---|---|---|---|
+| insertion loss, worst path, 30 / 210 / 390 MHz (dB) | at most 5 | 4.29 / 4.47 / 4.52 | 4.79 / **5.10 miss** / **5.004 miss** | **5.08 miss** / **5.42 miss** / **5.23 miss** | 4.32 / 4.44 / 4.56 | 4.22 / 4.38 / 4.43 | sp_fwd_p1..p3 | extracted core |
+| isolation, worst path, 30 / 210 / 390 MHz (dB) | at least 15 | 18.03 / 19.02 / 18.36 | 16.43 / 17.34 / 16.67 | 16.32 / 17.20 / 16.43 | 19.69 / 20.91 / 20.08 | 18.14 / 19.12 / 18.44 | sp_fwd_p1..p3 | extracted core |
+| return coefficient, worst port, 30 / 210 / 390 MHz (dB) | at most -10 | -11.62 / -12.75 / -11.16 | -11.39 / -13.53 / -11.30 | -10.86 / -13.10 / -10.86 | -10.86 / -11.38 / -10.33 | -11.74 / -12.80 / -11.20 | sp_fwd_p1..p3 | extracted core |
+| reversed: insertion loss, worst path (dB) | at most 5 | 4.29 / 4.47 / 4.52 |  |  |  |  | sp_rev_p1..p3 | extracted core |
+| reversed: isolation, worst path (dB) | at least 15 | 18.02 / 19.02 / 18.38 |  |  |  |  | sp_rev_p1..p3 | extracted core |
+| reversed: return coefficient, worst port (dB) | at most -10 | -11.62 / -12.74 / -11.16 |  |  |  |  | sp_rev_p1..p3 | extracted core |
+| \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 14.94 | 12.55 | 12.08 | 16.97 | 15.11 | sp_fwd_p1 | extracted core |
+| least gap at the gates, 8 mismatch samples (ps) | at least 15 | **12.32 miss** | **10.78 miss** | 21.35 | 17.64 | 17.17 | gap_fwd | extracted core |
+| overlap at the gates, 8 mismatch samples (ps) | at most 0 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | gap_fwd | extracted core |
+| reversed: least gap, 8 mismatch samples (ps) | at least 15 | **11.24 miss** |  |  |  |  | gap_rev | extracted core |
+| reversed: overlap, 8 mismatch samples (ps) | at most 0 | 0.00 |  |  |  |  | gap_rev | extracted core |
+| supply power, forward (mW) | at most 20 | 16.79 |  |  |  |  | power | extracted core |
+| supply power, reversed (mW) | at most 20 | 16.77 |  |  |  |  | power | extracted core |
+| start-up, worst of nine runs (ns) | at most 200 | 9.95 | 19.99 | 20.30 | 7.24 | 9.83 | startup | extracted core |
+| loop phase margin of the input inverters (deg) | at least 45 | 194.50 | 215.13 | 267.86 | 188.25 | 190.89 | stability | schematic |
+| input P1dB, port 1 to 2, stretch (dBm) | at least 0 | **-0.96 miss** |  |  |  |  | p1db | extracted core |
+| supply ripple after start-up, peak to peak (mV) | at most 30 | 12.31 |  |  |  |  | power | extracted core |
+| drawn core alone: insertion loss 1 to 2 at 210 MHz (dB) | at most 5 | 4.41 | 4.92 | **5.15 miss** | 4.36 | 4.30 | core_sp | extracted core |
 
-The gap and overlap rows ended in an error in that run, because two ss_cold samples of gap_fwd lost
-gate pulses (14 or 15 rising edges of 16 on one port), so the table above has no value for them. The
-samples that did give values, read from the run's post logs:
+Gate timing in the same run, read from gap_fwd's post logs (8 mismatch samples, 48 boundaries each):
 
 | gap_fwd, 8 mismatch samples | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| least gap (ps), limit at least 15 | **12.27 miss** | **6.86 miss** | 39.73 (6 samples) | **13.80 miss** | 18.11 |
-| largest gap (ps) | 39.55 | 61.75 | 121.6 | 32.13 | 39.99 |
-| overlap (ps), limit at most 0 | 0 | 0 | 0 (6 samples) | 0 | 0 |
-| largest rising / falling gate edge, 10 to 90 % (ps) | 45.8 / 37.4 | 63.2 / 55.6 | 57.3 / 49.1 | 34.0 / 28.5 | 36.0 / 31.4 |
+| least gap (ps), limit at least 15 | **12.3 miss** | **10.8 miss** | 21.3 | 17.6 | 17.2 |
+| largest gap (ps), plan 22 | 39.6 | 48.0 | 57.3 | 37.2 | 38.2 |
+| largest rising / falling gate edge, 10 to 90 % (ps), plan 40 / 30 at ss | 39.9 / 22.6 | 56.7 / 32.5 | 49.9 / 28.5 | 29.2 / 17.0 | 31.2 / 18.4 |
 
-Design runs outside sign-off, on the schematic (`make ron` and `make layer_cap`, 2026-12-20):
+At tt, ff_cold and sf_cold the circulator meets every S-parameter row in both rotations, with 4.2 to
+4.6 dB of loss, 18 dB or more of isolation and S11 of -10.3 dB or better. The worst paths of
+the two rotations agree within 0.01 dB at tt, since the reversal only permutes equal loads. At ss_hot
+the loss reaches 5.10 dB at 210 MHz and at ss_cold 5.04 to 5.42 dB, while isolation, S11 and
+circulation hold at every corner.
+The remaining loss is the dead time around each slot: the gates still rise in 50 to 57 ps at the slow
+corners, and the gap spreads over boundaries and samples. Each gap is the difference of two paths of
+about 200 ps through the pulse generator, so 1 % of mismatch moves it by about 3 ps, and the least gap
+misses its 15 ps floor in one sample at tt and one at ss_hot. The power bench prints a ripple of
+12.3 mV on the supply after start-up and finds G2_0 three slots after G1_0 forward and five slots
+after it reversed, so both runs turned as intended. The loop phase margin reads 188 to 268 deg, which
+the plain inverter loop does not explain, so that reading is listed as open although the row passes.
+
+Design runs outside sign-off, on the schematic unless marked (`make ron` and `make layer_cap`,
+2026-12-20):
 
 | figure | budget | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|---|
 | switch on-resistance (ohm) | 3.5 at tt, 5 at ss_hot | 3.29 | 4.93 | 3.81 | 2.65 | 2.63 |
-| layer node capacitance (pF) | 3.0 at tt | 2.99 | | | | |
+| layer node capacitance, schematic / extracted (pF) | 3.0 at tt | 2.95 / 2.94 | | | | |
+| open port node before its 100 fF pad, schematic / extracted (pF) | 1.25 with the pad | 0.98 / 1.13 | | | | |
 
-At tt the circulator works in both rotations with 4.54 to 4.74 dB of loss, 17.5 dB or more of isolation
-and S11 of -11.2 dB or better, close to the hand calculation in the Budgets section of "Carotor
-architecture" (4.2 dB, 18 dB and -12 dB). The reversed rotation gives the same figures within 0.02 dB,
-as it should, since the reversal only permutes equal loads. The slow corners miss. At ss_hot the loss
-reaches 5.35 dB, because the gate edges slow to 63 ps and the gap spreads. At ss_cold the loss is 6.6 to
-7.3 dB and S11 -8.7 dB, and some even slot pulses come out short or go missing (see the failure notes).
-The gap between adjacent gate pulses spreads from 6.9 to 122 ps over corners, boundaries and samples, so
-it misses its 15 ps floor at tt, ss_hot and ff_cold in the worst samples. ff_cold and sf_cold meet every
-S-parameter row.
+In their own testbenches at tt (2026-12-20, schematic) the clock buffer takes 2.8 mW, the counter
+0.8 mW, the pulse generator 1.3 mW and the 24 drivers 13.0 mW. Each testbench drives its block from
+ideal sources into stand-in loads, so these do not add up to the power bench's 16.8 mW. The clock
+buffer takes 3.5 to 3.8 mW at sf_cold and ff_cold, over its 3 mW budget.
+
+## Drawn core
+
+![Drawn switch-capacitor core](doc/sc_core_layout.png)
+
+`layout/sc_core.py` draws the core with KLayout and the kit's PCells, one device at a time: three rows
+(ports P1 to P3) by eight columns (layers) of identical cells, each one 190 um switch in 38 fingers and
+one 23.2 um MIM part, with a dummy column at each end. Each layer node runs up its column on Metal3,
+each port bus along its row on Metal4, Metal5 and TopMetal1 with its feed and label at the row's
+centre, and the 24 gate pins come out on the bottom edge on Metal2. The core is 316.9 by 124.3 um
+(0.039 mm2). The GDS is written by `make gds` under `build/layout/` and never committed.
+`doc/sc_core_layout.png` is drawn from it by `doc/sc_core_layout.py`.
+
+Magic extracts capacitance only. It gives each finger as its own transistor, so `make pex` merges the
+fingers of each switch (`layout/pex.py`) into the netlist that both configurations simulate through
+their `extracted` key. Every whole-circuit bench simulates that extracted core, with the other blocks
+as schematics. The wire resistance that the extraction leaves out sits at the core's pins in
+`circuit/carotor.sp`, worked out from the drawn widths and lengths by the layout script:
+
+| wire | drawn | resistance at 27 C |
+|---|---|---|
+| gate line, row 1 | 12.6 um of 2 um Metal2, plus the Metal1 stub and bar | 2.1 ohm |
+| gate line, row 2 | 54.2 um of 2 um Metal2, plus stub and bar | 3.7 ohm |
+| gate line, row 3 | 95.7 um of 2 um Metal2, plus stub and bar | 5.2 ohm |
+| port bus, mean of the eight taps | 63.4 um of 8 um Metal4, Metal5 and TopMetal1 | 0.10 ohm |
+| layer column, end to end (hand figure, not simulated) | 89.8 um of 9.2 um Metal3 | 0.85 ohm |
+
+A switch charging its three MIM parts sees about 0.26 to 0.40 ohm of the layer column, 8 to 12 % of
+its on-resistance, which no bench simulates yet.
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges
+allow beyond the five locked corners (`benches/blocks/blocks.toml`, schematic, 2026-12-20). No block
+stopped working at any of them.
+
+| block, bench, figure | ss, 1.32 V, -40 C | ff, 1.08 V, 125 C | tt, R and C at wcs | tt, R and C at bcs |
+|---|---|---|---|---|
+| clkbuf_tb, CK duty at 0.2 V a pin (%) | 49.8 | 48.9 | 49.5 | 49.5 |
+| clkbuf_tb, CK rise / fall at 0.2 V a pin (ps) | 20.5 / 19.3 | 24.3 / 23.5 | 22.8 / 20.8 | 22.5 / 21.0 |
+| clkbuf_tb, power at 0.3 V a pin (mW), budget 3 | **3.21** | 2.42 | 2.74 | 2.75 |
+| johnson_tb, steps at 3.2 and 4.0 GHz, of 32 | 32, 32 | 32, 32 | 32, 32 | 32, 32 |
+| johnson_tb, clocks to the cycle, worst unused state | 5 | 5 | 5 | 5 |
+| nonoverlap_tb, gap at the gates, nominal (ps) | 25.3 | 25.9 | 26.1 | 18.4 |
+| swdrv_tb, gate rise / fall (ps) | 39.9 / 20.7 | 46.6 / 27.0 | 43.9 / 23.1 | 43.9 / 23.1 |
+| ron, switch on-resistance (ohm) | 2.66 | 4.51 | 3.29 | 3.29 |
+| layer_cap, layer node (pF) | 3.23 | 2.74 | 3.24 | 2.75 |
+
+Two cases have less margin than at the locked corners. With resistors and capacitors at bcs and
+typical transistors, the gap's RC part shrinks and the nominal gap falls from 22.2 to 18.4 ps, which
+leaves less room for mismatch against the 15 ps floor (the gap row already misses at tt in some
+samples). At ss with 1.32 V and -40 C the clock buffer takes 3.2 mW against its 3 mW budget, which
+no locked row judges, since supply power is a typical row.
 
 ## Pins
 
@@ -85,49 +150,54 @@ S-parameter row.
 | path | contents |
 |---|---|
 | circuit/ | one hand-written subcircuit a block, and the top level carotor.sp |
+| layout/ | the core's layout script and the finger merge of its extracted netlist |
 | benches/ | the sign-off benches (plain ngspice decks) and their Python post scripts |
 | benches/blocks/ | block testbenches and design runs, with their own configuration |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code |
-| doc/ | review findings, design failures and the generator of the results table |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| tests/ | tests of the measurement code, and the planted layout fault in tests/cases/ |
+| doc/ | review findings, design failures, the layout plot and the generators of both |
 
 ## Commands
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice and the
-IHP SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which CI prints. Both
-commands below install the Python packages of the post scripts first (`make setup`).
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Magic,
+Netgen, KLayout (the Python in `$PYTHON_EXE` must have its klayout module) and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure is on the list in `signoff/pending`, which CI prints. Both commands below
+install the Python packages of the post scripts first (`make setup`) and draw and extract the core
+(`make gds`, `make pex`).
 
 Simulate the typical S-parameters of all six sp benches and print their table (about 10 CPU-minutes
 each, run side by side):
 
     make -j6 sparam
 
-Run the tests, the measurement tests and `signoff run` on every configuration in `signoff/`, as CI does:
+Run the measurement tests and `signoff run` on every configuration in `signoff/`, as CI does:
 
     make test
 
 `make ron` prints the switch's on-resistance at every corner, `make layer_cap` each layer node's total
-capacitance at tt, `make blocks` runs the block testbenches at tt, and `make cputime` tabulates the CPU
-time of every run left in `build/signoff`.
+capacitance at tt on the schematic and on the extracted core, `make blocks` runs the block testbenches
+at tt, and `make cputime` tabulates the CPU time of every run left in `build/signoff`.
 
 ## Run time
 
 CPU time of each bench on one thread, from the CI run named above (`make cputime`), which ran the
-benches eight at a time on the 8 cores of this machine. Each deck prints ngspice's own analysis time.
+benches eight at a time on the 8 cores of this machine. Each deck
+prints ngspice's own analysis time.
 
 | bench | CPU-min at tt | largest at any corner | budget |
 |---|---|---|---|
-| sp_fwd_p1..p3, sp_rev_p1..p3, each | 9.5 to 9.8 | 13.3 (ff_cold) | 6 |
-| gap_fwd, gap_rev, each mismatch sample | 2.1 | 2.1 | 1 |
-| power (two 12.5 ns runs) | 2.0 | | 2 |
-| startup (nine runs) | 4.8 | 5.3 | 6 |
+| sp_fwd_p1..p3, sp_rev_p1..p3, each | **8.6 to 13.2** | 17.0 (sp_fwd_p1, ff_cold) | 10 at tt |
+| gap_fwd, gap_rev, each mismatch sample | **1.9 to 2.1** | 2.4 (ff_cold) | 1 |
+| power (two 12.5 ns runs) | **2.1** | | 2 |
+| startup (nine runs) | 4.3 | 4.7 | 6 |
 | stability | under 0.1 | under 0.1 | 0.2 |
-| p1db | 9.5 | | 15 |
+| p1db | 10.3 | | 15 |
+| core_sp | **3.2** | 3.4 | 1 |
 
-All runs of that CI run took 307 CPU-minutes. Its sign-off step took 44.5 minutes of wall time (2,670 s),
-and the whole CI run about 45 minutes. The S-parameter and gap runs miss their budgets, so they stand in
-`signoff/pending`. Loosening `reltol` from 1e-4 to 1e-3 cut the S-parameter run from about 20 to about 8 CPU-minutes and moved no figure by
-more than 0.04 dB (sp_fwd_p1 at tt), and the gap run keeps its 5 ps step cap and 15 ns of settling
-because its figures move by up to 1.9 ps without them. The kit's PSP transistors cost about 12 us an
-evaluation and the circuit has about 660 of them, so fewer devices are the next lever.
+All runs of that CI run took 345 CPU-minutes, and the whole CI run 53 minutes of wall time (3,176 s),
+under the 60-minute limit. No single run took more than 25 CPU-minutes. sp_fwd_p1 at tt took 9.8
+CPU-minutes with six runs side by side (2026-12-20), against 12.8 in the CI run, so the load of the
+machine moves these figures by about a quarter.
+The circuit now has about 560 transistors in place of about 660 (the pulse generator 148 in place of
+230, the counter 172 in place of 192), and the extracted core keeps its 24 switches as 24 devices.
