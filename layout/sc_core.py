@@ -196,13 +196,17 @@ class Core:
         d.box(METAL[6], tab[0], y + PAD_Y[0], tab[1], y + self.mim_y + 1.0)
         return tab
 
-    def cell(self, column, port, layer):
-        d = self.drawing
+    def frame(self, column, port):
+        """Switch, VSS stack and MIM part that every cell and dummy shares."""
         x, y = self.origin(column, port)
         gate_bar = self.switch(x, y)
         self.vss_stack(x, y)
         tab = self.mim(x, y)
-        dy = y + DEVICE_Y
+        return x, y, y + DEVICE_Y, gate_bar, tab
+
+    def cell(self, column, port, layer):
+        d = self.drawing
+        x, y, dy, gate_bar, tab = self.frame(column, port)
 
         # layer node: drain strap, column on Metal3, pad stack up to the MIM tab
         d.vias(2, x + self.column[0], dy + DRAIN_BAND[0], x + self.column[1], dy + DRAIN_BAND[1])
@@ -224,11 +228,7 @@ class Core:
     def dummy(self, column, port):
         """Same cell with every terminal on VSS."""
         d = self.drawing
-        x, y = self.origin(column, port)
-        gate_bar = self.switch(x, y)
-        self.vss_stack(x, y)
-        tab = self.mim(x, y)
-        dy = y + DEVICE_Y
+        x, y, dy, gate_bar, tab = self.frame(column, port)
         right = x + self.stack_x + STACK_WIDTH
         d.box(METAL[2], x + self.device_x, dy + SOURCE_BAND[0], right, dy + DRAIN_BAND[1])
         d.vias(1, x + self.stack_x, dy + SOURCE_BAND[0], right, dy + DRAIN_BAND[1])
