@@ -86,16 +86,16 @@ some corner, and *risk* where the margin was gone. A later reading of the plan a
      - The S-parameter and gap benches are not tied to the extracted core. A drawn layer node 0.35 pF
        heavier than estimated costs about 1.7 dB of isolation at ss_hot, which only the sp rows would see.
      - blocking, once drawn
-     - The sp and gap benches are to simulate the core extracted in the same run at every corner, and the
-       core keeps its estimated wire loads until then.
-     - not built yet (listed as pending)
+     - The sp, gap and power benches simulate the core extracted in the same run at every corner, and the
+       core's estimated wire loads are gone.
+     - every ``sp``, ``gap`` and ``power`` bench, through sc_core's layout key in the configuration
    * - R2
      - No bench had wire resistance. A 24 ohm gate line at 125 C with 0.35 pF of gate turns a 20 ps edge
        into 27 ps and costs about 0.4 dB at ss_hot.
      - risk
-     - Estimated series resistors (Rw_) for gate lines, port buses and layer columns, with a temperature
-       coefficient, in every schematic bench. The gate line is drawn 2 um wide, 5 ohm at 27 C.
-     - every ``sp`` and ``gap`` bench; the drawn values are pending with the layout
+     - Series resistors (Rw_) at the core's pins for the gate lines and port buses, worked out from the
+       drawn widths and lengths, with a temperature coefficient (2.1 to 5.2 ohm a gate line at 27 C).
+     - every ``sp``, ``gap`` and ``power`` bench; the layer columns' resistance is a hand figure, pending
 
 Review of the first whole circuit
 ---------------------------------
