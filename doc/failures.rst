@@ -352,3 +352,12 @@ Crossed corners
    ranges allow (benches/blocks/blocks.toml: ss at 1.32 V and -40 C, ff at 1.08 V and 125 C, and tt
    with resistors and capacitors at wcs and at bcs), on the schematic, 2026-12-20. The results are
    in the table of the README. No block stopped working there.
+
+Phase margin above 180 deg with the filtered supply
+   With stages 1 to 4 on the filtered rail the stability bench read 188 to 268 deg at a 23 to 41 MHz
+   crossover, where the old buffer read 86.7 deg at 101 MHz (tt). The 30 ohm filter resistor
+   degenerates the first stage below the filter's corner, so the loop gain at low frequency falls from
+   24.8 to 18.8 dB, and the 40 pF bank lifts the degeneration above the corner, which adds phase lead
+   between 10 and 100 MHz (the loop gain's phase is +51 deg at 10 MHz). With the filter resistor
+   replaced by a short the same bench gives 86.7 deg at 101 MHz again (tt, 2026-12-20, schematic).
+   The loop stays far from the critical point, so nothing was changed.

@@ -65,8 +65,11 @@ corners, and the gap spreads over boundaries and samples. Each gap is the differ
 about 200 ps through the pulse generator, so 1 % of mismatch moves it by about 3 ps, and the least gap
 misses its 15 ps floor in one sample at tt and one at ss_hot. The power bench prints a ripple of
 12.3 mV on the supply after start-up and finds G2_0 three slots after G1_0 forward and five slots
-after it reversed, so both runs turned as intended. The loop phase margin reads 188 to 268 deg, which
-the plain inverter loop does not explain, so that reading is listed as open although the row passes.
+after it reversed, so both runs turned as intended. The loop phase margin reads 188 to 268 deg because
+the clock buffer's supply filter degenerates its first stage below the filter's corner (6 dB less
+loop gain at tt) and its capacitor lifts that degeneration above it, which puts phase lead near the
+crossover. With the filter resistor shorted the same bench gives 86.7 deg at 101 MHz (tt, 2026-12-20).
+A loop gain at +8 to +88 deg at its crossover lies far from the critical point in either direction.
 
 Design runs outside sign-off, on the schematic unless marked (`make ron` and `make layer_cap`,
 2026-12-20):
