@@ -17,8 +17,9 @@ and Krishnaswamy), section III. A static pin (DIR) reverses the rotation.
 ## Results
 
 The figures below come from one whole CI run (`.ci/run` on a clean clone with an empty HOME, which runs
-`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit 79a24b3 on 2026-12-20.
-The circuits, layout and benches of that commit are those of this one. Every whole-circuit bench
+`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit 6f095d8 on 2026-12-20,
+whose circuits, layout and benches are those of this commit. An earlier CI run of 79a24b3 (same
+circuits and benches) gave the same values to the last digit. Every whole-circuit bench
 simulates the drawn core as extracted in the same run (capacitance only, with the drawn wire resistance
 at its pins), with the clock buffer, counter, pulse generator and drivers as schematics. The stability
 bench simulates the clock buffer's schematic alone. `python3 doc/results_table.py VALUES [CORE_VALUES]`
@@ -190,17 +191,17 @@ prints ngspice's own analysis time.
 
 | bench | CPU-min at tt | largest at any corner | budget |
 |---|---|---|---|
-| sp_fwd_p1..p3, sp_rev_p1..p3, each | **8.6 to 13.2** | 17.0 (sp_fwd_p1, ff_cold) | 10 at tt |
-| gap_fwd, gap_rev, each mismatch sample | **1.9 to 2.1** | 2.4 (ff_cold) | 1 |
+| sp_fwd_p1..p3, sp_rev_p1..p3, each | 8.9 to 9.7 | 13.3 (sp_fwd_p2 and p3, ff_cold) | 10 at tt |
+| gap_fwd, gap_rev, each mismatch sample | **2.0** | 2.3 (ff_cold, sf_cold) | 1 |
 | power (two 12.5 ns runs) | **2.1** | | 2 |
-| startup (nine runs) | 4.3 | 4.7 | 6 |
+| startup (nine runs) | 4.5 | 5.3 | 6 |
 | stability | under 0.1 | under 0.1 | 0.2 |
-| p1db | 10.3 | | 15 |
-| core_sp | **3.2** | 3.4 | 1 |
+| p1db | 9.7 | | 15 |
+| core_sp | **3.1** | 3.3 | 1 |
 
-All runs of that CI run took 345 CPU-minutes, and the whole CI run 53 minutes of wall time (3,176 s),
-under the 60-minute limit. No single run took more than 25 CPU-minutes. sp_fwd_p1 at tt took 9.8
-CPU-minutes with six runs side by side (2026-12-20), against 12.8 in the CI run, so the load of the
+All runs of that CI run took 324 CPU-minutes, and the whole CI run 49 minutes of wall time (2,951 s),
+under the 60-minute limit. No single run took more than 25 CPU-minutes. The same benches took up to
+30 % more in the CI run of 79a24b3 (sp_fwd_p1 at tt 12.8 CPU-minutes against 9.1), so the load of the
 machine moves these figures by about a quarter.
 The circuit now has about 560 transistors in place of about 660 (the pulse generator 148 in place of
 230, the counter 172 in place of 192), and the extracted core keeps its 24 switches as 24 devices.
