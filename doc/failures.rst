@@ -276,7 +276,8 @@ Q dips in the TSPC output stage
    edges (32 in 32 clocks), so a glitch across VDD/2 fails it.
 
 Even phases late
-   With the dip gone, gap_fwd at ss_cold still lost a gate pulse on port 1 in mismatch sample 2, and
+   With the dip gone, gap_fwd at ss_cold (2026-12-20, schematic) still lost a gate pulse on port 1 in
+   mismatch sample 2, and
    its even gate pulses were 33 to 220 ps wide at VDD/2 against 214 to 269 ps for the odd ones (from
    the run's gates.txt). A hand run of the same sample with the counter saved showed every Q and QB
    switching 50 to 100 ps after CK, but the phases 45 to 81 ps after the next edge, with PH0 and PH2
@@ -343,8 +344,8 @@ Switch width at ss_hot
    230 um         4.69 / 4.98 / 4.82 dB  16.8 dB                -11.4 dB
    =============  =====================  =====================  ============
 
-   The loss is flat within 0.05 dB from 150 to 230 um, because a narrower switch gains edge speed
-   about as fast as it loses conductance. 190 um stays, and the width is no lever for the ss_hot
+   The loss is flat within 0.05 dB from 150 to 230 um, so at ss_hot the narrower switch's faster gate
+   edges and the wider switch's lower resistance roughly cancel. 190 um stays, and the width is no lever for the ss_hot
    loss. The extracted core adds about 0.1 dB at ss_hot (5.05 dB at 210 MHz in sp_fwd_p1, same day).
 
 Crossed corners

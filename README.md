@@ -95,7 +95,7 @@ buffer takes 3.5 to 3.8 mW at sf_cold and ff_cold, over its 3 mW budget.
 one 23.2 um MIM part, with a dummy column at each end. Each layer node runs up its column on Metal3,
 each port bus along its row on Metal4, Metal5 and TopMetal1 with its feed and label at the row's
 centre, and the 24 gate pins come out on the bottom edge on Metal2. The core is 316.9 by 124.3 um
-(0.039 mm2). The GDS is written by `make gds` under `build/layout/` and never committed.
+(0.039 mm2, as `make gds` prints it). The GDS is written by `make gds` under `build/layout/` and never committed.
 `doc/sc_core_layout.png` is drawn from it by `doc/sc_core_layout.py`.
 
 Magic extracts capacitance only. It gives each finger as its own transistor, so `make pex` merges the
@@ -112,8 +112,8 @@ as schematics. The wire resistance that the extraction leaves out sits at the co
 | port bus, mean of the eight taps | 63.4 um of 8 um Metal4, Metal5 and TopMetal1 | 0.10 ohm |
 | layer column, end to end (hand figure, not simulated) | 89.8 um of 9.2 um Metal3 | 0.85 ohm |
 
-A switch charging its three MIM parts sees about 0.26 to 0.40 ohm of the layer column, 8 to 12 % of
-its on-resistance, which no bench simulates yet.
+By hand, a switch charging its three MIM parts sees about 0.26 to 0.40 ohm of the layer column, 8 to
+12 % of its on-resistance, which no bench simulates yet.
 
 ## Crossed corners
 
