@@ -9,9 +9,10 @@ BLOCKS := benches/blocks/blocks.toml
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/layout/sc_core.gds
+COSIM := build/rtl/ctrl.so
 PEX := build/layout/sc_core_pex.spice
 
-.PHONY: setup test measure signoff sparam $(SP_BENCHES) ron layer_cap blocks cputime gds pex
+.PHONY: setup test measure signoff sparam $(SP_BENCHES) ron layer_cap blocks cputime gds pex cosim
 
 test: measure signoff
 
@@ -36,8 +37,22 @@ $(PEX): $(GDS) circuit/sc_core.sp layout/pex.py signoff/sc_core.toml
 	$(SIGNOFF) extract build/layout/magic.toml sc_core
 	$(PYTHON) layout/pex.py build/extracted/sc_core.spice $@
 
+# control logic for the circuit's benches, compiled by Verilator through ngspice's vlnggen
+# vlnggen takes the ports in the order of Verilator's class, so that order is checked against ctrl's.
+cosim: $(COSIM)
+
+$(COSIM): rtl/ctrl.sv
+	rm -rf build/rtl/cosim && mkdir -p build/rtl/cosim
+	cp rtl/ctrl.sv build/rtl/cosim/ctrl.v
+	cd build/rtl/cosim && ngspice vlnggen ctrl.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_0-9]*\),.*/\1/p' build/rtl/cosim/ctrl_obj_dir/inputs.h | tr '\n' ' ')" = "ph0 en dir " \
+	  || { echo "cosim: ctrl's inputs are not in the order ph0 en dir"; exit 1; }
+	test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_0-9]*\),.*/\1/p' build/rtl/cosim/ctrl_obj_dir/outputs.h | tr '\n' ' ')" = "run dir_sel " \
+	  || { echo "cosim: ctrl's outputs are not in the order run dir_sel"; exit 1; }
+	cp build/rtl/cosim/ctrl.so $@
+
 # every configuration in signoff/, whole
-signoff: setup $(PEX)
+signoff: setup $(PEX) $(COSIM)
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -48,7 +63,7 @@ sparam: $(SP_BENCHES)
 	@head -n 2 build/signoff/carotor.sim.sp_fwd_p1/spec/table.md
 	@for bench in $(SP_BENCHES); do tail -n +3 build/signoff/carotor.sim.$$bench/spec/table.md; done
 
-$(SP_BENCHES): setup $(PEX)
+$(SP_BENCHES): setup $(PEX) $(COSIM)
 	@mkdir -p build && $(SIGNOFF) sim signoff/carotor.toml $@ --corner tt > build/$@.tt.txt 2>&1 || { cat build/$@.tt.txt; exit 1; }
 
 # switch on-resistance at every corner

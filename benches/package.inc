@@ -14,10 +14,15 @@ Rclkp clkp_source clkp 50
 Vclkn clkn_source 0 sin(0 {clock_peak} 3.2g 0 0 180)
 Rclkn clkn_source clkn 50
 
-* static controls
-Vdir dir_source 0 {dir_level}
+* controls
+* Each starts low and takes its level after time zero, so the co-simulated logic sees every level as
+* an edge, in every run of a deck.
+* A deck that sets reverse_at after this file passes through standby there and turns the rotation round: EN falls,
+* DIR changes 0.5 ns later, and EN rises again 1 ns after it fell.
+.param reverse_at=1
+Vdir dir_source 0 pwl(0 0 1n 0 1.1n {dir_level*vdd} {reverse_at+0.5n} {dir_level*vdd} {reverse_at+0.6n} {(1-dir_level)*vdd})
 Rdir dir_source dir 1k
-Ven en_source 0 {vdd}
+Ven en_source 0 pwl(0 0 2n 0 2.1n {vdd} {reverse_at} {vdd} {reverse_at+0.1n} 0 {reverse_at+1n} 0 {reverse_at+1.1n} {vdd})
 Ren en_source en 1k
 
 * port terminations, bond wire of Q 20 at 400 MHz, from the source nodes src1..src3

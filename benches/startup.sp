@@ -20,8 +20,10 @@ Vclkn clkn_source 0 sin(0 0.6 3.2g {t_clock} 0 180)
 Rclkn clkn_source clkn 50
 
 * static controls: forward rotation, enabled
+* EN is tied high, so it rises with the supply ramp. At full supply it rises over the first 0.2 ns,
+* which the co-simulated logic sees as an edge in every run.
 Rdir dir 0 10k
-Ren supply en 10k
+Ven en 0 pwl(0 0 {t_ramp} {vdd})
 
 * quiet ports
 Rterm1 out1 0 50

@@ -15,8 +15,15 @@ Cw_ph5 PH5 VSS 20f ; 130 um
 Cw_ph6 PH6 VSS 20f ; 130 um
 Cw_ph7 PH7 VSS 20f ; 130 um
 
+* rotation control, rtl/ctrl.sv through d_cosim
+* Every bridge's delay is given in the models below, since XSPICE would take 1 ns.
+Actrl_in [PH0 EN DIR] [ph0_logic en_logic dir_logic] ctrl_input
+Actrl [ph0_logic en_logic dir_logic] [run_logic dir_sel_logic] ctrl_logic
+Actrl_out [run_logic dir_sel_logic] [RUN DIR_SEL] ctrl_output
+Cctrl_ph0 PH0 VSS 10f ; clock pins of the control flip-flops
+
 * slot pulses
-Xnonoverlap PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 DIR EN PULSE0 PULSE1 PULSE2 PULSE3 PULSE4 PULSE5 PULSE6 PULSE7 VDD VSS nonoverlap
+Xnonoverlap PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 DIR_SEL RUN PULSE0 PULSE1 PULSE2 PULSE3 PULSE4 PULSE5 PULSE6 PULSE7 VDD VSS nonoverlap
 Cw_pulse0 PULSE0 VSS 50f ; 330 um, three drivers
 Cw_pulse1 PULSE1 VSS 50f ; 330 um, three drivers
 Cw_pulse2 PULSE2 VSS 50f ; 330 um, three drivers
@@ -101,3 +108,12 @@ XRdamp VDD VDD_DAMP VSS rsil w=20u l=5u ; 2.2 ohm, damps the wire against the ba
 XMdec_damp VSS VDD_DAMP VSS VSS sg13_lv_nmos w=10u l=5u ng=1 m=433 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; 275 pF
 
 .ends carotor
+
+* control logic models
+* The logic runs as ctrl.sv compiled by Verilator (make cosim), which starts afresh in every run of
+* a deck. Icarus's engine runs only once in an ngspice process, and several benches run more than once.
+* The flip-flops' clock to output is about 0.25 to 0.3 ns at tt with 25 to 40 fF (the kit's
+* sg13g2_dfrbp_1), and an output buffer drives the pulse generator's 80 fF of EN gates in about 0.1 ns.
+.model ctrl_input adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
+.model ctrl_logic d_cosim simulation="$ROOT/build/rtl/ctrl.so" delay=0.3n
+.model ctrl_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
