@@ -67,3 +67,17 @@ blocks:
 # CPU minutes of every run of the last sign-off or sim runs
 cputime:
 	@$(PYTHON) benches/cpu_table.py build/signoff
+
+# rotation control logic: RTL checks, Icarus testbench, OpenROAD flow
+.PHONY: rtl logic flow
+
+rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/ctrl.vvp rtl/ctrl.sv
+	yosys -q -l build/rtl/yosys.log -p 'read_slang --top ctrl rtl/ctrl.sv; synth -top ctrl; check -assert'
+
+logic: rtl
+	SIGNOFF_DIR=build/logic sh tests/ctrl/run.sh
+
+flow: rtl
+	SIGNOFF_DIR=build/flow sh flow/run.sh
