@@ -362,3 +362,22 @@ Phase margin above 180 deg with the filtered supply
    between 10 and 100 MHz (the loop gain's phase is +51 deg at 10 MHz). With the filter resistor
    replaced by a short the same bench gives 86.7 deg at 101 MHz again (tt, 2026-12-20, schematic).
    The loop stays far from the critical point, so nothing was changed.
+
+Control logic
+-------------
+
+Power grid on a small core
+   The first run of ``flow/run.sh`` (2026-12-20) stopped at the power grid with PDN-0185, because the
+   platform's TopMetal1 straps need more than the 40 um core we gave it. The core is now 80 um square
+   in a 120 um die, so the 19 cells fill about 7 % of it.
+
+Placer time on 19 cells
+   With eight threads each of the two global placement steps took about 80 CPU-seconds, and the
+   whole flow 4.3 CPU-minutes against its 5-minute budget (``flow/run.sh``, 2026-12-20). The threads
+   mostly wait on each other for so few cells. With ``NUM_CORES = 1`` the same flow takes
+   1.6 CPU-minutes.
+
+A comparison that the testbench could not see
+   The first cut set en_meta only when dir_sync and dir_next agreed. Replacing that with a constant 1
+   left the testbench passing, because run also needs ``steady`` one edge later, which already
+   contains the same comparison. We removed the term, so en_meta is now a plain synchroniser stage.

@@ -39,7 +39,8 @@ for corner in slow fast; do
 done
 
 # detailed router's last count
-violations=$(sed -n 's/.*Number of violations = \([0-9]*\).*/\1/p' "$work/logs/ihp-sg13g2/ctrl/base/5_2_route.log" | tail -n 1)
+route_log=$work/logs/ihp-sg13g2/ctrl/base/5_2_route.log
+violations=$(sed -n 's/.*Number of violations = \([0-9]*\).*/\1/p' "$route_log" | tail -n 1)
 if [ -z "$violations" ]; then
   echo "flow: no violation count in 5_2_route.log" >&2
   exit 1

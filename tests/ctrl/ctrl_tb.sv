@@ -27,8 +27,8 @@ module ctrl_check #(parameter int LANE = 0) (
   task automatic fail(input string what);
     failures++;
     if (failures <= 10)
-      $display("lane %0d, %0t ps: %s (en %b dir %b run %b dir_sel %b, model %b %b)", LANE, $time, what, en, dir, run,
-               dir_sel, model_run, model_dir_sel);
+      $display("lane %0d, %0t ps: %s (en %b dir %b run %b dir_sel %b, model %b %b)", LANE, $time, what,
+               en, dir, run, dir_sel, model_run, model_dir_sel);
   endtask
 
   // Reference model: run rises on the second edge with EN high, provided the DIR samples of the
@@ -151,12 +151,11 @@ module ctrl_tb;
     end
 
     ctrl dut (.ph0(ph0[i]), .en(en[i]), .dir(dir[i]), .run(run[i]), .dir_sel(dir_sel[i]));
-    ctrl_check #(.LANE(i)) check (.ph0(ph0[i]), .en(en[i]), .dir(dir[i]), .run(run[i]),
-                                         .dir_sel(dir_sel[i]), .failures(failure_count[i]),
-                                         .unknowns(unknown_count[i]));
+    ctrl_check #(.LANE(i)) check (.ph0(ph0[i]), .en(en[i]), .dir(dir[i]), .run(run[i]), .dir_sel(dir_sel[i]),
+                                  .failures(failure_count[i]), .unknowns(unknown_count[i]));
   end
 
-  // Stimulus moves on a 10 ps grid between rising edges, never on one, except where a case says so.
+  // Stimulus moves between rising edges, never on one, so that the DUT and the model sample alike.
   task automatic edges_then(input int lane, input int count, input realtime offset);
     repeat (count) @(posedge ph0[lane]);
     #offset;
@@ -375,7 +374,8 @@ module ctrl_tb;
     wait (&done);
     #(2 * PERIOD);
     for (int i = 0; i < LANES; i++) begin
-      $display("lane %2d %-26s %6d failures %6d unknown samples", i, names[i], failure_count[i], unknown_count[i]);
+      $display("lane %2d %-26s %6d failures %6d unknown samples", i, names[i], failure_count[i],
+               unknown_count[i]);
       failures += failure_count[i];
       unknowns += unknown_count[i];
     end
