@@ -11,10 +11,10 @@ SLOT_S = 312.5e-12
 
 # the bench's sequence, seconds
 RUNNING_FORWARD = (7.5e-9, 11e-9)
-HELD = (11.5e-9, 17e-9)
-RUNNING_REVERSED = (26e-9, 31e-9)
-STOPPED_STANDBY = (35e-9, 60e-9)
-STANDBY_WINDOW = (40e-9, 60e-9)
+TURNED_RUNNING = (22e-9, 28e-9)
+BACK_FORWARD = (35e-9, 40.5e-9)
+STOPPED_STANDBY = (44e-9, 70e-9)
+STANDBY_WINDOW = (50e-9, 70e-9)
 STANDBY_TONE_HZ = 200e6
 
 
@@ -77,8 +77,8 @@ def main():
     lines = [
         ("overlap_ps", overlap_total(time, waves) * 1e12),
         ("fwd_slot", slot_of_g2_0(time, waves, half, RUNNING_FORWARD)),
-        ("held_slot", slot_of_g2_0(time, waves, half, HELD)),
-        ("rev_slot", slot_of_g2_0(time, waves, half, RUNNING_REVERSED)),
+        ("turned_slot", slot_of_g2_0(time, waves, half, TURNED_RUNNING)),
+        ("back_slot", slot_of_g2_0(time, waves, half, BACK_FORWARD)),
         ("select_changes_running", select_changes_while_running(control[:, 0], control[:, 1], control[:, 2], half)),
     ]
     stopped = (time >= STOPPED_STANDBY[0]) & (time <= STOPPED_STANDBY[1])

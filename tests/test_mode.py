@@ -19,9 +19,10 @@ def pulse(time, rise, fall, edge=20e-12):
                      left=0, right=0)
 
 
-def sequence(reverse_at=21e-9, stop_at=31.25e-9, gap=30e-12):
-    """Gates turning forward from 6 ns, off from 17 to 21 ns, reversed from 21 ns, stopped at 31.25 ns."""
-    time = np.arange(0, 60e-9 + STEP / 2, STEP)
+def sequence(turn_at=20e-9, back_at=33e-9, stop_at=40.625e-9, gap=30e-12):
+    """Gates turning forward from 6 ns, off from 13 to 20 ns, reversed from turn_at, off from 28 to
+    33 ns, forward again from back_at, stopped at 40.625 ns."""
+    time = np.arange(0, 70e-9 + STEP / 2, STEP)
     columns = []
     for port in (1, 2, 3):
         for layer in range(8):
@@ -29,10 +30,10 @@ def sequence(reverse_at=21e-9, stop_at=31.25e-9, gap=30e-12):
             pulse_index = (layer + OFFSETS[port]) % 8
             for index in range(int(6e-9 / SLOT), int(stop_at / SLOT)):
                 start = index * SLOT
-                if 17e-9 <= start < 21e-9:
+                if 13e-9 <= start < 20e-9 or 28e-9 <= start < 33e-9:
                     continue
                 slot = index % 8
-                reversed_rotation = start >= reverse_at
+                reversed_rotation = turn_at <= start < back_at
                 firing = (-slot) % 8 if reversed_rotation else slot
                 if firing == pulse_index:
                     wave = np.maximum(wave, pulse(time, start + gap / 2, start + SLOT - gap / 2))
@@ -40,9 +41,9 @@ def sequence(reverse_at=21e-9, stop_at=31.25e-9, gap=30e-12):
     return time, np.column_stack(columns)
 
 
-def control(time, select_edge=19e-9):
-    run = np.where(((time > 6e-9) & (time < 17e-9)) | ((time > 21e-9) & (time < 34e-9)), VDD, 0.0)
-    select = np.where(time > select_edge, VDD, 0.0)
+def control(time, select_edge=16e-9):
+    run = np.where(((time > 6e-9) & (time < 13e-9)) | ((time > 20e-9) & (time < 28e-9)) | ((time > 33e-9) & (time < 43e-9)), VDD, 0.0)
+    select = np.where((time > select_edge) & (time < 30e-9), VDD, 0.0)
     return np.column_stack([run, select])
 
 
@@ -59,7 +60,7 @@ def write(folder, name, time, columns, names):
             handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
 
 
-def write_all(folder, gates=None, select_edge=19e-9, s21=0.05):
+def write_all(folder, gates=None, select_edge=16e-9, s21=0.05):
     time, columns = gates if gates is not None else sequence()
     write(folder, "gates.txt", time, columns, GATE_NAMES)
     write(folder, "control.txt", time, control(time, select_edge), ["v(xdut.run)", "v(xdut.dir_sel)"])
@@ -88,8 +89,8 @@ def test_clean_sequence(tmp_path, clean_sequence):
     assert code == 0, text
     assert figures["overlap_ps"] == 0
     assert figures["fwd_slot"] == 3
-    assert figures["held_slot"] == 3
-    assert figures["rev_slot"] == 5
+    assert figures["turned_slot"] == 5
+    assert figures["back_slot"] == 3
     assert figures["select_changes_running"] == 0
     assert figures["gates_on_stopped"] == 0
     assert figures["standby_s11_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
@@ -97,16 +98,16 @@ def test_clean_sequence(tmp_path, clean_sequence):
     assert figures["standby_s31_db"] == pytest.approx(20 * np.log10(0.02), abs=0.01)
 
 
-def test_reversal_while_running(tmp_path):
-    # the rotation turns at 12 ns, inside the run that should hold it
-    write_all(tmp_path, sequence(reverse_at=12e-9))
+def test_rotation_never_turned(tmp_path):
+    write_all(tmp_path, sequence(turn_at=1))
     code, figures, text = run(tmp_path)
     assert code == 0, text
-    assert figures["held_slot"] == 5
+    assert figures["turned_slot"] == 3
+    assert figures["back_slot"] == 3
 
 
 def test_select_edge_while_running(tmp_path, clean_sequence):
-    write_all(tmp_path, clean_sequence, select_edge=13e-9)
+    write_all(tmp_path, clean_sequence, select_edge=10e-9)
     code, figures, text = run(tmp_path)
     assert code == 0, text
     assert figures["select_changes_running"] == 1
@@ -114,7 +115,7 @@ def test_select_edge_while_running(tmp_path, clean_sequence):
 
 def test_gate_left_on_when_stopped(tmp_path):
     time, columns = sequence()
-    columns[:, 5] = np.maximum(columns[:, 5], np.where(time > 32e-9, VDD, 0.0))
+    columns[:, 5] = np.maximum(columns[:, 5], np.where(time > 41e-9, VDD, 0.0))
     write_all(tmp_path, (time, columns))
     code, figures, text = run(tmp_path)
     assert code == 0, text
@@ -123,13 +124,14 @@ def test_gate_left_on_when_stopped(tmp_path):
 
 def test_overlap_on_one_layer(tmp_path):
     time, columns = sequence()
-    # ports 1 and 2 of layer 0 both on from 18.0 to 18.1 ns, in standby when every other gate is off
-    columns[:, 8] = np.maximum(columns[:, 8], pulse(time, 18.0e-9, 18.1e-9))
-    columns[:, 0] = np.maximum(columns[:, 0], pulse(time, 18.0e-9, 18.1e-9))
+    # ports 1 and 2 of layer 0 both on from 16.0 to 16.1 ns at half swing, 110 ps above 0.3 V,
+    # while every other gate is off
+    columns[:, 8] = np.maximum(columns[:, 8], pulse(time, 16.0e-9, 16.1e-9))
+    columns[:, 0] = np.maximum(columns[:, 0], pulse(time, 16.0e-9, 16.1e-9))
     write_all(tmp_path, (time, columns))
     code, figures, text = run(tmp_path)
     assert code == 0, text
-    assert figures["overlap_ps"] == pytest.approx(100, abs=5)
+    assert figures["overlap_ps"] == pytest.approx(110, abs=2)
 
 
 @pytest.mark.parametrize("name", ["gates.txt", "control.txt", "ports.txt"])
@@ -150,7 +152,7 @@ def test_garbled_line(tmp_path, clean_sequence):
 
 
 def test_no_gate_pulses(tmp_path):
-    time = np.arange(0, 60e-9 + STEP / 2, STEP)
+    time = np.arange(0, 70e-9 + STEP / 2, STEP)
     write_all(tmp_path, (time, np.zeros((time.size, 24))))
     code, figures, text = run(tmp_path)
     assert code != 0 and not figures
