@@ -1,0 +1,1 @@
+"""Linear periodically time-varying model of the Carotor core."""

@@ -1,0 +1,69 @@
+"""Switch conductance of every switch in every sub-interval of one revolution."""
+from dataclasses import dataclass
+
+import numpy as np
+
+from .network import LAYERS, PERIOD, PORTS, ModelError, pulse_of
+
+SAMPLES_PER_STEP = 4
+
+
+@dataclass
+class PulseResponse:
+    """G(t) of one switch behind its driver and gate line, over one input pulse.
+
+    rise and fall are the times at which the driver's input crosses VDD/2.
+    """
+    time: np.ndarray
+    conductance: np.ndarray
+    rise: float
+    fall: float
+
+    def __post_init__(self):
+        self.time = np.asarray(self.time, dtype=float)
+        self.conductance = np.clip(np.asarray(self.conductance, dtype=float), 0.0, None)
+        if self.time.ndim != 1 or self.time.shape != self.conductance.shape or self.time.size < 2:
+            raise ModelError("pulse response needs matching time and conductance vectors")
+        if np.any(np.diff(self.time) <= 0):
+            raise ModelError("pulse response time must increase")
+        if not self.time[0] < self.rise < self.fall < self.time[-1]:
+            raise ModelError("pulse response must hold the whole input pulse")
+
+    def at(self, since_rise, width):
+        """G at since_rise after the input's rise, for an input pulse of the given width.
+
+        The rising half follows the rise and the falling half the fall, so each edge keeps the
+        shape that the driver gives it while the pulse width comes from the whole circuit.
+        """
+        rising = since_rise < width / 2
+        shifted = np.where(rising, self.rise + since_rise, self.fall + since_rise - width)
+        return np.interp(shifted, self.time, self.conductance, left=0.0, right=0.0)
+
+
+def ideal_response(resistance, width, edge=0.0):
+    """A switch that is 1/R while its pulse is high, ramped linearly over edge around each crossing."""
+    ramp = max(edge, 1e-15) / 2
+    time = np.array([-1e-9, -ramp, ramp, width - ramp, width + ramp, width + 1e-9])
+    conductance = np.array([0, 0, 1, 1, 0, 0]) / resistance
+    return PulseResponse(time, conductance, 0.0, width)
+
+
+def schedule(responses, rises, falls, steps):
+    """G[n, port, layer], each sub-interval's mean conductance over one revolution.
+
+    responses[port] is that row's pulse response; rises[j] and falls[j] are the times at which
+    pulse P<j> crosses VDD/2, modulo the revolution. The phase map picks each switch's pulse.
+    """
+    if len(responses) != PORTS or len(rises) != LAYERS or len(falls) != LAYERS:
+        raise ModelError("need three row responses and eight pulse times")
+    step = PERIOD / steps
+    offsets = (np.arange(SAMPLES_PER_STEP) + 0.5) / SAMPLES_PER_STEP
+    time = step * (np.arange(steps)[:, None] + offsets[None, :])
+    result = np.zeros((steps, PORTS, LAYERS))
+    for port in range(PORTS):
+        for layer in range(LAYERS):
+            pulse = pulse_of(port, layer)
+            width = (falls[pulse] - rises[pulse]) % PERIOD
+            since = (time - rises[pulse] + PERIOD / 4) % PERIOD - PERIOD / 4
+            result[:, port, layer] = responses[port].at(since, width).mean(axis=1)
+    return result

@@ -1,0 +1,191 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+from model import lptv, network, spice, switching, waves  # noqa: E402
+from model.network import BOLTZMANN, LAYER, LAYERS, PORTS, SLOT, ModelError, Network  # noqa: E402
+
+STEPS = 400
+GAP = 20e-12
+
+
+def ideal_system(net=None, resistance=3.3, edge=0.0, steps=STEPS):
+    """Every switch 1/R in its own slot less a gap, forward rotation."""
+    net = net or Network()
+    rises = np.array([network.slot_of(pulse) * SLOT + GAP / 2 for pulse in range(LAYERS)])
+    falls = rises + SLOT - GAP
+    responses = [switching.ideal_response(resistance, SLOT - GAP, edge)] * PORTS
+    return lptv.discretise(net, switching.schedule(responses, rises, falls, steps))
+
+
+def db(value):
+    return 20 * np.log10(abs(value))
+
+
+def port_impedance(net, frequency):
+    """Looking into a port from its 50 ohm source with every switch open."""
+    omega = 2 * np.pi * frequency
+    bus = net.r_bus + 1 / (1j * omega * net.c_bus[0])
+    return 1j * omega * net.l_bond + net.r_bond + 1 / (1j * omega * net.c_pin + 1 / bus)
+
+
+# known answers
+
+def test_layer_keeps_exp_of_minus_slot_over_rc():
+    resistance, capacitance = 50.0, 3e-12
+    net = Network(c_bus=[1.0] * PORTS, c_layer=[capacitance] * LAYERS)
+    conductance = np.zeros((STEPS, PORTS, LAYERS))
+    per_slot = STEPS // 8
+    conductance[:per_slot, 0, 0] = 1 / resistance
+    system = lptv.discretise(net, conductance)
+    state = np.zeros(network.STATES)
+    state[LAYER[0]] = 1.0
+    for n in range(per_slot):
+        state = system.phi[n] @ state
+    assert state[LAYER[0]] == pytest.approx(np.exp(-SLOT / (resistance * capacitance)), rel=1e-6)
+
+
+def test_open_switches_give_the_port_reflection():
+    net = Network()
+    system = lptv.discretise(net, np.zeros((64, PORTS, LAYERS)))
+    for frequency in (30e6, 210e6, 800e6):
+        z = port_impedance(net, frequency)
+        s = lptv.s_parameters(system, frequency)
+        assert s[0, 0] == pytest.approx((z - 50) / (z + 50), abs=1e-9)
+        assert abs(s[1, 0]) < 1e-12
+
+
+def test_open_switches_give_nyquist_noise():
+    net = Network()
+    frequency = 210e6
+    system = lptv.discretise(net, np.zeros((64, PORTS, LAYERS)))
+    sources = lptv.noise_sources(system, 0.0, 0.0, (0.0, 0.0), frequency)
+    total, _ = lptv.output_noise(system, sources, frequency, 0)
+    z = port_impedance(net, frequency)
+    expected = 4 * BOLTZMANN * net.temperature * z.real * abs(50 / (50 + z)) ** 2
+    assert total == pytest.approx(expected, rel=1e-6)
+
+
+def test_ideal_core_circulates_forward():
+    system = ideal_system()
+    s = lptv.s_parameters(system, 210e6)
+    assert db(s[1, 0]) > -5
+    assert db(s[2, 0]) < -15
+    assert db(s[2, 1]) == pytest.approx(db(s[1, 0]), abs=0.05)
+    assert db(s[0, 2]) == pytest.approx(db(s[1, 0]), abs=0.05)
+
+
+def test_noise_figure_of_the_passive_core_is_near_its_loss():
+    system = ideal_system()
+    frequency = 210e6
+    sources = lptv.noise_sources(system, 4 * BOLTZMANN * 300.15, 0.0, (0.0, 0.0), frequency)
+    nf, _ = lptv.noise_figure_db(system, sources, frequency, 1, 2)
+    loss = -db(lptv.s_parameters(system, frequency)[2, 1])
+    assert abs(nf - loss) < 1.0
+
+
+# errors that must show
+
+def test_swapped_port_is_far_from_s21():
+    s = lptv.s_parameters(ideal_system(), 210e6)
+    assert abs(db(s[1, 0]) - db(s[2, 0])) > 0.5
+
+
+def test_layer_capacitance_off_by_two_moves_the_answer():
+    plain = lptv.s_parameters(ideal_system(), 210e6)
+    doubled = lptv.s_parameters(ideal_system(Network(c_layer=[6e-12] * LAYERS)), 210e6)
+    assert abs(db(plain[1, 0]) - db(doubled[1, 0])) > 0.1
+    assert abs(db(plain[2, 0]) - db(doubled[2, 0])) > 3
+
+
+def test_wrong_phase_map_reverses_the_rotation(monkeypatch):
+    forward = lptv.s_parameters(ideal_system(), 210e6)
+    monkeypatch.setattr(network, "PORT_OFFSETS", (0, 6, 3))
+    swapped = lptv.s_parameters(ideal_system(), 210e6)
+    assert db(swapped[2, 0]) == pytest.approx(db(forward[1, 0]), abs=0.05)
+    assert abs(db(swapped[1, 0]) - db(forward[1, 0])) > 10
+
+
+def test_pulse_width_moves_only_the_falling_edge():
+    response = switching.ideal_response(2.0, 300e-12, 20e-12)
+    since = np.array([15e-12, 150e-12, 265e-12, 295e-12])
+    assert response.at(since, 300e-12) == pytest.approx([0.5, 0.5, 0.5, 0.375])
+    assert response.at(since, 270e-12) == pytest.approx([0.5, 0.5, 0.375, 0.0])
+
+
+# measurements on the transistor runs
+
+def test_tone_fit_sees_through_images():
+    step = 10e-12
+    time = np.arange(0, 40e-9, step)
+    tone = 210e6
+    wanted = 0.3 * np.exp(1j * 0.7)
+    wave = np.real(wanted * np.exp(2j * np.pi * tone * time))
+    wave += 0.05 * np.cos(2 * np.pi * 190e6 * time + 1.0) + 0.02 * np.cos(2 * np.pi * 400e6 * time) + 0.01
+    found = waves.tone_phasors(time, wave[:, None], tone, 15e-9)[0]
+    assert found == pytest.approx(wanted, abs=1e-9)
+
+
+def test_short_window_fails():
+    time = np.arange(0, 20e-9, 10e-12)
+    gate = np.where(time > 2e-9, 1.2, 0.0)
+    with pytest.raises(ModelError, match="window"):
+        waves.window(time, gate[None, :], 0.3)
+
+
+# inputs
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(ModelError, match="no such file"):
+        spice.columns(str(tmp_path / "reference_ports.txt"), ["v(src1)"])
+    with pytest.raises(ModelError, match="no such file"):
+        spice.element(str(tmp_path / "carotor.sp"), "Rw_p1")
+
+
+def test_garbled_wrdata_raises(tmp_path):
+    wrong = write(tmp_path / "a.txt", " time v(out2)\n 0 1\n 1e-12 2\n")
+    with pytest.raises(ModelError, match="columns"):
+        spice.columns(wrong, ["v(src1)"])
+    broken = write(tmp_path / "b.txt", " time v(src1)\n 0 1\n 1e-12 x2\n")
+    with pytest.raises(ModelError, match="unreadable"):
+        spice.columns(broken, ["v(src1)"])
+
+
+def test_printed_values_must_all_be_there(tmp_path):
+    log = write(tmp_path / "run.log", "bus1_pf = 1.13e+00\nlayer0_pf = nan\n")
+    assert spice.printed(log, ["bus1_pf"]) == {"bus1_pf": pytest.approx(1.13)}
+    with pytest.raises(ModelError, match="not printed"):
+        spice.printed(log, ["bus1_pf", "bus2_pf"])
+    with pytest.raises(ModelError, match="not printed"):
+        spice.printed(log, ["layer0_pf"])
+
+
+def test_element_values_and_garbled_numbers(tmp_path):
+    deck = write(tmp_path / "top.sp", "Rw_p1 P1 BUS1 0.1 tc1=3.4e-3 ; bus\nLbond1 out1 bond1 4n\nCw_pad1 P1 VSS 1OOf\n")
+    assert spice.element(deck, "lbond1") == (pytest.approx(4e-9), 0.0)
+    assert spice.resistance(deck, "Rw_p1", 127.0) == pytest.approx(0.1 * 1.34)
+    with pytest.raises(ModelError, match="SPICE number"):
+        spice.element(deck, "Cw_pad1")
+    with pytest.raises(ModelError, match="no element"):
+        spice.element(deck, "Rw_p2")
+
+
+def test_netlist_without_core_raises(tmp_path):
+    netlist = write(tmp_path / "cells.spice", ".subckt swdrv IN G VDD VSS\n.ends swdrv\n")
+    with pytest.raises(ModelError, match="sc_core"):
+        spice.switch_parameters(netlist)
+
+
+def test_bad_element_values_raise():
+    with pytest.raises(ModelError):
+        Network(c_layer=[3e-12] * 7)
+    with pytest.raises(ModelError):
+        Network(r_bus=0.0)
