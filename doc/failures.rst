@@ -362,3 +362,15 @@ Phase margin above 180 deg with the filtered supply
    between 10 and 100 MHz (the loop gain's phase is +51 deg at 10 MHz). With the filter resistor
    replaced by a short the same bench gives 86.7 deg at 101 MHz again (tt, 2026-12-20, schematic).
    The loop stays far from the critical point, so nothing was changed.
+
+Model
+-----
+
+Noise figure counted the load's own noise
+   The first noise estimate of the model took all the noise at port 3's outer node, including that
+   of port 3's own 50 ohm termination. With ideal 3.3 ohm switches, 40 ps ramps, a 25 ps gap and the
+   extracted node capacitances it gave 7.60 dB from port 2 to port 3 against 3.92 dB of loss (a hand
+   run of ``model/lptv.py``, 2026-12-20). A noise figure compares only the noise that the circuit and
+   its source deliver to the load, so the load's termination is now left out. The same case then
+   gives 3.62 dB, a little under the loss because port 3 is not perfectly matched, and the model
+   bench at tt gives 4.21 dB against 4.46 dB of loss on the extracted core (2026-12-20).
