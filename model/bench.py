@@ -169,14 +169,14 @@ def main():
         for port in range(PORTS):
             line_values[f"RLINE{port + 1}"] = f"{spice.resistance(CAROTOR, f'Rw_g{port + 1}_0', temperature_c):.6g}"
             line_values[f"CLINE{port + 1}"] = f"{max(spice.wiring_capacitance(netlist, f'G{port + 1}_0'), 1e-18):.6g}"
-        log = run_deck("switch_g", folder, {**values, **line_values,
-                                            "EDGE_RISE": f"{edge_rise:.6g}", "EDGE_FALL": f"{edge_fall:.6g}",
-                                            "WIDTH": f"{width:.6g}"})
+        pulse_values = {"EDGE_RISE": f"{edge_rise:.6g}", "EDGE_FALL": f"{edge_fall:.6g}",
+                        "WIDTH": f"{width:.6g}"}
+        run_deck("switch_g", folder, {**values, **line_values, **pulse_values})
         data = spice.columns(os.path.join(folder, "switch_g.txt"),
                              ["v(pulse)", "v(g1p)", "v(g2p)", "v(g3p)", "i(vpos1)", "i(vneg1)",
                               "i(vpos2)", "i(vneg2)", "i(vpos3)", "i(vneg3)"])
         responses = row_responses(data, vdd)
-        on_conductance = [float(response.at(np.array([width / 2]), width)[0]) for response in responses]
+        on_conductance = [response.closed(width) for response in responses]
 
         # model
         system = lptv.discretise(network, switching.schedule(responses, rises, falls, STEPS))

@@ -41,7 +41,7 @@ def discretise(network, conductance):
     for n in range(steps):
         key = conductance[n].tobytes()
         if key not in cache:
-            a_n, b = state_matrices(network, conductance[n])
+            a_n, _ = state_matrices(network, conductance[n])
             cache[key] = (a_n, expm(a_n * step))
         a[n], phi[n] = cache[key]
     _, b = state_matrices(network, conductance[0])

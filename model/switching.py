@@ -28,16 +28,28 @@ class PulseResponse:
             raise ModelError("pulse response time must increase")
         if not self.time[0] < self.rise < self.fall < self.time[-1]:
             raise ModelError("pulse response must hold the whole input pulse")
+        above = np.flatnonzero(self.conductance >= 0.5 * self.conductance.max())
+        if above.size == 0 or self.conductance.max() <= 0 or np.any(np.diff(above) != 1):
+            raise ModelError("pulse response is not one conductance pulse")
+        self.turn_on = self.time[above[0]] - self.rise
+        self.turn_off = self.time[above[-1]] - self.fall
 
     def at(self, since_rise, width):
         """G at since_rise after the input's rise, for an input pulse of the given width.
 
-        The rising half follows the rise and the falling half the fall, so each edge keeps the
-        shape that the driver gives it while the pulse width comes from the whole circuit.
+        Up to the middle of the conductance pulse G follows the rise, after it the fall, so each
+        edge keeps the shape that the driver gives it while the width comes from the whole
+        circuit. The driver's delay puts that middle well after the input's own middle.
         """
-        rising = since_rise < width / 2
+        middle = 0.5 * (self.turn_on + width + self.turn_off)
+        rising = since_rise < middle
         shifted = np.where(rising, self.rise + since_rise, self.fall + since_rise - width)
         return np.interp(shifted, self.time, self.conductance, left=0.0, right=0.0)
+
+    def closed(self, width):
+        """G in the middle of the conductance pulse."""
+        middle = 0.5 * (self.turn_on + width + self.turn_off)
+        return float(self.at(np.array([middle]), width)[0])
 
 
 def ideal_response(resistance, width, edge=0.0):

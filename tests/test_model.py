@@ -116,6 +116,18 @@ def test_pulse_width_moves_only_the_falling_edge():
     assert response.at(since, 270e-12) == pytest.approx([0.5, 0.5, 0.375, 0.0])
 
 
+def test_driver_delay_keeps_the_rising_edge_on_the_rise():
+    delay, width = 160e-12, 290e-12
+    time = np.arange(0, 1.2e-9, 1e-12)
+    rising = np.clip((time - 0.3e-9 - delay) / 20e-12, 0, 1)
+    falling = np.clip((0.3e-9 + width + delay - time) / 20e-12, 0, 1)
+    conductance = rising * falling
+    response = switching.PulseResponse(time, conductance, 0.3e-9, 0.3e-9 + width)
+    since = np.array([delay + 10e-12, delay + 150e-12])
+    assert response.at(since, width + 10e-12) == pytest.approx(response.at(since, width))
+    assert response.closed(width) == pytest.approx(1.0)
+
+
 # measurements on the transistor runs
 
 def test_tone_fit_sees_through_images():

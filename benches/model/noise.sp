@@ -24,7 +24,7 @@ XMcouple cdrain couple csource 0 sg13_lv_nmos $SWITCH
 Vcdrain cdrain 0 0
 Vcsource csource 0 0
 
-* The kit's resistors and PSP devices lose their noise under KLU, so the default solver stays.
+* KLU breaks .noise, so this deck keeps the default solver.
 .control
 set num_threads=1
 noise v(closed) iclosed lin 1 210meg 210meg
