@@ -11,6 +11,7 @@ Vquiet3 src3 0 0
 * schematic). The step is capped at 5 ps, as in gap_fwd, since the edge times depend on it.
 .control
 set num_threads=1
+set xtrtol=7
 save v(xdut.g1_0) v(xdut.g1_1) v(xdut.g1_2) v(xdut.g1_3) v(xdut.g1_4) v(xdut.g1_5) v(xdut.g1_6) v(xdut.g1_7) v(xdut.g2_0) v(xdut.g2_1) v(xdut.g2_2) v(xdut.g2_3) v(xdut.g2_4) v(xdut.g2_5) v(xdut.g2_6) v(xdut.g2_7) v(xdut.g3_0) v(xdut.g3_1) v(xdut.g3_2) v(xdut.g3_3) v(xdut.g3_4) v(xdut.g3_5) v(xdut.g3_6) v(xdut.g3_7)
 tran 1p 20n 15n 5p uic
 linearize v(xdut.g1_0) v(xdut.g1_1) v(xdut.g1_2) v(xdut.g1_3) v(xdut.g1_4) v(xdut.g1_5) v(xdut.g1_6) v(xdut.g1_7) v(xdut.g2_0) v(xdut.g2_1) v(xdut.g2_2) v(xdut.g2_3) v(xdut.g2_4) v(xdut.g2_5) v(xdut.g2_6) v(xdut.g2_7) v(xdut.g3_0) v(xdut.g3_1) v(xdut.g3_2) v(xdut.g3_3) v(xdut.g3_4) v(xdut.g3_5) v(xdut.g3_6) v(xdut.g3_7)

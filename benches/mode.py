@@ -10,10 +10,10 @@ from waves import MeasureError, phasors, read_columns
 SLOT_S = 312.5e-12
 
 # the bench's sequence, seconds
-RUNNING_FORWARD = (7.5e-9, 11e-9)
-TURNED_RUNNING = (22e-9, 28e-9)
-BACK_FORWARD = (35e-9, 40.5e-9)
-STOPPED_STANDBY = (44e-9, 70e-9)
+RUNNING_FORWARD = (6.5e-9, 12e-9)
+TURNED_RUNNING = (21.5e-9, 26e-9)
+BACK_FORWARD = (39e-9, 44.5e-9)
+STOPPED_STANDBY = (48e-9, 70e-9)
 STANDBY_WINDOW = (50e-9, 70e-9)
 STANDBY_TONE_HZ = 200e6
 

@@ -19,6 +19,7 @@ Vquiet3 src3 0 0
 * reversed. Each pulse is placed by its midpoint at half supply.
 .control
 set num_threads=1
+set xtrtol=7
 save i(vsupply) v(supply) v(vdd) v(xdut.g1_0) v(xdut.g2_0)
 tran 7p 25n uic
 

@@ -75,6 +75,7 @@ Xseed_y3t xdut.xjohnson.xff3.yt vdd seed level={q3}
 
 .control
 set num_threads=1
+set xtrtol=7
 set unused = ( 2 4 5 6 9 10 11 13 )
 
 * Run 0 ramps the supply in 10 ns with the counter seeded to state 2. Runs 1 to 8 start at full

@@ -18,7 +18,8 @@ Cw_ph7 PH7 VSS 20f ; 130 um
 * rotation control, rtl/ctrl.sv through d_cosim
 * Every bridge's delay is given in the models below, since XSPICE would take 1 ns.
 Actrl_in [PH0 EN DIR] [ph0_logic en_logic dir_logic] ctrl_input
-Actrl [ph0_logic en_logic dir_logic] [run_logic dir_sel_logic] ctrl_logic
+Actrl [ph0_logic en_logic dir_logic] [run_logic dir_sel_early] ctrl_logic
+Actrl_clear dir_sel_early dir_sel_logic ctrl_clear_gate
 Actrl_out [run_logic dir_sel_logic] [RUN DIR_SEL] ctrl_output
 Cctrl_ph0 PH0 VSS 10f ; clock pins of the control flip-flops
 
@@ -116,4 +117,7 @@ XMdec_damp VSS VDD_DAMP VSS VSS sg13_lv_nmos w=10u l=5u ng=1 m=433 ad=3.4p as=3.
 * sg13g2_dfrbp_1), and an output buffer drives the pulse generator's 80 fF of EN gates in about 0.1 ns.
 .model ctrl_input adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
 .model ctrl_logic d_cosim simulation="$ROOT/build/rtl/ctrl.so" delay=0.3n
+* dir_sel is cleared through a gate that decodes run, so it falls a gate delay behind run on entering
+* standby, which the RTL model gives as one instant.
+.model ctrl_clear_gate d_buffer(rise_delay=0.1n fall_delay=0.1n)
 .model ctrl_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)

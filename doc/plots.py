@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots from a sign-off run folder (generator of doc/*.png but the layout's).
+"""Draws the datasheet's plots from a sign-off run (generator of doc/*.png but the layout's).
 Usage: plots.py RUN OUTPUT_FOLDER [MODEL_RUN ...]
-RUN is a run's build/signoff/carotor folder, each MODEL_RUN a model bench's run folder.
+RUN is a run's build/signoff/carotor folder, each MODEL_RUN a model bench's run folder
+(.../spec/model/CORNER), the first of which gives the image plot.
 """
 import csv
 import glob
@@ -124,6 +125,84 @@ def read_model_csv(path):
     return rows
 
 
+def corner_of(model_run):
+    """The corner of a model bench's run folder, .../spec/model/CORNER."""
+    corner = os.path.basename(os.path.normpath(model_run))
+    if corner not in CORNERS:
+        raise PlotError(f"{model_run} is not a model run folder of a known corner")
+    return corner
+
+
+def transistor_points(run):
+    """Port 1 driven, forward: S21, S31 and S11 in dB at the three tones, by corner, from values.csv."""
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise PlotError(f"no file {path}")
+    points = {}
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            match = re.match(r"^fwd_(il_12|iso_13|s11)_f(\d{3})$", row["row"])
+            if match and row["where"] in CORNERS:
+                kind, tone = match.group(1), int(match.group(2))
+                value = float(row["value"])
+                points[(row["where"], kind, tone)] = value if kind == "s11" else -value
+    return points
+
+
+def sparameters(run, model_runs, output):
+    """The model's S21, S31 and S11 from 10 to 800 MHz, with the transistors' points at the tones."""
+    points = transistor_points(run)
+    figure, axes = plt.subplots(figsize=(7, 4.2))
+    styles = {"tt": "-", "ss_hot": "--"}
+    colours = {"s21": "C0", "s31": "C3", "s11": "C2"}
+    kinds = {"s21": "il_12", "s31": "iso_13", "s11": "s11"}
+    for model_run in model_runs:
+        corner = corner_of(model_run)
+        rows = read_model_csv(os.path.join(model_run, "model_sparameters.csv"))
+        frequency = [float(row["f_mhz"]) for row in rows]
+        for name, colour in colours.items():
+            axes.plot(frequency, [float(row[f"{name}_db"]) for row in rows], styles.get(corner, ":"),
+                      color=colour, label=f"{name.upper()} model, {corner}")
+            marked = [(tone, points[(corner, kinds[name], tone)]) for tone in TONES_MHZ
+                      if (corner, kinds[name], tone) in points]
+            if not marked:
+                raise PlotError(f"no transistor figures at {corner} in {run}")
+            axes.plot(*zip(*marked), "o" if corner == "tt" else "s", color=colour, markerfacecolor="none",
+                      label=f"{name.upper()} transistors, {corner}")
+    axes.axhline(-5, color="k", linewidth=0.6, linestyle=":")
+    axes.axhline(-10, color="k", linewidth=0.6, linestyle=":")
+    axes.axhline(-15, color="k", linewidth=0.6, linestyle=":")
+    axes.axvspan(30, 390, color="0.9", zorder=0)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("port 1 driven (dB)")
+    axes.set_xlim(0, 800)
+    axes.set_ylim(-35, 0)
+    axes.legend(fontsize=6.5, ncol=2, loc="lower right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    save(figure, os.path.join(output, "sparameters.png"), f"{run} and {', '.join(model_runs)}")
+
+
+def images(model_run, output):
+    """Conversion from port 1 at f into f + k fs at the largest of the three ports, up to 1.6 GHz."""
+    rows = read_model_csv(os.path.join(model_run, "model_images.csv"))
+    levels = {}
+    for row in rows:
+        key = (int(row["k"]), float(row["f_in_mhz"]))
+        levels[key] = max(levels.get(key, -300.0), float(row["conversion_db"]))
+    figure, axes = plt.subplots(figsize=(7, 3.6))
+    for order in sorted({k for k, _ in levels}):
+        series = sorted((f_in, level) for (k, f_in), level in levels.items() if k == order)
+        axes.plot(*zip(*series), label=f"k = {order:+d}")
+    axes.set_xlabel("input frequency at port 1 (MHz)")
+    axes.set_ylabel("image at f + k fs, largest port (dB)")
+    axes.set_xlim(0, 800)
+    axes.legend(fontsize=7, ncol=4)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    save(figure, os.path.join(output, "images.png"), model_run)
+
+
 def main(argv):
     if len(argv) < 3:
         print(__doc__, file=sys.stderr)
@@ -133,7 +212,10 @@ def main(argv):
     try:
         gaps(run, output)
         revolution(run, output)
-    except (PlotError, KeyError) as error:
+        if len(argv) > 3:
+            sparameters(run, argv[3:], output)
+            images(argv[3], output)
+    except (PlotError, KeyError, ValueError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
     return 0

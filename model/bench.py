@@ -133,7 +133,11 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         temperature_c = float(os.environ["SIGNOFF_TEMP"])
         switch = spice.switch_parameters(netlist)
-        values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT,
+        # The top level names the control logic's library by $ROOT, which only signoff's own decks fill.
+        top_level = os.path.join(folder, "model_carotor.sp")
+        with open(top_level, "w") as handle:
+            handle.write(spice.read_text(CAROTOR).replace("$ROOT", ROOT))
+        values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT, "TOP_LEVEL": top_level,
                   "SWITCH": switch, "VDD": f"{vdd:g}"}
         lines = []
 

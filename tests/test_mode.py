@@ -19,9 +19,9 @@ def pulse(time, rise, fall, edge=20e-12):
                      left=0, right=0)
 
 
-def sequence(turn_at=20e-9, back_at=33e-9, stop_at=40.625e-9, gap=30e-12):
-    """Gates turning forward from 6 ns, off from 13 to 20 ns, reversed from turn_at, off from 28 to
-    33 ns, forward again from back_at, stopped at 40.625 ns."""
+def sequence(turn_at=21e-9, back_at=38.5e-9, stop_at=45e-9, gap=30e-12):
+    """Gates turning forward from 6 ns, off from 16 to 21 ns, reversed from turn_at, off from 26 to
+    38.5 ns, forward again from back_at, stopped at 45 ns."""
     time = np.arange(0, 70e-9 + STEP / 2, STEP)
     columns = []
     for port in (1, 2, 3):
@@ -30,7 +30,7 @@ def sequence(turn_at=20e-9, back_at=33e-9, stop_at=40.625e-9, gap=30e-12):
             pulse_index = (layer + OFFSETS[port]) % 8
             for index in range(int(6e-9 / SLOT), int(stop_at / SLOT)):
                 start = index * SLOT
-                if 13e-9 <= start < 20e-9 or 28e-9 <= start < 33e-9:
+                if 16e-9 <= start < 21e-9 or 26e-9 <= start < 38.5e-9:
                     continue
                 slot = index % 8
                 reversed_rotation = turn_at <= start < back_at
@@ -41,9 +41,9 @@ def sequence(turn_at=20e-9, back_at=33e-9, stop_at=40.625e-9, gap=30e-12):
     return time, np.column_stack(columns)
 
 
-def control(time, select_edge=16e-9):
-    run = np.where(((time > 6e-9) & (time < 13e-9)) | ((time > 20e-9) & (time < 28e-9)) | ((time > 33e-9) & (time < 43e-9)), VDD, 0.0)
-    select = np.where((time > select_edge) & (time < 30e-9), VDD, 0.0)
+def control(time, select_edge=18e-9):
+    run = np.where(((time > 6e-9) & (time < 16e-9)) | ((time > 21e-9) & (time < 26e-9)) | ((time > 38.5e-9) & (time < 47e-9)), VDD, 0.0)
+    select = np.where((time > select_edge) & (time < 27e-9), VDD, 0.0)
     return np.column_stack([run, select])
 
 
@@ -60,7 +60,7 @@ def write(folder, name, time, columns, names):
             handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
 
 
-def write_all(folder, gates=None, select_edge=16e-9, s21=0.05):
+def write_all(folder, gates=None, select_edge=18e-9, s21=0.05):
     time, columns = gates if gates is not None else sequence()
     write(folder, "gates.txt", time, columns, GATE_NAMES)
     write(folder, "control.txt", time, control(time, select_edge), ["v(xdut.run)", "v(xdut.dir_sel)"])
@@ -115,7 +115,7 @@ def test_select_edge_while_running(tmp_path, clean_sequence):
 
 def test_gate_left_on_when_stopped(tmp_path):
     time, columns = sequence()
-    columns[:, 5] = np.maximum(columns[:, 5], np.where(time > 41e-9, VDD, 0.0))
+    columns[:, 5] = np.maximum(columns[:, 5], np.where(time > 49e-9, VDD, 0.0))
     write_all(tmp_path, (time, columns))
     code, figures, text = run(tmp_path)
     assert code == 0, text
@@ -124,10 +124,10 @@ def test_gate_left_on_when_stopped(tmp_path):
 
 def test_overlap_on_one_layer(tmp_path):
     time, columns = sequence()
-    # ports 1 and 2 of layer 0 both on from 16.0 to 16.1 ns at half swing, 110 ps above 0.3 V,
+    # ports 1 and 2 of layer 0 both on from 18.0 to 18.1 ns at half swing, 110 ps above 0.3 V,
     # while every other gate is off
-    columns[:, 8] = np.maximum(columns[:, 8], pulse(time, 16.0e-9, 16.1e-9))
-    columns[:, 0] = np.maximum(columns[:, 0], pulse(time, 16.0e-9, 16.1e-9))
+    columns[:, 8] = np.maximum(columns[:, 8], pulse(time, 18.0e-9, 18.1e-9))
+    columns[:, 0] = np.maximum(columns[:, 0], pulse(time, 18.0e-9, 18.1e-9))
     write_all(tmp_path, (time, columns))
     code, figures, text = run(tmp_path)
     assert code == 0, text
