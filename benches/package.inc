@@ -1,4 +1,4 @@
-* Package and sources around the top level. A deck sets dir_level and drives src1..src3.
+* Package and sources around the top level. A deck sets dir_level (0 or VDD) and drives src1..src3.
 .param clock_peak=0.6
 
 * supply bond wire
@@ -20,7 +20,7 @@ Rclkn clkn_source clkn 50
 * A deck that sets reverse_at after this file passes through standby there and turns the rotation round: EN falls,
 * DIR changes 0.5 ns later, and EN rises again 1 ns after it fell.
 .param reverse_at=1
-Vdir dir_source 0 pwl(0 0 1n 0 1.1n {dir_level*vdd} {reverse_at+0.5n} {dir_level*vdd} {reverse_at+0.6n} {(1-dir_level)*vdd})
+Vdir dir_source 0 pwl(0 0 1n 0 1.1n {dir_level} {reverse_at+0.5n} {dir_level} {reverse_at+0.6n} {vdd-dir_level})
 Rdir dir_source dir 1k
 Ven en_source 0 pwl(0 0 2n 0 2.1n {vdd} {reverse_at} {vdd} {reverse_at+0.1n} 0 {reverse_at+1n} 0 {reverse_at+1.1n} {vdd})
 Ren en_source en 1k
