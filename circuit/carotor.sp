@@ -113,6 +113,9 @@ XMdec_damp VSS VDD_DAMP VSS VSS sg13_lv_nmos w=10u l=5u ng=1 m=433 ad=3.4p as=3.
 * control logic models
 * The logic runs as ctrl.sv compiled by Verilator (make cosim), which starts afresh in every run of
 * a deck. Icarus's engine runs only once in an ngspice process, and several benches run more than once.
+* Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit, which doubled the
+* S-parameter run (17.7 against 8.7 CPU-minutes, sp_fwd_p1 at tt) and moved its figures by 0.04 dB at
+* most, so every deck sets xtrtol=7 back.
 * The flip-flops' clock to output is about 0.25 to 0.3 ns at tt with 25 to 40 fF (the kit's
 * sg13g2_dfrbp_1), and an output buffer drives the pulse generator's 80 fF of EN gates in about 0.1 ns.
 .model ctrl_input adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
