@@ -2,14 +2,15 @@ Carotor supply power, supply ripple and rotation, forward then reversed
 .include ../circuit/carotor.sp
 .param dir_level=0
 .include package.inc
-.param reverse_at=12.6n
+.param reverse_at=12.5n
 Vquiet1 src1 0 0
 Vquiet2 src2 0 0
 Vquiet3 src3 0 0
 
-* One run turns forward, passes through standby at 12.6 ns and turns reversed after the control
-* logic's hold. Each rotation is measured over one whole revolution, from 10 ns and from 22.5 ns,
-* after the start-up ringing of the supply.
+* One run turns forward, passes through standby at 12.5 ns and turns reversed once the control logic
+* has passed DIR and held the switches open for two revolutions (from about 23 ns at tt). Each
+* rotation is measured over one whole revolution, from 10 ns and from 27.5 ns, after the start-up
+* ringing of the supply.
 * The step is capped at 7 ps. Against eight revolutions with a 5 ps cap the power reads 0.02 mW
 * high, and a 10 ps cap reads 0.05 mW high (power at tt, schematic, with the earlier single
 * decoupling bank).
@@ -21,7 +22,7 @@ Vquiet3 src3 0 0
 set num_threads=1
 set xtrtol=7
 save i(vsupply) v(supply) v(vdd) v(xdut.g1_0) v(xdut.g2_0)
-tran 7p 25n uic
+tran 7p 30n uic
 
 foreach reversed 0 1
   set rotation = fwd
@@ -30,9 +31,9 @@ foreach reversed 0 1
   set pulses = 7.5n
   if $reversed eq 1
     set rotation = rev
-    set from = 22.5n
-    set to = 25n
-    set pulses = 20n
+    set from = 27.5n
+    set to = 30n
+    set pulses = 25n
   end
 
   * power and ripple over the revolution

@@ -3,10 +3,12 @@
 // run goes high on the second PH0 edge, so the switches stay open for two revolutions, and DIR
 // reaches dir_sel through a two-flop synchroniser and a staging flop while run is low.
 //
-// A DIR change while running drops run, loads dir_sel one edge later and restarts the two-edge hold.
+// A DIR change while running drops run, loads dir_sel two edges later and restarts the two-edge hold.
 // We chose this over holding the change until the next standby because EN may be tied high, and a
 // held change would then never reach the switches. The same comparison puts right any power-up
-// state, so with EN tied high both outputs are known from the fifth PH0 edge.
+// state, so with EN tied high both outputs are known from the fifth PH0 edge. It also spans the
+// synchroniser's first stage, so that on a first start, when the clock has not run in standby, run
+// waits for DIR rather than turning the wrong way for a revolution.
 
 `timescale 1ns / 1ps
 
@@ -26,7 +28,7 @@ module ctrl (input logic ph0, input logic en, input logic dir, output logic run,
     dir_next <= dir_sync;
   end
 
-  assign steady = (dir_sync == dir_next) && (dir_next == dir_sel);
+  assign steady = (dir_meta == dir_sync) && (dir_sync == dir_next) && (dir_next == dir_sel);
 
   // EN synchroniser and hold
   always_ff @(posedge ph0 or negedge en)

@@ -32,7 +32,7 @@ module ctrl_check #(parameter int LANE = 0) (
   endtask
 
   // Reference model: run rises on the second edge with EN high, provided the DIR samples of the
-  // edges four, three and two back agree, and dir_sel is the DIR sample of three edges back.
+  // edges four to one back agree, and dir_sel is the DIR sample of three edges back.
   // EN low forces both low at once.
   always @(posedge ph0) begin
     edges++;
@@ -45,10 +45,10 @@ module ctrl_check #(parameter int LANE = 0) (
       model_dir_sel = samples[3];
       if (en_edges < 2)
         model_run = 1'b0;
-      else if ($isunknown(samples[4:2]))
+      else if ($isunknown(samples[4:1]))
         model_run = 'x;
       else
-        model_run = samples[4] == samples[3] && samples[3] == samples[2];
+        model_run = samples[4] == samples[3] && samples[3] == samples[2] && samples[2] == samples[1];
     end
   end
 
