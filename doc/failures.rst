@@ -382,6 +382,48 @@ A comparison that the testbench could not see
    left the testbench passing, because run also needs ``steady`` one edge later, which already
    contains the same comparison. We removed the term, so en_meta is now a plain synchroniser stage.
 
+Wrong rotation for a revolution at first start
+   With DIR high from power-up the first cut started forward and turned round two revolutions later,
+   because EN passes two flip-flops and DIR three, and both chains start on the counter's first PH0
+   edge when the clock has not run in standby. Its own testbench model held the same behaviour, so
+   only the flip-flop trace showed it. The hold's comparison now spans DIR's first synchroniser stage
+   too, so run waits until DIR has passed the whole chain. The power bench, which changes DIR in a
+   1 ns standby, saw no G1_0 pulse from 20 to 24.6 ns with the first cut (tt, 2026-12-20), so its
+   reversed revolution is now read from 27.5 ns.
+
+Control logic in the circuit
+----------------------------
+
+Icarus runs once in an ngspice process
+   The first power bench with the logic co-simulated by Icarus stopped in its second run with "This
+   VVP simulation has already run and can not be reused", and the start-up bench runs nine times. The
+   circuit's benches now load ctrl.sv compiled by Verilator through ngspice's vlnggen (``make
+   cosim``), which starts afresh in every run. Icarus stays for the RTL testbench, where unknown
+   values matter.
+
+A static level not seen after a reset
+   In a two-run test deck with DIR held at VDD from time zero, the Verilator model saw DIR high in the
+   first run and low in the second, since the bridge reported no change at time zero after the
+   reset. Every control in the benches now starts low and takes its level after time zero, and the
+   power bench is one run that passes through standby to reverse.
+
+trtol cut by the co-simulated logic
+   With any XSPICE device in the circuit ngspice cuts trtol from 7 to 1. sp_fwd_p1 at tt took 17.7
+   CPU-minutes instead of 8.7, and its figures moved by 0.04 dB at most (2026-12-20). Every deck sets
+   xtrtol=7.
+
+Windows opened before the layers settled
+   The logic holds the switches open for two PH0 periods after EN rises, and at ss_cold PH0 first rises
+   near 9.8 ns, because the clock buffer's self-bias is slow, so the first gate pulse came near 14 ns
+   (a short run of the whole circuit at each corner, 2026-12-20). The S-parameter window now opens at
+   25 ns, the gap window at 20 ns and the first power step of p1db at 15 ns.
+
+run and dir_sel moving together on entering standby
+   The RTL clears dir_sel from run, which the co-simulation gives as one instant, so the first mode
+   bench found the rotation select moving while the enable was still above half supply. In silicon the
+   clear passes a gate after run, so a 0.1 ns buffer now stands for it between the logic and the
+   bridge. No switch overlap was seen in either run.
+
 Model
 -----
 
