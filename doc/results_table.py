@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Prints the README's results table from a sign-off run's spec/values.csv (generator of that table)."""
+"""Prints the results table of the README (Markdown) or the datasheet (--rst) from a sign-off run's
+spec/values.csv (generator of both tables).
+Usage: results_table.py [--rst] VALUES [CORE_VALUES]
+"""
 import csv
 import os
 import sys
@@ -33,12 +36,21 @@ SINGLE = [
     ("loop phase margin of the input inverters (deg)", "clkbuf_phase_margin", False, 45.0, "stability"),
     ("input P1dB, port 1 to 2, stretch (dBm)", "p1db", False, 0.0, "p1db"),
     ("supply ripple after start-up, peak to peak (mV)", "supply_ripple", True, 30.0, "power"),
+    ("model against transistors, \\|S21\\| at 210 MHz (dB)", "model_s21", True, 0.5, "model"),
+    ("noise figure estimate less insertion loss, 2 to 3, stretch (dB)", "nf_23", True, 1.0, "model"),
+    ("switches on together on a port or layer, mode changes (ps)", "mode_overlap", True, 0.0, "mode"),
+    ("control logic: testbench failures", "logic_failures", True, 0.0, "logic"),
+    ("control logic: unknown outputs after reset", "logic_unknown", True, 0.0, "logic"),
+    ("control logic: setup / hold slack, slow corner (ns)", ("flow_setup_slow", "flow_hold_slow"), False, 0.0, "flow"),
+    ("control logic: setup / hold slack, fast corner (ns)", ("flow_setup_fast", "flow_hold_fast"), False, 0.0, "flow"),
+    ("control logic: routing violations", "flow_violations", True, 0.0, "flow"),
 ]
 # rows of the drawn core's own configuration
 CORE = [
     ("drawn core alone: insertion loss 1 to 2 at 210 MHz (dB)", "core_il_12_f210", True, 5.0, "core_sp"),
 ]
-VIEWS = {"stability": ALONE}
+VIEWS = {"stability": ALONE, "model": "model and extracted core", "logic": "RTL (Icarus)",
+         "flow": "routed logic (OpenSTA)"}
 
 
 def read_values(path):
@@ -72,26 +84,52 @@ def limit_text(larger, limit):
     return f"at most {limit:g}" if larger else f"at least {limit:g}"
 
 
-def main(path, core_path=None):
+def markdown(lines):
+    print("| " + " | ".join(HEADER) + " |")
+    print("|" + "---|" * len(HEADER))
+    for line in lines:
+        print("| " + " | ".join(line) + " |")
+
+
+def restructured(lines):
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    for line in [HEADER] + lines:
+        print("   * - " + (line[0] or ".."))
+        for text in line[1:]:
+            print("     - " + (text or ".."))
+
+
+HEADER = ["figure", "limit", *CORNERS, "bench", "view"]
+
+
+def main(path, core_path=None, rst=False):
     values = read_values(path)
-    print("| figure | limit | " + " | ".join(CORNERS) + " | bench | view |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
+    lines = []
     for title, rows, larger, limit, bench in LINES:
         cells = []
         for corner in CORNERS:
             tones = [cell([v for row in rows for v in values[row.format(t=tone)][corner]], larger, limit) for tone in TONES]
             cells.append(" / ".join(tones) if any(tones) else "")
-        print(f"| {title} | {limit_text(larger, limit)} | " + " | ".join(cells) + f" | {bench} | {WHOLE} |")
+        lines.append([title, limit_text(larger, limit), *cells, bench, WHOLE])
     singles = [(line, values) for line in SINGLE]
     if core_path:
         core_values = read_values(core_path)
         singles += [(line, core_values) for line in CORE]
-    for (title, row, larger, limit, bench), table in singles:
-        cells = [cell(table[row][corner], larger, limit) for corner in CORNERS]
-        view = VIEWS.get(bench, WHOLE)
-        print(f"| {title} | {limit_text(larger, limit)} | " + " | ".join(cells) + f" | {bench} | {view} |")
+    for (title, rows, larger, limit, bench), table in singles:
+        rows = rows if isinstance(rows, tuple) else (rows,)
+        cells = []
+        for corner in CORNERS:
+            parts = [cell(table[row][corner], larger, limit) for row in rows]
+            cells.append(" / ".join(parts) if any(parts) else "")
+        lines.append([title, limit_text(larger, limit), *cells, bench, VIEWS.get(bench, WHOLE)])
+    (restructured if rst else markdown)(lines)
 
 
 if __name__ == "__main__":
+    arguments = sys.argv[1:]
+    rst = "--rst" in arguments
+    arguments = [argument for argument in arguments if argument != "--rst"]
     default = os.path.join("build", "signoff", "carotor", "spec", "values.csv")
-    main(sys.argv[1] if len(sys.argv) > 1 else default, sys.argv[2] if len(sys.argv) > 2 else None)
+    main(arguments[0] if arguments else default, arguments[1] if len(arguments) > 1 else None, rst)
