@@ -9,8 +9,10 @@ Vquiet3 src3 0 0
 
 * One run turns forward, passes through standby at 12.5 ns and turns reversed once the control logic
 * has passed DIR and held the switches open for two revolutions (from about 23 ns at tt). Each
-* rotation is measured over one whole revolution, from 10 ns and from 27.5 ns, after the start-up
-* ringing of the supply.
+* rotation is measured over one whole revolution, from 10 ns and from 32.5 ns, after the start-up
+* ringing of the supply. Read from 27.5 ns the reversed power came out 0.3 mW low, while the
+* decoupling still recharged after standby, and from 32.5 ns it is within 0.03 mW of the forward
+* power (power at tt with the logic in the circuit, 2026-12-20).
 * The step is capped at 7 ps. Against eight revolutions with a 5 ps cap the power reads 0.02 mW
 * high, and a 10 ps cap reads 0.05 mW high (power at tt, schematic, with the earlier single
 * decoupling bank).
@@ -22,7 +24,7 @@ Vquiet3 src3 0 0
 set num_threads=1
 set xtrtol=7
 save i(vsupply) v(supply) v(vdd) v(xdut.g1_0) v(xdut.g2_0)
-tran 7p 30n uic
+tran 7p 35n uic
 
 foreach reversed 0 1
   set rotation = fwd
@@ -31,9 +33,9 @@ foreach reversed 0 1
   set pulses = 7.5n
   if $reversed eq 1
     set rotation = rev
-    set from = 27.5n
-    set to = 30n
-    set pulses = 25n
+    set from = 32.5n
+    set to = 35n
+    set pulses = 30n
   end
 
   * power and ripple over the revolution

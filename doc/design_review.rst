@@ -21,7 +21,7 @@ some corner, and *risk* where the margin was gone. A later reading of the plan a
      - blocking
      - 3.0 pF a layer (MIM plus node parasitics) with 4 nH bond wires, the paper's operating point
        Z0·C = Ts/(2N).
-     - every ``fwd_iso`` and ``fwd_s`` row; the model's sweep of C and L (not built yet)
+     - every ``fwd_iso`` and ``fwd_s`` row. The model's sweep of C and L is not built (pending)
    * - DR2
      - With P<k> = S<k>·!S<k+1> the inverter sits in the ending edge's path forward and in the starting
        edge's path reversed, so the reversed gap grows by two inverter delays (60 to 100 ps).
@@ -56,7 +56,8 @@ some corner, and *risk* where the margin was gone. A later reading of the plan a
      - A model with hard switches at full-drive Ron misses the transistors' S21 by 0.34 to 0.65 dB.
      - blocking
      - Each slot is stepped in sub-intervals with conductances from a driver-plus-switch simulation.
-     - ``model_s21`` (model not built yet)
+     - ``model_s21``: the model bench steps each slot in sub-intervals with G(t) from a driver and
+       switch run at the same corner
    * - DR8
      - An ``.ic`` at t = 0 of a supply ramp cannot start the counter in a wrong state, so the start-up
        bench would pass without testing anything.
@@ -71,12 +72,13 @@ some corner, and *risk* where the margin was gone. A later reading of the plan a
      - blocking
      - Raw EN forces every pulse low in the non-overlap generator. The control logic clears on EN low and
        flushes any power-up state within six PH0 edges.
-     - EN low forcing: the non-overlap block bench. Logic rows: not built yet
+     - EN low forcing: the non-overlap block bench. ``logic_unknown`` with EN high from time zero and
+       with the clock stopped; the mode bench's stopped standby
    * - DR10
      - At 0 dBm an open port swings 0.65 V, so off switches conduct at the negative peak and standby leaks.
      - no binding row
      - Standby is specified up to -10 dBm only.
-     - mode-change bench, 0 dBm case (not built yet)
+     - the mode bench's 0 dBm case, reported as measured (no row)
    * - DR11
      - The CI budget left out the planted faults, about 60 CPU-minutes more.
      - risk
@@ -162,7 +164,7 @@ and DR23 come from that reading, and DR18 to DR22 from a second review of the re
      - blocking
      - Each ``sp`` bench prints the time of the first gate pulse and fails if its window opens less than
        10 ns after it.
-     - ``first_pulse_ns`` of every ``sp`` bench
+     - ``first_pulse_ns`` of every ``sp`` bench, with the control logic in the circuit
    * - DR20
      - Trimming devices alone cannot bring the S-parameter run to its budget.
      - blocking
@@ -186,3 +188,56 @@ and DR23 come from that reading, and DR18 to DR22 from a second review of the re
      - A delay that tracks what it must cover (about half the falling edge at 0.3 V) plus a small fixed
        part, with fast falling edges.
      - ``gap``, ``overlap`` and ``rev_gap`` rows over 8 samples; the gap bench's largest gap
+
+Findings with the control logic and the model in the circuit
+------------------------------------------------------------
+
+These come from running the whole circuit with the control logic co-simulated and from the model
+bench, one bench and corner at a time, before the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3
+     - With DIR high from power-up, EN passes two flip-flops and DIR three, so the switches first ran
+       forward and turned round two revolutions later.
+     - risk
+     - The hold's comparison spans DIR's first synchroniser stage, so run waits for DIR.
+     - ``logic_failures`` against the testbench's reference model; ``sp_rev`` and ``gap_rev``
+   * - R4
+     - Icarus's engine runs once in an ngspice process, so the start-up bench (nine runs) could not
+       have the logic in its path.
+     - blocking
+     - The circuit's benches load ctrl.sv compiled by Verilator, whose port order ``make cosim``
+       checks. Icarus keeps the RTL testbench.
+     - every whole-circuit bench; ``startup`` with nine runs
+   * - R5
+     - Any XSPICE device cuts trtol to 1 for the whole circuit, which doubled the S-parameter run to
+       17.7 CPU-minutes.
+     - blocking
+     - Every deck sets xtrtol=7. The figures moved by 0.04 dB at most.
+     - the CPU table in the README
+   * - R6
+     - At ss_cold PH0 first rises near 9.8 ns, so with the logic's hold the first gate pulse comes near
+       14 ns, inside the first S-parameter window (15 ns).
+     - blocking
+     - Windows from 25 ns (S-parameters), 20 ns (gaps) and 15 ns (p1db).
+     - ``first_pulse_ns`` of every ``sp`` bench
+   * - R7
+     - The RTL clears dir_sel from run in the same instant, so the co-simulated select moved while the
+       enable was still high on entering standby.
+     - risk
+     - A 0.1 ns buffer stands for the clear's gate between the logic and the bridge. No overlap was
+       seen before or after.
+     - ``mode_overlap`` and ``mode_select_held``
+   * - R8
+     - Standby at 0 dBm: the off switches conduct at the negative peaks (DR10).
+     - no binding row
+     - None. The mode bench measures it with the clock stopped.
+     - the mode bench's standby_s11_db, standby_s21_db and standby_s31_db
