@@ -73,13 +73,16 @@ def port_boundaries(time, waves, port):
     return gaps, steps.pop() == 1
 
 
+# pairs of gates whose switches share a port node or a layer node
+SHARING = ([((port, a), (port, b)) for port in PORTS for a in LAYERS for b in LAYERS if a < b]
+           + [((p, layer), (q, layer)) for layer in LAYERS for p in PORTS for q in PORTS if p < q])
+
+
 def longest_overlap(time, waves):
     """Longest time two gates that share a port node or a layer node are both above the threshold."""
     intervals = {key: high_intervals(time, wave) for key, wave in waves.items()}
-    pairs = [((port, a), (port, b)) for port in PORTS for a in LAYERS for b in LAYERS if a < b]
-    pairs += [((p, layer), (q, layer)) for layer in LAYERS for p in PORTS for q in PORTS if p < q]
     longest = 0.0
-    for first, second in pairs:
+    for first, second in SHARING:
         for start_a, end_a in intervals[first]:
             for start_b, end_b in intervals[second]:
                 longest = max(longest, min(end_a, end_b) - max(start_a, start_b))

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from gaps import LAYERS, NAMES, PORTS, crossings, high_intervals
+from gaps import LAYERS, NAMES, PORTS, SHARING, crossings, high_intervals
 from waves import MeasureError, phasors, read_columns
 
 SLOT_S = 312.5e-12
@@ -21,10 +21,8 @@ STANDBY_TONE_HZ = 200e6
 def overlap_total(time, waves):
     """Total time that any two gates sharing a port node or a layer node are both above 0.3 V."""
     intervals = {key: high_intervals(time, wave) for key, wave in waves.items()}
-    pairs = [((port, a), (port, b)) for port in PORTS for a in LAYERS for b in LAYERS if a < b]
-    pairs += [((p, layer), (q, layer)) for layer in LAYERS for p in PORTS for q in PORTS if p < q]
     total = 0.0
-    for first, second in pairs:
+    for first, second in SHARING:
         for start_a, end_a in intervals[first]:
             for start_b, end_b in intervals[second]:
                 total += max(0.0, min(end_a, end_b) - max(start_a, start_b))
