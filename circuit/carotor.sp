@@ -21,7 +21,10 @@ Actrl_in [PH0 EN DIR] [ph0_logic en_logic dir_logic] ctrl_input
 Actrl [ph0_logic en_logic dir_logic] [run_logic dir_sel_early] ctrl_logic
 Actrl_clear dir_sel_early dir_sel_logic ctrl_clear_gate
 Actrl_out [run_logic dir_sel_logic] [RUN DIR_SEL] ctrl_output
-Cctrl_ph0 PH0 VSS 10f ; clock pins of the control flip-flops
+Cctrl_ph0 PH0 VSS 10f ; the logic's clock buffer (sg13g2_buf_4, 3.7 fF) and its wire
+* PH0 and PH4 are complements whose edges set the gaps at the 3-4 and 7-0 boundaries, so PH4 carries
+* a dummy buffer of the same cell and wire.
+Cctrl_ph4 PH4 VSS 10f ; dummy buffer and wire, matches PH0
 
 * slot pulses
 Xnonoverlap PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 DIR_SEL RUN PULSE0 PULSE1 PULSE2 PULSE3 PULSE4 PULSE5 PULSE6 PULSE7 VDD VSS nonoverlap
