@@ -12,7 +12,7 @@ GDS := build/layout/sc_core.gds
 COSIM := build/rtl/ctrl.so
 PEX := build/layout/sc_core_pex.spice
 
-.PHONY: setup test measure signoff sparam $(SP_BENCHES) ron layer_cap blocks cputime gds pex cosim
+.PHONY: setup test measure signoff sparam $(SP_BENCHES) ron layer_cap blocks cputime gds pex cosim plots
 
 test: measure signoff
 
@@ -78,6 +78,13 @@ layer_cap: $(PEX)
 # every block testbench at tt
 blocks:
 	@for bench in clkbuf_tb johnson_tb nonoverlap_tb swdrv_tb; do $(SIGNOFF) sim $(BLOCKS) $$bench --corner tt | head -n 1; done
+
+# datasheet plots from the last sign-off run, with the model also run at ss_hot
+plots: setup $(PEX) $(COSIM)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r doc/requirements.txt
+	test -f build/signoff/carotor/spec/model/tt/model_sparameters.csv || { echo "plots: run make signoff first"; exit 1; }
+	$(SIGNOFF) sim signoff/carotor.toml model --corner ss_hot --out build/plots/model_ss_hot > build/plots_model_ss_hot.txt
+	$(PYTHON) doc/plots.py build/signoff/carotor doc build/signoff/carotor/spec/model/tt build/plots/model_ss_hot/spec/model/ss_hot
 
 # CPU minutes of every run of the last sign-off or sim runs
 cputime:

@@ -11,8 +11,12 @@ and Krishnaswamy), section III. A static pin (DIR) reverses the rotation.
 
 ```
  CLKP,CLKN ─► clkbuf ─CK─► johnson ─PH0..7─► nonoverlap ─PULSE0..7─► swdrv x24 ─G<p>_<k>─► sc_core ─► P1 P2 P3
- 3.2 GHz sine          3.2 GHz       400 MHz, 45 deg   DIR, EN       one slot each              bond wire 4 nH, 50 ohm
+ 3.2 GHz sine          3.2 GHz       400 MHz,  │   ▲ RUN, DIR_SEL   one slot each              bond wire 4 nH, 50 ohm
+                                     45 deg    ▼   │
+                                     DIR, EN ─► ctrl (rtl/ctrl.sv, clocked by PH0)
 ```
+
+The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
@@ -145,26 +149,31 @@ no locked row judges, since supply power is a typical row.
 |---|---|---|
 | P1, P2, P3 | inout | RF ports, DC at VSS, to the package through a bond wire |
 | CLKP, CLKN | input | 3.2 GHz differential sine, 100 ohm differential termination, AC coupled, 0.3 to 0.6 V peak at each pin |
-| DIR | input | 0 rotates 1 to 2 to 3 to 1, 1 rotates 1 to 3 to 2 to 1 |
-| EN | input | 1 circulates, 0 opens every switch |
+| DIR | input | 0 rotates 1 to 2 to 3 to 1, 1 rotates 1 to 3 to 2 to 1; a change stops the switches, turns the rotation and starts them again |
+| EN | input | 1 circulates after two revolutions of hold, 0 opens every switch at once, with or without a clock |
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
 ## Files
 
 | path | contents |
 |---|---|
-| circuit/ | one hand-written subcircuit a block, and the top level carotor.sp |
+| circuit/ | one hand-written subcircuit a block, and the top level carotor.sp with the control logic's co-simulation |
+| rtl/ | the rotation control logic, ctrl.sv |
+| flow/ | the OpenROAD flow script, configuration and constraints of the control logic |
 | layout/ | the core's layout script and the finger merge of its extracted netlist |
+| model/ | the core's LPTV model (numpy, scipy) and its command bench |
 | benches/ | the sign-off benches (plain ngspice decks) and their Python post scripts |
+| benches/model/ | the model bench's own decks |
 | benches/blocks/ | block testbenches and design runs, with their own configuration |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| tests/ | tests of the measurement code, and the planted layout fault in tests/cases/ |
-| doc/ | review findings, design failures, the layout plot and the generators of both |
+| tests/ | tests of the measurement code and the model, the logic's Icarus testbench in tests/ctrl/, and the four planted faults in tests/cases/ |
+| doc/ | the datasheet, review findings, design failures, the plots and their generators |
 
 ## Commands
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Magic,
-Netgen, KLayout (the Python in `$PYTHON_EXE` must have its klayout module) and the IHP SG13G2 kit under
+Netgen, KLayout (the Python in `$PYTHON_EXE` must have its klayout module), Icarus Verilog, Verilator,
+Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under
 `$PDK_ROOT`. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the list in `signoff/pending`, which CI prints. Both commands below
 install the Python packages of the post scripts first (`make setup`) and draw and extract the core
@@ -181,7 +190,11 @@ Run the measurement tests and `signoff run` on every configuration in `signoff/`
 
 `make ron` prints the switch's on-resistance at every corner, `make layer_cap` each layer node's total
 capacitance at tt on the schematic and on the extracted core, `make blocks` runs the block testbenches
-at tt, and `make cputime` tabulates the CPU time of every run left in `build/signoff`.
+at tt, and `make cputime` tabulates the CPU time of every run left in `build/signoff`. `make cosim`
+compiles the control logic with Verilator for the circuit's benches, `make logic` runs its Icarus
+testbench, `make flow` takes it through the OpenROAD flow, and `make plots` redraws the datasheet's
+plots from the last `make test` (it also runs the model at ss_hot and needs matplotlib, which it
+installs).
 
 ## Run time
 
