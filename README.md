@@ -90,6 +90,49 @@ In their own testbenches at tt (2026-12-20, schematic) the clock buffer takes 2.
 ideal sources into stand-in loads, so these do not add up to the power bench's 16.8 mW. The clock
 buffer takes 3.5 to 3.8 mW at sf_cold and ff_cold, over its 3 mW budget.
 
+## Control logic
+
+`rtl/ctrl.sv` starts and stops the switches and sets their rotation. It has six flip-flops clocked by
+PH0 and drives the pulse generator's enable (RUN) and rotation select (DIR_SEL).
+
+| event | what the logic does |
+|---|---|
+| EN falls | RUN falls at once, with or without a clock, and DIR_SEL is cleared right behind it |
+| EN rises | RUN rises on the second PH0 edge, two revolutions of hold, once DIR has passed its synchroniser |
+| DIR changes while running | RUN falls, DIR_SEL changes two edges later and RUN rises one edge after that |
+| DIR changes in standby | DIR_SEL is held at 0 in standby and takes DIR on the first edge after EN rises |
+| power-up with EN tied high | both outputs are known from the fifth PH0 edge |
+
+In the circuit's benches the logic is co-simulated through ngspice's d_cosim, compiled by Verilator
+(`make cosim`), with every bridge's delay set in `circuit/carotor.sp`: 20 ps into the logic, 0.3 ns
+from PH0 to its outputs (the kit's flip-flop clock to output) and 0.1 ns edges out of it. Its
+self-checking testbench (`tests/ctrl/`) runs in Icarus against a reference model of the intended
+behaviour, with a reset test that counts unknown outputs, runs with EN high from time zero and with
+the clock stopped, and seeded random stimulus. `flow/run.sh` takes it through the stock OpenROAD flow
+for ihp-sg13g2 at 2.5 ns with a 5 % derate at the slow and fast corners, and OpenSTA reads each corner
+on its own after routing.
+
+The mode bench (`benches/mode.sp`, tt) runs the whole circuit through a sequence: EN rises, DIR rises
+while running, EN falls, DIR falls in standby, EN rises again, the clock stops with EN high, EN falls
+with no clock, and a 0 dBm tone at 200 MHz enters port 1. It prints the time any two switches on one
+port or one layer were on together, the slot of G2_0 after G1_0 in each running stretch, the select
+edges seen while running, the gates left on in the stopped standby, and the standby S-parameters.
+
+## Model
+
+`model/` treats the core as a periodically switched linear network: three ports behind their bond
+wires, pads and bus resistance, three port buses, 24 switches and 8 layers, 17 states in all. Each
+slot is stepped in sub-intervals with an exact matrix exponential, and the periodic steady state at
+each frequency comes from the monodromy matrix. Each switch's conductance over a pulse comes from a
+run of one driver and one switch at the same corner, the node capacitances from an AC run of the
+extracted core, the pulse times from a run of the whole circuit, and which switch closes on which
+pulse from the phase map written into the model. The same whole-circuit run gives the transistors'
+S21 at 210 MHz, so a wrong wire in the circuit shows as a difference. The noise figure from port 2 to
+port 3 is an estimate: ngspice has no periodic noise analysis, so each switch carries a white current
+of the density that `.noise` gives for a closed switch (checked against 4kT/R, as is an rppd),
+scaled by its conductance over time, through the model. The model leaves out the channel charge that
+a switch moves as it opens and closes. `tests/test_model.py` holds its known-answer and error tests.
+
 ## Drawn core
 
 ![Drawn switch-capacitor core](doc/sc_core_layout.png)
