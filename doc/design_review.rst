@@ -241,3 +241,10 @@ bench, one bench and corner at a time, before the CI run.
      - no binding row
      - None. The mode bench measures it with the clock stopped.
      - the mode bench's standby_s11_db, standby_s21_db and standby_s31_db
+   * - R9
+     - The control logic's clock load (about 10 fF) sat on PH0 alone, so PH0's edges fell behind PH4's
+       and the gaps at the 3-4 boundary shrank by 6 to 7 ps: 8.4 ps at tt and 5.3 ps at ss_hot in one
+       mismatch sample, where they had been 15.3 and 17.3 ps.
+     - blocking
+     - PH4 carries a dummy of the same load, as the counter's complementary phases must stay matched.
+     - ``gap`` and ``rev_gap`` over 8 samples

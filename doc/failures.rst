@@ -418,6 +418,13 @@ Windows opened before the layers settled
    (a short run of the whole circuit at each corner, 2026-12-20). The S-parameter window now opens at
    25 ns, the gap window at 20 ns and the first power step of p1db at 15 ns.
 
+Clock load of the logic on PH0 alone
+   In the first CI run with the logic in the circuit (2026-12-20) the least gap of mismatch sample 8
+   fell from 15.3 to 8.4 ps at tt and from 17.3 to 5.3 ps at ss_hot, all at the boundary from pulse 3
+   to pulse 4 on every port. That boundary is PH0 falling against PH4 rising, and the logic's 10 fF
+   clock load sat on PH0 alone. PH4 now carries a dummy of the same load, and gap_fwd at tt gave back
+   12.4 to 21.1 ps over the 8 samples, with sample 8 above 15 ps again.
+
 run and dir_sel moving together on entering standby
    The RTL clears dir_sel from run, which the co-simulation gives as one instant, so the first mode
    bench found the rotation select moving while the enable was still above half supply. In silicon the
