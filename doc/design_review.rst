@@ -95,7 +95,7 @@ some corner, and *risk* where the margin was gone. A later reading of the plan a
      - No bench had wire resistance. A 24 ohm gate line at 125 C with 0.35 pF of gate turns a 20 ps edge
        into 27 ps and costs about 0.4 dB at ss_hot.
      - risk
-     - Series resistors (Rw_) at the core's pins for the gate lines and port buses, worked out from the
+     - Series resistors (``Rw_``) at the core's pins for the gate lines and port buses, worked out from the
        drawn widths and lengths, with a temperature coefficient (2.1 to 5.2 ohm a gate line at 27 C).
      - every ``sp``, ``gap`` and ``power`` bench; the layer columns' resistance is a hand figure, pending
 

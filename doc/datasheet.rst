@@ -1,0 +1,559 @@
+Carotor datasheet
+=================
+
+Carotor is a magnet-free three-port circulator for 30 to 390 MHz on IHP SG13G2, for a wideband
+full-duplex radio. A wave entering port 1 leaves at port 2 and only a small residue reaches port 3,
+and likewise from port 2 to port 3 and from port 3 to port 1. A static pin reverses the rotation and
+another opens every switch for standby. The chip needs a 3.2 GHz differential clock and a single
+1.2 V supply.
+
+The circulator is made of commutated switched capacitors, the technique of "Ultra Compact, Ultra
+Wideband, DC-1GHz CMOS Circulator Based on Quasi-Electrostatic Wave Propagation in Commutated
+Switched Capacitor Networks" (Nagulu, Tymchenko, Alù and Krishnaswamy), sections II and III. Eight
+layers, each a shunt capacitor of 3.0 pF, revolve across the three ports at 400 MHz. Each layer is
+charged from one port during one slot of 312.5 ps and, three slots later, gives most of that charge
+to the next port in the rotation. Every port sees exactly one layer at any time, so the eight layers
+add up at the signal frequency and cancel each other's images. With Z0·C close to Ts/(2N) the
+residue that a layer still holds when it meets the isolated port is small, which sets the isolation.
+
+Every figure below names the run that made it and whether it comes from the model, the schematic or
+the extracted layout. Unless a row says otherwise, the whole-circuit figures simulate the drawn core
+as extracted (capacitance only, with the drawn wire resistance at its pins), with the clock buffer,
+counter, pulse generator and drivers as schematics and the control logic co-simulated from its RTL.
+
+Block diagram
+-------------
+
+::
+
+ CLKP,CLKN ─► clkbuf ─CK─► johnson ─PH0..7─► nonoverlap ─PULSE0..7─► swdrv x24 ─G<p>_<k>─► sc_core ─► P1 P2 P3
+                                       │           ▲ RUN, DIR_SEL
+                              DIR, EN ─┴─► ctrl ───┘
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - function
+   * - clkbuf
+     - 100 ohm termination, AC coupling into two self-biased inverters with resistive feedback, then
+       inverters to full swing on a filtered supply
+   * - johnson
+     - four self-correcting flip-flops that divide the 3.2 GHz clock by eight into PH0 to PH7
+   * - nonoverlap
+     - rotation select and one slot pulse a layer, P<k> = S<k>·S<k+5>, with a gap between adjacent
+       pulses from a rise delayed by a poly resistor
+   * - swdrv
+     - one tapered inverter chain for each of the 24 switches
+   * - sc_core
+     - 24 NMOS switches of 190 um and 8 layers of three MIM capacitors, drawn
+   * - ctrl
+     - the rotation control logic (six flip-flops), clocked by PH0
+
+Port p of layer k closes on pulse (k + o_p) mod 8, with o_1 = 0, o_2 = 3 and o_3 = 6, so a layer
+meets port 1, then port 2 three slots later, then port 3. With DIR high the pulses run backwards and
+each layer meets port 1, port 3, port 2.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - P1, P2, P3
+     - inout
+     - RF ports, DC at VSS, to the package through a bond wire
+   * - CLKP, CLKN
+     - input
+     - 3.2 GHz differential sine, 100 ohm differential termination, AC coupled
+   * - DIR
+     - input
+     - 0 rotates 1 to 2 to 3 to 1, 1 rotates 1 to 3 to 2 to 1
+   * - EN
+     - input
+     - 1 circulates, 0 opens every switch at once, with or without a clock
+   * - VDD, VSS
+     - supply
+     - 1.2 V nominal
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+     - note
+   * - supply
+     - 1.08 to 1.32 V
+     - through a 1 nH, 0.2 ohm bond wire in every bench
+   * - temperature
+     - -40 to 125 C
+     -
+   * - clock
+     - 3.2 GHz, 0.3 to 0.6 V peak at each pin
+     - the buffer still toggles at 0.2 V a pin at every corner
+   * - ports
+     - 50 ohm
+     - through 4 nH bond wires of Q 20 at 400 MHz (0.5 ohm)
+   * - RF input in standby
+     - up to -10 dBm
+     - at 0 dBm the off switches conduct at the signal's negative peaks
+
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V,
+-40 C) and sf_cold (1.32 V, -40 C), with 8 mismatch samples for the gap.
+
+Performance
+-----------
+
+The table comes from the CI run of 742a001 on 2026-12-20 (``.ci/run`` on a clean clone, which runs
+``signoff run`` on both configurations) and is printed by ``doc/results_table.py --rst`` from that
+run's ``spec/values.csv`` files. Each cell is the worst value over the ports, paths or mismatch
+samples that the row covers, and **miss** marks a value outside the specification's limit. The
+reversed rotation, the power, the model, the mode changes and the logic are specified at tt alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - sf_cold
+     - bench
+     - view
+   * - insertion loss, worst path, 30 / 210 / 390 MHz (dB)
+     - at most 5
+     - 4.30 / 4.47 / 4.53
+     - 4.79 / **5.11 miss** / **5.01 miss**
+     - **5.09 miss** / **5.43 miss** / **5.25 miss**
+     - 4.31 / 4.44 / 4.56
+     - 4.21 / 4.38 / 4.43
+     - sp_fwd_p1..p3
+     - extracted core
+   * - isolation, worst path, 30 / 210 / 390 MHz (dB)
+     - at least 15
+     - 18.03 / 19.02 / 18.37
+     - 16.42 / 17.34 / 16.66
+     - 16.31 / 17.19 / 16.41
+     - 19.69 / 20.91 / 20.09
+     - 18.14 / 19.12 / 18.45
+     - sp_fwd_p1..p3
+     - extracted core
+   * - return coefficient, worst port, 30 / 210 / 390 MHz (dB)
+     - at most -10
+     - -11.62 / -12.74 / -11.16
+     - -11.38 / -13.53 / -11.29
+     - -10.84 / -13.08 / -10.82
+     - -10.86 / -11.39 / -10.33
+     - -11.75 / -12.80 / -11.21
+     - sp_fwd_p1..p3
+     - extracted core
+   * - reversed: insertion loss, worst path (dB)
+     - at most 5
+     - 4.30 / 4.47 / 4.52
+     - ..
+     - ..
+     - ..
+     - ..
+     - sp_rev_p1..p3
+     - extracted core
+   * - reversed: isolation, worst path (dB)
+     - at least 15
+     - 18.02 / 19.01 / 18.37
+     - ..
+     - ..
+     - ..
+     - ..
+     - sp_rev_p1..p3
+     - extracted core
+   * - reversed: return coefficient, worst port (dB)
+     - at most -10
+     - -11.61 / -12.74 / -11.15
+     - ..
+     - ..
+     - ..
+     - ..
+     - sp_rev_p1..p3
+     - extracted core
+   * - \|S21\| over \|S31\| at 210 MHz (dB)
+     - at least 10
+     - 14.93
+     - 12.53
+     - 12.04
+     - 16.97
+     - 15.11
+     - sp_fwd_p1
+     - extracted core
+   * - least gap at the gates, 8 mismatch samples (ps)
+     - at least 15
+     - **12.42 miss**
+     - **11.38 miss**
+     - 22.08
+     - 17.59
+     - 17.23
+     - gap_fwd
+     - extracted core
+   * - overlap at the gates, 8 mismatch samples (ps)
+     - at most 0
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - gap_fwd
+     - extracted core
+   * - reversed: least gap, 8 mismatch samples (ps)
+     - at least 15
+     - **11.46 miss**
+     - ..
+     - ..
+     - ..
+     - ..
+     - gap_rev
+     - extracted core
+   * - reversed: overlap, 8 mismatch samples (ps)
+     - at most 0
+     - 0.00
+     - ..
+     - ..
+     - ..
+     - ..
+     - gap_rev
+     - extracted core
+   * - supply power, forward (mW)
+     - at most 20
+     - 16.46
+     - ..
+     - ..
+     - ..
+     - ..
+     - power
+     - extracted core
+   * - supply power, reversed (mW)
+     - at most 20
+     - 16.44
+     - ..
+     - ..
+     - ..
+     - ..
+     - power
+     - extracted core
+   * - start-up, worst of nine runs (ns)
+     - at most 200
+     - 12.45
+     - 22.48
+     - 22.80
+     - 9.42
+     - 12.32
+     - startup
+     - extracted core
+   * - loop phase margin of the input inverters (deg)
+     - at least 45
+     - 194.50
+     - 215.13
+     - 267.86
+     - 188.25
+     - 190.89
+     - stability
+     - schematic
+   * - input P1dB, port 1 to 2, stretch (dBm)
+     - at least 0
+     - **-0.93 miss**
+     - ..
+     - ..
+     - ..
+     - ..
+     - p1db
+     - extracted core
+   * - supply ripple after start-up, peak to peak (mV)
+     - at most 30
+     - 12.17
+     - ..
+     - ..
+     - ..
+     - ..
+     - power
+     - extracted core
+   * - model against transistors, \|S21\| at 210 MHz (dB)
+     - at most 0.5
+     - 0.02
+     - ..
+     - ..
+     - ..
+     - ..
+     - model
+     - model and extracted core
+   * - noise figure estimate less insertion loss, 2 to 3, stretch (dB)
+     - at most 1
+     - 0.25
+     - ..
+     - ..
+     - ..
+     - ..
+     - model
+     - model and extracted core
+   * - switches on together on a port or layer, mode changes (ps)
+     - at most 0
+     - 0.00
+     - ..
+     - ..
+     - ..
+     - ..
+     - mode
+     - extracted core
+   * - control logic: testbench failures
+     - at most 0
+     - 0.00
+     - ..
+     - ..
+     - ..
+     - ..
+     - logic
+     - RTL (Icarus)
+   * - control logic: unknown outputs after reset
+     - at most 0
+     - 0.00
+     - ..
+     - ..
+     - ..
+     - ..
+     - logic
+     - RTL (Icarus)
+   * - control logic: setup / hold slack, slow corner (ns)
+     - at least 0
+     - 1.45 / 0.26
+     - ..
+     - ..
+     - ..
+     - ..
+     - flow
+     - routed logic (OpenSTA)
+   * - control logic: setup / hold slack, fast corner (ns)
+     - at least 0
+     - 2.04 / 0.08
+     - ..
+     - ..
+     - ..
+     - ..
+     - flow
+     - routed logic (OpenSTA)
+   * - control logic: routing violations
+     - at most 0
+     - 0.00
+     - ..
+     - ..
+     - ..
+     - ..
+     - flow
+     - routed logic (OpenSTA)
+   * - drawn core alone: insertion loss 1 to 2 at 210 MHz (dB)
+     - at most 5
+     - 4.41
+     - 4.92
+     - **5.15 miss**
+     - 4.36
+     - 4.30
+     - core_sp
+     - extracted core
+
+S-parameters and images
+-----------------------
+
+.. image:: sparameters.png
+
+The curves are the model's S21, S31 and S11 with port 1 driven, from 10 to 800 MHz, and the marks are
+the transistors' values at the three tones (sp_fwd_p1, extracted core). The tt curves come from the
+model bench of the CI run above, the ss_hot curves from ``signoff sim signoff/carotor.toml model
+--corner ss_hot`` of the same commit. The model steps each slot in sub-intervals, with each switch's
+conductance over time taken from a driver and switch run at the same corner, the node capacitances
+from the extracted core and the pulse times from a run of the whole circuit. Its S21 at 210 MHz lies
+0.02 dB from the transistors' at tt and 0.02 dB at ss_hot. The model holds each node's
+capacitance constant, so it leaves out the channel charge that a switch moves as it opens and closes.
+
+.. image:: images.png
+
+The image plot gives the conversion from port 1 at f into f + k·fs at the largest of the three ports,
+from the same tt model run, up to 1.6 GHz. The eight layers cancel each other's images, so every
+image stays 39.9 dB or more below the input.
+
+Gate timing
+-----------
+
+.. image:: gaps.png
+
+Each point is the least (filled) or largest (open) gap at the 24 switch gates of one mismatch sample,
+between one gate falling through 0.3 V and the next rising through 0.3 V, over two revolutions
+(gap_fwd at every corner and gap_rev at tt, CI run above). The gap is the difference of two paths of
+about 200 ps through the pulse generator, so 1 % of mismatch moves it by about 3 ps.
+
+.. image:: revolution.png
+
+One revolution of port 1's eight gates and of the three port voltages at the outer end of the bond
+wires, with -20 dBm tones at 30, 210 and 390 MHz into port 1 (sp_fwd_p1 at tt, CI run above).
+
+Power
+-----
+
+The supply power over one revolution of a transient, with the supply fed through its bond wire, is
+16.46 mW in the forward rotation and 16.44 mW in the reversed one (power bench at tt, CI run
+above, limit 20 mW). The same run passes through standby to turn the rotation round and finds G2_0
+three slots after G1_0 forward and five slots after it reversed. The supply ripple at the circuit is
+12.2 mV peak to peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - power at tt (mW)
+     - budget (mW)
+   * - clock buffer
+     - 2.8
+     - 3
+   * - Johnson counter
+     - 0.8
+     - 1.5
+   * - pulse generator
+     - 1.3
+     - 1
+   * - 24 switch drivers
+     - 13.0
+     - 13
+
+The blocks' figures come from their own testbenches (clkbuf_tb, johnson_tb, nonoverlap_tb and
+swdrv_tb at tt, schematic, 2026-12-20), which drive each block from ideal sources into stand-in
+loads, so they do not add up exactly to the power bench. The clock buffer takes 3.5 to 3.8 mW at
+ff_cold and sf_cold, and the pulse generator 1.26 mW, over their budgets. The control logic's six
+flip-flops are not in the power figure, since they are co-simulated from their RTL.
+
+Clock input
+-----------
+
+The clock enters through a 100 ohm termination and cap_cmim coupling into two self-biased
+inverters, whose supply is filtered by a 30 ohm rppd and 40 pF of MOS capacitance. Every bench drives
+0.3 V peak at each pin (0.6 V of EMF behind 50 ohm a leg). In its own testbench the buffer still
+toggles with 0.2 V a pin at all five corners, with a CK duty of 48.6 to 49.8 % (clkbuf_tb,
+schematic, 2026-12-20). The self-bias is slow to settle at ss_cold: there PH0 first rises near 9.8 ns
+after the supply, against 3.3 ns at tt (a short run of the whole circuit at each corner, 2026-12-20).
+The stability bench breaks the feedback loop at its resistor and reads a phase margin of 188 to
+268 deg, because the supply filter degenerates the first stage below the filter's corner and lifts
+that above it. With the filter resistor shorted the same bench gives 86.7 deg at 101 MHz (tt,
+2026-12-20).
+
+Standby and reversal
+--------------------
+
+EN low opens every switch at once, with or without a clock: the control logic clears RUN
+asynchronously, and RUN low forces every slot pulse low in the pulse generator. After EN rises the
+switches stay open for two revolutions (two PH0 periods), and longer if DIR has changed within the
+last four PH0 edges, until DIR has passed the logic's synchroniser. A change of DIR while running
+stops the switches, turns the rotation and starts them again, so DIR never reaches the rotation
+select while the switches run.
+
+The mode bench runs the whole circuit at tt through EN rising, DIR rising while running, EN falling,
+DIR falling in standby, EN rising again, the clock stopping with EN high and EN falling with no
+clock (mode bench, CI run above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - time that two switches on one port or one layer are on together, whole sequence
+     - 0 ps
+   * - slot of G2_0 after G1_0: before DIR rises, after the turn, after standby with DIR low
+     - 3, 5, 3
+   * - rotation select edges while the switches run
+     - 0
+   * - gates above 0.3 V in standby with the clock stopped
+     - 0
+   * - 0 dBm at 200 MHz into port 1 in standby with the clock stopped: S11, S21, S31
+     - -2.7, -25.1, -25.1 dB
+
+Standby is specified up to -10 dBm. At 0 dBm an open port swings to about 0.65 V, so each off switch
+on that port sees its gate 0.65 V above its source at the negative peaks and conducts. That is the
+25 dB of leakage and the 2.7 dB of S11 above, reported as measured.
+
+Start-up
+--------
+
+The counter has no reset and corrects itself from any state within eight clocks. The start-up
+bench ramps the supply in 10 ns with the clock held off and the counter seeded into an unused state,
+then starts the clock, and also starts at full supply from each of the eight unused states. It prints
+the time from the end of the ramp, or the release at full supply, to the end of eight correct slot
+pulses in a row, which takes in the control logic's hold. The worst of the nine runs is 12.4 ns at tt, 22.5 ns at ss_hot, 22.8 ns at ss_cold, 9.4 ns at ff_cold and 12.3 ns at sf_cold
+(startup bench, CI run above, limit 200 ns).
+
+Noise
+-----
+
+The noise figure from port 2 to port 3 at 210 MHz is an estimate from the model, since ngspice has
+no periodic noise analysis and its devices are silent in a transient. Each switch carries a white
+current of the density that ``.noise`` gives for a closed switch at the corner, scaled by its
+conductance over time, and the bond wires, pads and ports their thermal noise. The noise of a closed
+switch was 1.03 times 4kT/R and that of an rppd 1.00 times, in the same run. The
+estimate is 4.21 dB against the model's 4.46 dB of loss on the same path, 0.25 dB apart (model
+bench at tt, CI run above; the specification's stretch row asks for at most 1 dB). A passive
+network at one temperature has a noise figure equal to its loss, and the estimate lands a little
+under it because port 3 is not perfectly matched.
+
+Compression
+-----------
+
+A 100 MHz tone into port 1, stepped from -20 to 8 dBm of available power every 15 ns, loses 1 dB of
+gain to port 2 at -0.93 dBm of input (p1db bench at tt, CI run above). The specification's stretch
+row asks for at least 0 dBm. The switches' gate drive is fixed at VDD, so a large signal on a port
+reduces the on switch's overdrive at its positive peaks and turns the off switches on at its
+negative peaks.
+
+Layout
+------
+
+.. image:: sc_core_layout.png
+
+The core is drawn by ``layout/sc_core.py`` with KLayout and the kit's PCells: three rows (ports P1 to
+P3) by eight columns (layers) of identical cells, each one 190 um switch in 38 fingers and one
+23.2 um MIM part, with a dummy column at each end. It is 316.9 by 124.3 um (0.039 mm2), passes the
+kit's DRC and LVS in the sc_core configuration, and is extracted with capacitance only. The wire
+resistance that the extraction leaves out sits at the core's pins in the top level: 2.1, 3.7 and
+5.2 ohm for the gate lines of rows 1, 2 and 3 and 0.10 ohm for each port bus at 27 C, from the drawn
+widths and lengths. The layer columns are 0.85 ohm end to end by hand, of which a switch charging
+its three MIM parts sees about 0.26 to 0.40 ohm, 8 to 12 % of its on-resistance. No bench simulates
+that part.
+
+Limits not met
+--------------
+
+The CI run above misses these limits, each also in ``signoff/pending``. None is yet shown out of
+reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - limit
+     - worst figure
+     - cause
+   * - insertion loss at most 5.0 dB
+     - 5.11 dB at ss_hot (210 MHz), 5.05 to 5.43 dB at ss_cold (all three tones)
+     - the gates rise in 50 to 57 ps at the slow corners, and the gap spreads to 57 ps, which leaves
+       dead time around each slot
+   * - gap at least 15 ps in every mismatch sample
+     - 12.4 ps at tt and 11.4 ps at ss_hot forward, 11.5 ps at tt reversed, each in one or two of 8
+       samples
+     - each gap is the difference of two paths of about 200 ps, so 1 % of mismatch moves it by 3 ps
+   * - drawn core alone, insertion loss at most 5.0 dB
+     - 5.15 dB at ss_cold (core_sp)
+     - the slot pulses' slow edges and 30 ps gap at ss_cold
+   * - input P1dB at least 0 dBm (stretch)
+     - -0.93 dBm
+     - the fixed gate drive
+
+The switch drivers' edges (57 ps rising and 33 ps falling at ss_hot, against 40 and 30 ps), the
+clock buffer's and pulse generator's power and the core's area (0.039 against about 0.03 mm2) are
+over their budgets in the architecture, which no locked limit judges.

@@ -21,60 +21,80 @@ The datasheet is `doc/datasheet.rst`.
 ## Results
 
 The figures below come from one whole CI run (`.ci/run` on a clean clone with an empty HOME, which runs
-`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit 6f095d8 on 2026-12-20,
-whose circuits, layout and benches are those of this commit. An earlier CI run of 79a24b3 (same
-circuits and benches) gave the same values to the last digit. Every whole-circuit bench
-simulates the drawn core as extracted in the same run (capacitance only, with the drawn wire resistance
-at its pins), with the clock buffer, counter, pulse generator and drivers as schematics. The stability
-bench simulates the clock buffer's schematic alone. `python3 doc/results_table.py VALUES [CORE_VALUES]`
-prints the table from the run's `spec/values.csv` files. Each cell is the worst value over the ports,
-paths or mismatch samples that the row covers, and **miss** marks a value outside the specification's
-limit. Misses are listed in `signoff/pending`.
+`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit 742a001 on 2026-12-20.
+Later commits change only the README, `doc/` and the reasons in `signoff/pending`. Every whole-circuit
+bench simulates the drawn core as extracted in the same run (capacitance only, with the drawn wire
+resistance at its pins), with the clock buffer, counter, pulse generator and drivers as schematics
+and the control logic co-simulated from its RTL. The stability bench simulates the clock buffer's
+schematic alone, the model bench compares the model with a run of the whole circuit, and the logic
+and flow rows judge the RTL and its routed layout. `python3 doc/results_table.py VALUES
+[CORE_VALUES]` prints the table from the run's `spec/values.csv` files. Each cell is the worst value
+over the ports, paths or mismatch samples that the row covers, and **miss** marks a value outside the
+specification's limit. Misses are listed in `signoff/pending`. The three planted circuit and logic
+faults and the layout fault were each caught in the same run.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | sf_cold | bench | view |
 |---|---|---|---|---|---|---|---|---|
-| insertion loss, worst path, 30 / 210 / 390 MHz (dB) | at most 5 | 4.29 / 4.47 / 4.52 | 4.79 / **5.10 miss** / **5.004 miss** | **5.08 miss** / **5.42 miss** / **5.23 miss** | 4.32 / 4.44 / 4.56 | 4.22 / 4.38 / 4.43 | sp_fwd_p1..p3 | extracted core |
-| isolation, worst path, 30 / 210 / 390 MHz (dB) | at least 15 | 18.03 / 19.02 / 18.36 | 16.43 / 17.34 / 16.67 | 16.32 / 17.20 / 16.43 | 19.69 / 20.91 / 20.08 | 18.14 / 19.12 / 18.44 | sp_fwd_p1..p3 | extracted core |
-| return coefficient, worst port, 30 / 210 / 390 MHz (dB) | at most -10 | -11.62 / -12.75 / -11.16 | -11.39 / -13.53 / -11.30 | -10.86 / -13.10 / -10.86 | -10.86 / -11.38 / -10.33 | -11.74 / -12.80 / -11.20 | sp_fwd_p1..p3 | extracted core |
-| reversed: insertion loss, worst path (dB) | at most 5 | 4.29 / 4.47 / 4.52 |  |  |  |  | sp_rev_p1..p3 | extracted core |
-| reversed: isolation, worst path (dB) | at least 15 | 18.02 / 19.02 / 18.38 |  |  |  |  | sp_rev_p1..p3 | extracted core |
-| reversed: return coefficient, worst port (dB) | at most -10 | -11.62 / -12.74 / -11.16 |  |  |  |  | sp_rev_p1..p3 | extracted core |
-| \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 14.94 | 12.55 | 12.08 | 16.97 | 15.11 | sp_fwd_p1 | extracted core |
-| least gap at the gates, 8 mismatch samples (ps) | at least 15 | **12.32 miss** | **10.78 miss** | 21.35 | 17.64 | 17.17 | gap_fwd | extracted core |
+| insertion loss, worst path, 30 / 210 / 390 MHz (dB) | at most 5 | 4.30 / 4.47 / 4.53 | 4.79 / **5.11 miss** / **5.01 miss** | **5.09 miss** / **5.43 miss** / **5.25 miss** | 4.31 / 4.44 / 4.56 | 4.21 / 4.38 / 4.43 | sp_fwd_p1..p3 | extracted core |
+| isolation, worst path, 30 / 210 / 390 MHz (dB) | at least 15 | 18.03 / 19.02 / 18.37 | 16.42 / 17.34 / 16.66 | 16.31 / 17.19 / 16.41 | 19.69 / 20.91 / 20.09 | 18.14 / 19.12 / 18.45 | sp_fwd_p1..p3 | extracted core |
+| return coefficient, worst port, 30 / 210 / 390 MHz (dB) | at most -10 | -11.62 / -12.74 / -11.16 | -11.38 / -13.53 / -11.29 | -10.84 / -13.08 / -10.82 | -10.86 / -11.39 / -10.33 | -11.75 / -12.80 / -11.21 | sp_fwd_p1..p3 | extracted core |
+| reversed: insertion loss, worst path (dB) | at most 5 | 4.30 / 4.47 / 4.52 |  |  |  |  | sp_rev_p1..p3 | extracted core |
+| reversed: isolation, worst path (dB) | at least 15 | 18.02 / 19.01 / 18.37 |  |  |  |  | sp_rev_p1..p3 | extracted core |
+| reversed: return coefficient, worst port (dB) | at most -10 | -11.61 / -12.74 / -11.15 |  |  |  |  | sp_rev_p1..p3 | extracted core |
+| \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 14.93 | 12.53 | 12.04 | 16.97 | 15.11 | sp_fwd_p1 | extracted core |
+| least gap at the gates, 8 mismatch samples (ps) | at least 15 | **12.42 miss** | **11.38 miss** | 22.08 | 17.59 | 17.23 | gap_fwd | extracted core |
 | overlap at the gates, 8 mismatch samples (ps) | at most 0 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | gap_fwd | extracted core |
-| reversed: least gap, 8 mismatch samples (ps) | at least 15 | **11.24 miss** |  |  |  |  | gap_rev | extracted core |
+| reversed: least gap, 8 mismatch samples (ps) | at least 15 | **11.46 miss** |  |  |  |  | gap_rev | extracted core |
 | reversed: overlap, 8 mismatch samples (ps) | at most 0 | 0.00 |  |  |  |  | gap_rev | extracted core |
-| supply power, forward (mW) | at most 20 | 16.79 |  |  |  |  | power | extracted core |
-| supply power, reversed (mW) | at most 20 | 16.77 |  |  |  |  | power | extracted core |
-| start-up, worst of nine runs (ns) | at most 200 | 9.95 | 19.99 | 20.30 | 7.24 | 9.83 | startup | extracted core |
+| supply power, forward (mW) | at most 20 | 16.46 |  |  |  |  | power | extracted core |
+| supply power, reversed (mW) | at most 20 | 16.44 |  |  |  |  | power | extracted core |
+| start-up, worst of nine runs (ns) | at most 200 | 12.45 | 22.48 | 22.80 | 9.42 | 12.32 | startup | extracted core |
 | loop phase margin of the input inverters (deg) | at least 45 | 194.50 | 215.13 | 267.86 | 188.25 | 190.89 | stability | schematic |
-| input P1dB, port 1 to 2, stretch (dBm) | at least 0 | **-0.96 miss** |  |  |  |  | p1db | extracted core |
-| supply ripple after start-up, peak to peak (mV) | at most 30 | 12.31 |  |  |  |  | power | extracted core |
+| input P1dB, port 1 to 2, stretch (dBm) | at least 0 | **-0.93 miss** |  |  |  |  | p1db | extracted core |
+| supply ripple after start-up, peak to peak (mV) | at most 30 | 12.17 |  |  |  |  | power | extracted core |
+| model against transistors, \|S21\| at 210 MHz (dB) | at most 0.5 | 0.02 |  |  |  |  | model | model and extracted core |
+| noise figure estimate less insertion loss, 2 to 3, stretch (dB) | at most 1 | 0.25 |  |  |  |  | model | model and extracted core |
+| switches on together on a port or layer, mode changes (ps) | at most 0 | 0.00 |  |  |  |  | mode | extracted core |
+| control logic: testbench failures | at most 0 | 0.00 |  |  |  |  | logic | RTL (Icarus) |
+| control logic: unknown outputs after reset | at most 0 | 0.00 |  |  |  |  | logic | RTL (Icarus) |
+| control logic: setup / hold slack, slow corner (ns) | at least 0 | 1.45 / 0.26 |  |  |  |  | flow | routed logic (OpenSTA) |
+| control logic: setup / hold slack, fast corner (ns) | at least 0 | 2.04 / 0.08 |  |  |  |  | flow | routed logic (OpenSTA) |
+| control logic: routing violations | at most 0 | 0.00 |  |  |  |  | flow | routed logic (OpenSTA) |
 | drawn core alone: insertion loss 1 to 2 at 210 MHz (dB) | at most 5 | 4.41 | 4.92 | **5.15 miss** | 4.36 | 4.30 | core_sp | extracted core |
 
 Gate timing in the same run, read from gap_fwd's post logs (8 mismatch samples, 48 boundaries each):
 
 | gap_fwd, 8 mismatch samples | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| least gap (ps), limit at least 15 | **12.3 miss** | **10.8 miss** | 21.3 | 17.6 | 17.2 |
-| largest gap (ps), plan 22 | 39.6 | 48.0 | 57.3 | 37.2 | 38.2 |
-| largest rising / falling gate edge, 10 to 90 % (ps), plan 40 / 30 at ss | 39.9 / 22.6 | 56.7 / 32.5 | 49.9 / 28.5 | 29.2 / 17.0 | 31.2 / 18.4 |
+| least gap (ps), limit at least 15 | **12.4 miss** | **11.4 miss** | 22.1 | 17.6 | 17.2 |
+| largest gap (ps), plan 22 | 39.7 | 47.8 | 57.2 | 36.9 | 37.4 |
+| largest rising / falling gate edge, 10 to 90 % (ps), plan 40 / 30 at ss | 39.8 / 22.4 | 56.6 / 32.6 | 49.8 / 28.5 | 29.2 / 17.1 | 31.0 / 18.2 |
 
 At tt, ff_cold and sf_cold the circulator meets every S-parameter row in both rotations, with 4.2 to
-4.6 dB of loss, 18 dB or more of isolation and S11 of -10.3 dB or better. The worst paths of
-the two rotations agree within 0.01 dB at tt, since the reversal only permutes equal loads. At ss_hot
-the loss reaches 5.10 dB at 210 MHz and at ss_cold 5.04 to 5.42 dB, while isolation, S11 and
-circulation hold at every corner.
-The remaining loss is the dead time around each slot: the gates still rise in 50 to 57 ps at the slow
-corners, and the gap spreads over boundaries and samples. Each gap is the difference of two paths of
-about 200 ps through the pulse generator, so 1 % of mismatch moves it by about 3 ps, and the least gap
-misses its 15 ps floor in one sample at tt and one at ss_hot. The power bench prints a ripple of
-12.3 mV on the supply after start-up and finds G2_0 three slots after G1_0 forward and five slots
-after it reversed, so both runs turned as intended. The loop phase margin reads 188 to 268 deg because
-the clock buffer's supply filter degenerates its first stage below the filter's corner (6 dB less
-loop gain at tt) and its capacitor lifts that degeneration above it, which puts phase lead near the
-crossover. With the filter resistor shorted the same bench gives 86.7 deg at 101 MHz (tt, 2026-12-20).
-A loop gain at +8 to +88 deg at its crossover lies far from the critical point in either direction.
+4.6 dB of loss, 18 dB or more of isolation and S11 of -10.3 dB or better. The worst paths of the two
+rotations agree within 0.01 dB at tt, since the reversal only permutes equal loads. At ss_hot the loss
+reaches 5.11 dB at 210 MHz and at ss_cold 5.05 to 5.43 dB, while isolation, S11 and circulation hold
+at every corner. The remaining loss is the dead time around each slot: the gates still rise in 50 to
+57 ps at the slow corners, and the gap spreads over boundaries and samples. Each gap is the difference
+of two paths of about 200 ps through the pulse generator, so 1 % of mismatch moves it by about 3 ps,
+and the least gap misses its 15 ps floor in one sample at tt, one at ss_hot and two reversed.
+
+The model's S21 at 210 MHz lies 0.02 dB from the transistors' (model -4.43 dB, whole circuit
+-4.40 dB), and its noise figure estimate from port 2 to port 3 is 4.21 dB against its 4.46 dB of loss
+on that path. The control logic passes its testbench with no failure and no unknown output, and the
+routed block has no violation and 0.08 ns or more of slack. Through every mode change of the mode
+bench no two switches on one port or one layer were on together, the rotation select never moved
+while the switches ran, and no gate stayed on in standby with the clock stopped. In standby at 0 dBm,
+beyond the -10 dBm that standby is specified for, S11 is -2.7 dB and each other port sees -25.1 dB.
+The power bench prints a ripple of 12.2 mV on the supply and finds G2_0 three slots after G1_0 forward
+and five slots after it reversed, in one run that passes through standby. With the logic's hold,
+start-up takes 2 to 3 ns longer than before and the first gate pulse comes at 6.3 to 6.6 ns at tt,
+ff_cold and sf_cold, 11.3 ns at ss_hot and 13.5 ns at ss_cold. The loop phase margin reads 188 to
+268 deg because the clock buffer's supply filter degenerates its first stage below the filter's
+corner (6 dB less loop gain at tt) and its capacitor lifts that degeneration above it, which puts
+phase lead near the crossover. With the filter resistor shorted the same bench gives 86.7 deg at
+101 MHz (tt, 2026-12-20). A loop gain at +8 to +88 deg at its crossover lies far from the critical
+point in either direction.
 
 Design runs outside sign-off, on the schematic unless marked (`make ron` and `make layer_cap`,
 2026-12-20):
@@ -87,7 +107,7 @@ Design runs outside sign-off, on the schematic unless marked (`make ron` and `ma
 
 In their own testbenches at tt (2026-12-20, schematic) the clock buffer takes 2.8 mW, the counter
 0.8 mW, the pulse generator 1.3 mW and the 24 drivers 13.0 mW. Each testbench drives its block from
-ideal sources into stand-in loads, so these do not add up to the power bench's 16.8 mW. The clock
+ideal sources into stand-in loads, so these do not add up to the power bench's 16.5 mW. The clock
 buffer takes 3.5 to 3.8 mW at sf_cold and ff_cold, over its 3 mW budget.
 
 ## Control logic
@@ -242,22 +262,26 @@ installs).
 ## Run time
 
 CPU time of each bench on one thread, from the CI run named above (`make cputime`), which ran the
-benches eight at a time on the 8 cores of this machine. Each deck
-prints ngspice's own analysis time.
+benches eight at a time on the 8 cores of this machine. Each deck prints ngspice's own analysis
+time, and the model bench prints its own CPU time, children included.
 
 | bench | CPU-min at tt | largest at any corner | budget |
 |---|---|---|---|
-| sp_fwd_p1..p3, sp_rev_p1..p3, each | 8.9 to 9.7 | 13.3 (sp_fwd_p2 and p3, ff_cold) | 10 at tt |
-| gap_fwd, gap_rev, each mismatch sample | **2.0** | 2.3 (ff_cold, sf_cold) | 1 |
-| power (two 12.5 ns runs) | **2.1** | | 2 |
-| startup (nine runs) | 4.5 | 5.3 | 6 |
+| sp_fwd_p1..p3, sp_rev_p1..p3, each (125 ns) | 8.5 to 9.2 | 12.9 (sp_fwd_p2, ff_cold) | 10 at tt |
+| gap_fwd, gap_rev, each mismatch sample (25 ns) | **2.3** | 2.8 (ff_cold) | 1 |
+| power (one 35 ns run through standby) | **2.8** | | 2 |
+| startup (nine runs) | 4.5 | 5.7 | 6 |
 | stability | under 0.1 | under 0.1 | 0.2 |
-| p1db | 9.7 | | 15 |
-| core_sp | **3.1** | 3.3 | 1 |
+| p1db | 10.2 | | 15 |
+| mode (70 ns) | 4.1 | | none set |
+| model (four decks and the model) | 3.3 | | 8 |
+| core_sp | **3.1** | 3.4 | 1 |
 
-All runs of that CI run took 324 CPU-minutes, and the whole CI run 49 minutes of wall time (2,951 s),
-under the 60-minute limit. No single run took more than 25 CPU-minutes. The same benches took up to
-30 % more in the CI run of 79a24b3 (sp_fwd_p1 at tt 12.8 CPU-minutes against 9.1), so the load of the
-machine moves these figures by about a quarter.
-The circuit now has about 560 transistors in place of about 660 (the pulse generator 148 in place of
-230, the counter 172 in place of 192), and the extracted core keeps its 24 switches as 24 devices.
+The logic and flow commands print no CPU time; the flow took 1.7 CPU-minutes in a run of its own
+(2026-12-20). All runs that `make cputime` counts took 332 CPU-minutes, and the whole CI run 56
+minutes of wall time (3,345 s), under the 60-minute limit and over the 30 minutes aimed at. No single
+run took more than 25 CPU-minutes. Any XSPICE device makes ngspice cut trtol to 1, which doubled the
+S-parameter run, so every deck sets xtrtol=7 (the figures moved by 0.04 dB at most). The load of the
+machine moves these figures by about a quarter (sp_fwd_p1 at tt took 12.8 CPU-minutes against 9.1 in
+two earlier CI runs of the same circuit). The circuit has about 560 transistors, and the extracted
+core keeps its 24 switches as 24 devices.
