@@ -78,15 +78,18 @@ SHARING = ([((port, a), (port, b)) for port in PORTS for a in LAYERS for b in LA
            + [((p, layer), (q, layer)) for layer in LAYERS for p in PORTS for q in PORTS if p < q])
 
 
+def pair_overlaps(time, waves):
+    """For each two pulses on gates that share a node, the time both are above the threshold (0 if none)."""
+    intervals = {key: high_intervals(time, wave) for key, wave in waves.items()}
+    return [max(0.0, min(end_a, end_b) - max(start_a, start_b))
+            for first, second in SHARING
+            for start_a, end_a in intervals[first]
+            for start_b, end_b in intervals[second]]
+
+
 def longest_overlap(time, waves):
     """Longest time two gates that share a port node or a layer node are both above the threshold."""
-    intervals = {key: high_intervals(time, wave) for key, wave in waves.items()}
-    longest = 0.0
-    for first, second in SHARING:
-        for start_a, end_a in intervals[first]:
-            for start_b, end_b in intervals[second]:
-                longest = max(longest, min(end_a, end_b) - max(start_a, start_b))
-    return longest
+    return max(pair_overlaps(time, waves), default=0.0)
 
 
 def main():

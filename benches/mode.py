@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from gaps import LAYERS, NAMES, PORTS, SHARING, crossings, high_intervals
+from gaps import LAYERS, NAMES, PORTS, crossings, pair_overlaps
 from waves import MeasureError, phasors, read_columns
 
 SLOT_S = 312.5e-12
@@ -20,13 +20,7 @@ STANDBY_TONE_HZ = 200e6
 
 def overlap_total(time, waves):
     """Total time that any two gates sharing a port node or a layer node are both above 0.3 V."""
-    intervals = {key: high_intervals(time, wave) for key, wave in waves.items()}
-    total = 0.0
-    for first, second in SHARING:
-        for start_a, end_a in intervals[first]:
-            for start_b, end_b in intervals[second]:
-                total += max(0.0, min(end_a, end_b) - max(start_a, start_b))
-    return total
+    return sum(pair_overlaps(time, waves))
 
 
 def pulse_midpoints(time, wave, level, span):
