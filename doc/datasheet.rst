@@ -110,11 +110,14 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C
 Performance
 -----------
 
-The table comes from the CI run of 742a001 on 2026-12-20 (``.ci/run`` on a clean clone, which runs
+The table comes from the CI run of bb6ae06 on 2026-12-20 (``.ci/run`` on a clean clone, which runs
 ``signoff run`` on both configurations) and is printed by ``doc/results_table.py --rst`` from that
 run's ``spec/values.csv`` files. Each cell is the worst value over the ports, paths or mismatch
 samples that the row covers, and **miss** marks a value outside the specification's limit. The
 reversed rotation, the power, the model, the mode changes and the logic are specified at tt alone.
+The plots below come from the CI run of 742a001, the same circuits and benches before two post
+scripts were made to share one helper, which gave the same values to the last digit. Where a
+section below says "CI run", it means these two runs.
 
 .. list-table::
    :header-rows: 1
@@ -370,8 +373,8 @@ S-parameters and images
 
 The curves are the model's S21, S31 and S11 with port 1 driven, from 10 to 800 MHz, and the marks are
 the transistors' values at the three tones (sp_fwd_p1, extracted core). The tt curves come from the
-model bench of the CI run above, the ss_hot curves from ``signoff sim signoff/carotor.toml model
---corner ss_hot`` of the same commit. The model steps each slot in sub-intervals, with each switch's
+model bench of the CI run of 742a001, the ss_hot curves from ``signoff sim signoff/carotor.toml
+model --corner ss_hot`` of that commit (``make plots``). The model steps each slot in sub-intervals, with each switch's
 conductance over time taken from a driver and switch run at the same corner, the node capacitances
 from the extracted core and the pulse times from a run of the whole circuit. Its S21 at 210 MHz lies
 0.02 dB from the transistors' at tt and 0.02 dB at ss_hot. The model holds each node's
@@ -390,13 +393,13 @@ Gate timing
 
 Each point is the least (filled) or largest (open) gap at the 24 switch gates of one mismatch sample,
 between one gate falling through 0.3 V and the next rising through 0.3 V, over two revolutions
-(gap_fwd at every corner and gap_rev at tt, CI run above). The gap is the difference of two paths of
+(gap_fwd at every corner and gap_rev at tt, CI run). The gap is the difference of two paths of
 about 200 ps through the pulse generator, so 1 % of mismatch moves it by about 3 ps.
 
 .. image:: revolution.png
 
 One revolution of port 1's eight gates and of the three port voltages at the outer end of the bond
-wires, with -20 dBm tones at 30, 210 and 390 MHz into port 1 (sp_fwd_p1 at tt, CI run above).
+wires, with -20 dBm tones at 30, 210 and 390 MHz into port 1 (sp_fwd_p1 at tt, CI run).
 
 Power
 -----
@@ -458,7 +461,7 @@ select while the switches run.
 
 The mode bench runs the whole circuit at tt through EN rising, DIR rising while running, EN falling,
 DIR falling in standby, EN rising again, the clock stopping with EN high and EN falling with no
-clock (mode bench, CI run above):
+clock (mode bench, CI run):
 
 .. list-table::
    :header-rows: 1
@@ -488,7 +491,7 @@ bench ramps the supply in 10 ns with the clock held off and the counter seeded i
 then starts the clock, and also starts at full supply from each of the eight unused states. It prints
 the time from the end of the ramp, or the release at full supply, to the end of eight correct slot
 pulses in a row, which takes in the control logic's hold. The worst of the nine runs is 12.4 ns at tt, 22.5 ns at ss_hot, 22.8 ns at ss_cold, 9.4 ns at ff_cold and 12.3 ns at sf_cold
-(startup bench, CI run above, limit 200 ns).
+(startup bench, CI run, limit 200 ns).
 
 Noise
 -----
@@ -499,7 +502,7 @@ current of the density that ``.noise`` gives for a closed switch at the corner, 
 conductance over time, and the bond wires, pads and ports their thermal noise. The noise of a closed
 switch was 1.03 times 4kT/R and that of an rppd 1.00 times, in the same run. The
 estimate is 4.21 dB against the model's 4.46 dB of loss on the same path, 0.25 dB apart (model
-bench at tt, CI run above; the specification's stretch row asks for at most 1 dB). A passive
+bench at tt, CI run; the specification's stretch row asks for at most 1 dB). A passive
 network at one temperature has a noise figure equal to its loss, and the estimate lands a little
 under it because port 3 is not perfectly matched.
 
@@ -507,7 +510,7 @@ Compression
 -----------
 
 A 100 MHz tone into port 1, stepped from -20 to 8 dBm of available power every 15 ns, loses 1 dB of
-gain to port 2 at -0.93 dBm of input (p1db bench at tt, CI run above). The specification's stretch
+gain to port 2 at -0.93 dBm of input (p1db bench at tt, CI run). The specification's stretch
 row asks for at least 0 dBm. The switches' gate drive is fixed at VDD, so a large signal on a port
 reduces the on switch's overdrive at its positive peaks and turns the off switches on at its
 negative peaks.
@@ -530,7 +533,7 @@ that part.
 Limits not met
 --------------
 
-The CI run above misses these limits, each also in ``signoff/pending``. None is yet shown out of
+The CI run misses these limits, each also in ``signoff/pending``. None is yet shown out of
 reach.
 
 .. list-table::

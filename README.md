@@ -21,8 +21,10 @@ The datasheet is `doc/datasheet.rst`.
 ## Results
 
 The figures below come from one whole CI run (`.ci/run` on a clean clone with an empty HOME, which runs
-`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit 742a001 on 2026-12-20.
-Later commits change only the README, `doc/` and the reasons in `signoff/pending`. Every whole-circuit
+`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit bb6ae06 on 2026-12-20,
+whose circuits, logic, layout and benches are those of this commit. The CI run of 742a001, before two
+post scripts were made to share one helper, gave the same values to the last digit, and the datasheet's
+plots and the run-time table below come from that run. Every whole-circuit
 bench simulates the drawn core as extracted in the same run (capacitance only, with the drawn wire
 resistance at its pins), with the clock buffer, counter, pulse generator and drivers as schematics
 and the control logic co-simulated from its RTL. The stability bench simulates the clock buffer's
@@ -261,7 +263,7 @@ installs).
 
 ## Run time
 
-CPU time of each bench on one thread, from the CI run named above (`make cputime`), which ran the
+CPU time of each bench on one thread, from the CI run of 742a001 (`make cputime`), which ran the
 benches eight at a time on the 8 cores of this machine. Each deck prints ngspice's own analysis
 time, and the model bench prints its own CPU time, children included.
 
@@ -279,7 +281,8 @@ time, and the model bench prints its own CPU time, children included.
 
 The logic and flow commands print no CPU time; the flow took 1.7 CPU-minutes in a run of its own
 (2026-12-20). All runs that `make cputime` counts took 332 CPU-minutes, and the whole CI run 56
-minutes of wall time (3,345 s), under the 60-minute limit and over the 30 minutes aimed at. No single
+minutes of wall time (3,345 s), under the 60-minute limit and over the 30 minutes aimed at. The run
+of bb6ae06 took 340 CPU-minutes and 56 minutes (3,361 s). No single
 run took more than 25 CPU-minutes. Any XSPICE device makes ngspice cut trtol to 1, which doubled the
 S-parameter run, so every deck sets xtrtol=7 (the figures moved by 0.04 dB at most). The load of the
 machine moves these figures by about a quarter (sp_fwd_p1 at tt took 12.8 CPU-minutes against 9.1 in
