@@ -8,13 +8,13 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.linalg import expm
 
-from .network import (BOLTZMANN, BUS, CURRENT, LAYER, LAYERS, PERIOD, PIN, PORTS, STATES,
-                      ModelError, state_matrices, storage)
+from .network import BOLTZMANN, ModelError, state_matrices, storage
 
 
 @dataclass
 class Discrete:
     network: object
+    rotation: object
     conductance: np.ndarray
     a: np.ndarray
     b: np.ndarray
@@ -26,16 +26,23 @@ class Discrete:
         return self.a.shape[0]
 
     @property
+    def period(self):
+        return self.rotation.period
+
+    @property
     def times(self):
         return self.step * np.arange(self.steps)
 
 
-def discretise(network, conductance):
+def discretise(network, rotation, conductance):
     """Exact step matrices for a revolution split into len(conductance) equal sub-intervals."""
+    network.check(rotation)
     conductance = np.asarray(conductance, dtype=float)
+    if conductance.ndim != 3 or conductance.shape[1:] != (rotation.ports, rotation.layers):
+        raise ModelError(f"conductance must be steps x {rotation.ports} x {rotation.layers}")
     steps = conductance.shape[0]
-    step = PERIOD / steps
-    a = np.empty((steps, STATES, STATES))
+    step = rotation.period / steps
+    a = np.empty((steps, network.states, network.states))
     phi = np.empty_like(a)
     cache = {}
     for n in range(steps):
@@ -45,7 +52,7 @@ def discretise(network, conductance):
             cache[key] = (a_n, expm(a_n * step))
         a[n], phi[n] = cache[key]
     _, b = state_matrices(network, conductance[0])
-    return Discrete(network, conductance, a, b, phi, step)
+    return Discrete(network, rotation, conductance, a, b, phi, step)
 
 
 def periodic_states(system, frequency):
@@ -59,19 +66,20 @@ def periodic_states(system, frequency):
     if omega <= 0:
         raise ModelError("frequency must be positive")
     h = system.step
-    identity = np.eye(STATES)
+    network = system.network
+    identity = np.eye(network.states)
     shift = np.exp(1j * omega * h)
     # forced part of each step: (jwI - A)^-1 (e^{jwh} I - Phi) B
     forced = np.linalg.solve(1j * omega * identity - system.a,
                              (shift * identity - system.phi) @ system.b)
     phase = np.exp(1j * omega * system.times)
-    state = np.zeros((STATES, PORTS), dtype=complex)
+    state = np.zeros((network.states, network.ports), dtype=complex)
     monodromy = identity.astype(complex)
     for n in range(system.steps):
         state = system.phi[n] @ state + forced[n] * phase[n]
         monodromy = system.phi[n] @ monodromy
-    start = np.linalg.solve(np.exp(1j * omega * PERIOD) * identity - monodromy, state)
-    states = np.empty((system.steps + 1, STATES, PORTS), dtype=complex)
+    start = np.linalg.solve(np.exp(1j * omega * system.period) * identity - monodromy, state)
+    states = np.empty((system.steps + 1, network.states, network.ports), dtype=complex)
     states[0] = start
     for n in range(system.steps):
         states[n + 1] = system.phi[n] @ states[n] + forced[n] * phase[n]
@@ -82,20 +90,21 @@ def harmonics(system, frequency, orders):
     """Outer port voltages at f + k fs for each k in orders, per unit EMF: V[k, port, driven]."""
     states = periodic_states(system, frequency)[:-1]
     times = system.times
-    emf = np.eye(PORTS)[None, :, :] * np.exp(1j * 2 * np.pi * frequency * times)[:, None, None]
-    outer = emf - system.network.r_source * states[:, CURRENT, :]
+    network = system.network
+    emf = np.eye(network.ports)[None, :, :] * np.exp(1j * 2 * np.pi * frequency * times)[:, None, None]
+    outer = emf - network.r_source * states[:, network.current, :]
     envelope = outer * np.exp(-1j * 2 * np.pi * frequency * times)[:, None, None]
     result = []
     for order in orders:
-        rotation = np.exp(-1j * 2 * np.pi * order * times / PERIOD)
-        result.append(np.mean(envelope * rotation[:, None, None], axis=0))
+        turn = np.exp(-1j * 2 * np.pi * order * times / system.period)
+        result.append(np.mean(envelope * turn[:, None, None], axis=0))
     return np.array(result)
 
 
 def s_parameters(system, frequency):
     """S[q, p] at the outer ends of the bond wires, S = 2 V_q / E_p - delta_qp."""
     outer = harmonics(system, frequency, [0])[0]
-    return 2 * outer - np.eye(PORTS)
+    return 2 * outer - np.eye(system.network.ports)
 
 
 def conversions(system, frequency, orders):
@@ -104,7 +113,7 @@ def conversions(system, frequency, orders):
     waves = 2 * outer
     for index, order in enumerate(orders):
         if order == 0:
-            waves[index] -= np.eye(PORTS)
+            waves[index] -= np.eye(system.network.ports)
     return waves
 
 
@@ -117,20 +126,21 @@ def output_sensitivity(system, frequency, port):
     """
     omega = 2 * np.pi * frequency
     h = system.step
-    identity = np.eye(STATES)
-    c = np.zeros(STATES)
-    c[CURRENT[port]] = -system.network.r_source
+    network = system.network
+    identity = np.eye(network.states)
+    c = np.zeros(network.states)
+    c[network.current[port]] = -network.r_source
     damp = np.exp(-1j * omega * h)
     psi = np.linalg.solve(system.a - 1j * omega * identity, damp * system.phi - identity)
     own = np.einsum("nij,i->nj", psi, c)
     carry = [damp * phi for phi in system.phi]
-    total = np.zeros(STATES, dtype=complex)
+    total = np.zeros(network.states, dtype=complex)
     product = identity.astype(complex)
     for n in range(system.steps):
         total = total + own[n] @ product
         product = carry[n] @ product
     start = np.linalg.solve((identity - product).T, total)
-    sense = np.empty((system.steps + 1, STATES), dtype=complex)
+    sense = np.empty((system.steps + 1, network.states), dtype=complex)
     sense[system.steps] = start
     for n in range(system.steps - 1, -1, -1):
         sense[n] = own[n] + carry[n].T @ sense[n + 1]
@@ -160,29 +170,32 @@ def noise_sources(system, switch_density_per_siemens, gate_noise, gate_coupling,
     kt4 = 4 * BOLTZMANN * network.temperature
     inverse = 1.0 / storage(network)
     steps = system.steps
+    states = network.states
     sources = []
-    for port in range(PORTS):
-        loop = np.zeros(STATES)
-        loop[CURRENT[port]] = inverse[CURRENT[port]]
+    for port in range(network.ports):
+        loop = np.zeros(states)
+        loop[network.current[port]] = inverse[network.current[port]]
         sources.append(NoiseSource(f"termination{port + 1}", loop, np.full(steps, kt4 * network.r_source),
                                    port))
         sources.append(NoiseSource(f"bond{port + 1}", loop, np.full(steps, kt4 * network.r_bond)))
-        bus = np.zeros(STATES)
-        bus[PIN[port]] = inverse[PIN[port]]
-        bus[BUS[port]] = -inverse[BUS[port]]
+        bus = np.zeros(states)
+        bus[network.pin[port]] = inverse[network.pin[port]]
+        bus[network.bus[port]] = -inverse[network.bus[port]]
         sources.append(NoiseSource(f"bus{port + 1}", bus, np.full(steps, kt4 / network.r_bus)))
     omega = 2 * np.pi * frequency
-    for port in range(PORTS):
-        for layer in range(LAYERS):
-            across = np.zeros(STATES)
-            across[BUS[port]] = inverse[BUS[port]]
-            across[LAYER[layer]] = -inverse[LAYER[layer]]
+    for port in range(network.ports):
+        bus_state = network.bus[port]
+        for layer in range(network.layers):
+            layer_state = network.layer[layer]
+            across = np.zeros(states)
+            across[bus_state] = inverse[bus_state]
+            across[layer_state] = -inverse[layer_state]
             g = system.conductance[:, port, layer]
             sources.append(NoiseSource(f"switch{port + 1}_{layer}", across,
                                        switch_density_per_siemens * g))
-            gate = np.zeros(STATES, dtype=complex)
-            gate[BUS[port]] = 1j * omega * gate_coupling[0] * inverse[BUS[port]]
-            gate[LAYER[layer]] = 1j * omega * gate_coupling[1] * inverse[LAYER[layer]]
+            gate = np.zeros(states, dtype=complex)
+            gate[bus_state] = 1j * omega * gate_coupling[0] * inverse[bus_state]
+            gate[layer_state] = 1j * omega * gate_coupling[1] * inverse[layer_state]
             sources.append(NoiseSource(f"driver{port + 1}_{layer}", gate, np.full(steps, gate_noise)))
     return sources
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .network import LAYERS, PERIOD, PORTS, ModelError, pulse_of
+from .network import ModelError
 
 SAMPLES_PER_STEP = 4
 
@@ -60,22 +60,24 @@ def ideal_response(resistance, width, edge=0.0):
     return PulseResponse(time, conductance, 0.0, width)
 
 
-def schedule(responses, rises, falls, steps):
+def schedule(rotation, responses, rises, falls, steps):
     """G[n, port, layer], each sub-interval's mean conductance over one revolution.
 
     responses[port] is that row's pulse response; rises[j] and falls[j] are the times at which
-    pulse P<j> crosses VDD/2, modulo the revolution. The phase map picks each switch's pulse.
+    pulse P<j> crosses VDD/2, modulo the revolution. The rotation's phase map picks each switch's
+    pulse.
     """
-    if len(responses) != PORTS or len(rises) != LAYERS or len(falls) != LAYERS:
-        raise ModelError("need three row responses and eight pulse times")
-    step = PERIOD / steps
+    ports, layers, period = rotation.ports, rotation.layers, rotation.period
+    if len(responses) != ports or len(rises) != layers or len(falls) != layers:
+        raise ModelError(f"need {ports} row responses and {layers} pulse times")
+    step = period / steps
     offsets = (np.arange(SAMPLES_PER_STEP) + 0.5) / SAMPLES_PER_STEP
     time = step * (np.arange(steps)[:, None] + offsets[None, :])
-    result = np.zeros((steps, PORTS, LAYERS))
-    for port in range(PORTS):
-        for layer in range(LAYERS):
-            pulse = pulse_of(port, layer)
-            width = (falls[pulse] - rises[pulse]) % PERIOD
-            since = (time - rises[pulse] + PERIOD / 4) % PERIOD - PERIOD / 4
+    result = np.zeros((steps, ports, layers))
+    for port in range(ports):
+        for layer in range(layers):
+            pulse = rotation.pulse_of(port, layer)
+            width = (falls[pulse] - rises[pulse]) % period
+            since = (time - rises[pulse] + period / 4) % period - period / 4
             result[:, port, layer] = responses[port].at(since, width).mean(axis=1)
     return result

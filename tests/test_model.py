@@ -5,20 +5,31 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from model import lptv, network, spice, switching, waves  # noqa: E402
-from model.network import BOLTZMANN, LAYER, LAYERS, PORTS, SLOT, ModelError, Network  # noqa: E402
+from model import lptv, spice, switching, waves  # noqa: E402
+from model.bench import ROTATION  # noqa: E402
+from model.network import BOLTZMANN, ModelError, Network, Rotation  # noqa: E402
 
 STEPS = 400
 GAP = 20e-12
+PORTS, LAYERS, SLOT = ROTATION.ports, ROTATION.layers, ROTATION.slot
 
 
-def ideal_system(net=None, resistance=3.3, edge=0.0, steps=STEPS):
+def carotor_network(**changes):
+    """Package and core element values near those of the bench."""
+    values = dict(r_source=50.0, l_bond=4e-9, r_bond=0.5, c_pin=100e-15, r_bus=0.1,
+                  c_bus=[1.2e-12] * PORTS, c_layer=[3.0e-12] * LAYERS)
+    values.update(changes)
+    return Network(**values)
+
+
+def ideal_system(net=None, resistance=3.3, edge=0.0, steps=STEPS, rotation=ROTATION):
     """Every switch 1/R in its own slot less a gap, forward rotation."""
-    net = net or Network()
-    rises = np.array([network.slot_of(pulse) * SLOT + GAP / 2 for pulse in range(LAYERS)])
-    falls = rises + SLOT - GAP
-    responses = [switching.ideal_response(resistance, SLOT - GAP, edge)] * PORTS
-    return lptv.discretise(net, switching.schedule(responses, rises, falls, steps))
+    net = net or carotor_network()
+    slot = rotation.slot
+    rises = np.array([rotation.slot_of(pulse) * slot + GAP / 2 for pulse in range(rotation.layers)])
+    falls = rises + slot - GAP
+    responses = [switching.ideal_response(resistance, slot - GAP, edge)] * rotation.ports
+    return lptv.discretise(net, rotation, switching.schedule(rotation, responses, rises, falls, steps))
 
 
 def db(value):
@@ -36,21 +47,21 @@ def port_impedance(net, frequency):
 
 def test_layer_keeps_exp_of_minus_slot_over_rc():
     resistance, capacitance = 50.0, 3e-12
-    net = Network(c_bus=[1.0] * PORTS, c_layer=[capacitance] * LAYERS)
+    net = carotor_network(c_bus=[1.0] * PORTS, c_layer=[capacitance] * LAYERS)
     conductance = np.zeros((STEPS, PORTS, LAYERS))
     per_slot = STEPS // 8
     conductance[:per_slot, 0, 0] = 1 / resistance
-    system = lptv.discretise(net, conductance)
-    state = np.zeros(network.STATES)
-    state[LAYER[0]] = 1.0
+    system = lptv.discretise(net, ROTATION, conductance)
+    state = np.zeros(net.states)
+    state[net.layer[0]] = 1.0
     for n in range(per_slot):
         state = system.phi[n] @ state
-    assert state[LAYER[0]] == pytest.approx(np.exp(-SLOT / (resistance * capacitance)), rel=1e-6)
+    assert state[net.layer[0]] == pytest.approx(np.exp(-SLOT / (resistance * capacitance)), rel=1e-6)
 
 
 def test_open_switches_give_the_port_reflection():
-    net = Network()
-    system = lptv.discretise(net, np.zeros((64, PORTS, LAYERS)))
+    net = carotor_network()
+    system = lptv.discretise(net, ROTATION, np.zeros((64, PORTS, LAYERS)))
     for frequency in (30e6, 210e6, 800e6):
         z = port_impedance(net, frequency)
         s = lptv.s_parameters(system, frequency)
@@ -59,9 +70,9 @@ def test_open_switches_give_the_port_reflection():
 
 
 def test_open_switches_give_nyquist_noise():
-    net = Network()
+    net = carotor_network()
     frequency = 210e6
-    system = lptv.discretise(net, np.zeros((64, PORTS, LAYERS)))
+    system = lptv.discretise(net, ROTATION, np.zeros((64, PORTS, LAYERS)))
     sources = lptv.noise_sources(system, 0.0, 0.0, (0.0, 0.0), frequency)
     total, _ = lptv.output_noise(system, sources, frequency, 0)
     z = port_impedance(net, frequency)
@@ -96,15 +107,15 @@ def test_swapped_port_is_far_from_s21():
 
 def test_layer_capacitance_off_by_two_moves_the_answer():
     plain = lptv.s_parameters(ideal_system(), 210e6)
-    doubled = lptv.s_parameters(ideal_system(Network(c_layer=[6e-12] * LAYERS)), 210e6)
+    doubled = lptv.s_parameters(ideal_system(carotor_network(c_layer=[6e-12] * LAYERS)), 210e6)
     assert abs(db(plain[1, 0]) - db(doubled[1, 0])) > 0.1
     assert abs(db(plain[2, 0]) - db(doubled[2, 0])) > 3
 
 
-def test_wrong_phase_map_reverses_the_rotation(monkeypatch):
+def test_wrong_phase_map_reverses_the_rotation():
     forward = lptv.s_parameters(ideal_system(), 210e6)
-    monkeypatch.setattr(network, "PORT_OFFSETS", (0, 6, 3))
-    swapped = lptv.s_parameters(ideal_system(), 210e6)
+    swapped_map = Rotation(ROTATION.rate, ROTATION.layers, (0, 6, 3))
+    swapped = lptv.s_parameters(ideal_system(rotation=swapped_map), 210e6)
     assert db(swapped[2, 0]) == pytest.approx(db(forward[1, 0]), abs=0.05)
     assert abs(db(swapped[1, 0]) - db(forward[1, 0])) > 10
 
@@ -137,7 +148,7 @@ def test_tone_fit_sees_through_images():
     wanted = 0.3 * np.exp(1j * 0.7)
     wave = np.real(wanted * np.exp(2j * np.pi * tone * time))
     wave += 0.05 * np.cos(2 * np.pi * 190e6 * time + 1.0) + 0.02 * np.cos(2 * np.pi * 400e6 * time) + 0.01
-    found = waves.tone_phasors(time, wave[:, None], tone, 15e-9)[0]
+    found = waves.tone_phasors(time, wave[:, None], tone, 15e-9, 400e6)[0]
     assert found == pytest.approx(wanted, abs=1e-9)
 
 
@@ -198,6 +209,8 @@ def test_netlist_without_core_raises(tmp_path):
 
 def test_bad_element_values_raise():
     with pytest.raises(ModelError):
-        Network(c_layer=[3e-12] * 7)
+        carotor_network(c_layer=[3e-12])
     with pytest.raises(ModelError):
-        Network(r_bus=0.0)
+        carotor_network(r_bus=0.0)
+    with pytest.raises(ModelError, match="rotation"):
+        lptv.discretise(carotor_network(c_layer=[3e-12] * 7), ROTATION, np.zeros((64, PORTS, LAYERS)))
