@@ -59,6 +59,65 @@ def test_layer_keeps_exp_of_minus_slot_over_rc():
     assert state[net.layer[0]] == pytest.approx(np.exp(-SLOT / (resistance * capacitance)), rel=1e-6)
 
 
+def low_frequency_s(rotation, r_source, r_loop, capacitance):
+    """S of an ideal commutated core far below the switching rate, S[q, p] with port p driven.
+
+    A layer holds its charge between visits, so only the order of the visits counts. At each visit
+    it relaxes towards the port's EMF by a = exp(-slot / (R C)), and the N layers that visit a port
+    in one revolution draw a mean current of N C dv / T from it.
+    """
+    ports, layers = rotation.ports, rotation.layers
+    a = np.exp(-rotation.slot / (r_loop * capacitance))
+    order = sorted(range(ports), key=lambda port: rotation.offsets[port])
+    s = np.zeros((ports, ports))
+    for driven in range(ports):
+        emf = np.eye(ports)[driven]
+        steady = np.eye(ports)
+        after = np.zeros(ports)
+        for visit, port in enumerate(order):
+            steady[visit, visit - 1] -= a
+            after[visit] = (1 - a) * emf[port]
+        voltage = np.linalg.solve(steady, after)
+        for visit, port in enumerate(order):
+            current = layers * capacitance * (voltage[visit] - voltage[visit - 1]) / rotation.period
+            s[port, driven] = 2 * (emf[port] - r_source * current) - emf[port]
+    return s
+
+
+@pytest.mark.parametrize("rate, layers, offsets, relaxation", [
+    (250e6, 6, (0, 2, 4), 1.0),
+    (100e6, 5, (0, 1, 3), 2.0),
+])
+def test_other_rotation_meets_the_low_frequency_limit(rate, layers, offsets, relaxation):
+    # Hard switches and a vanishing package, so the loop is the 50 ohm port and the switch alone.
+    # The output is sampled at sub-interval starts, which is first order in the step against
+    # the loop's fast current, hence the fine step.
+    rotation = Rotation(rate, layers, offsets)
+    r_switch, r_small = 0.5, 1e-3
+    r_loop = 50.0 + 2 * r_small + r_switch
+    capacitance = relaxation * rotation.period / (layers * r_loop)
+    net = Network(r_source=50.0, l_bond=1e-15, r_bond=r_small, c_pin=1e-18, r_bus=r_small,
+                  c_bus=[1e-18] * rotation.ports, c_layer=[capacitance] * layers)
+    rises = np.array([rotation.slot_of(pulse) * rotation.slot for pulse in range(layers)])
+    responses = [switching.ideal_response(r_switch, rotation.slot)] * rotation.ports
+    conductance = switching.schedule(rotation, responses, rises, rises + rotation.slot, 800 * layers)
+    s = lptv.s_parameters(lptv.discretise(net, rotation, conductance), rate / 1e4)
+    assert s == pytest.approx(low_frequency_s(rotation, 50.0, r_loop, capacitance), abs=2e-3)
+
+
+def test_low_frequency_limit_of_z0_c_equal_to_a_slot():
+    # With Z0 C = Ts / N a layer keeps 1/e of its charge after each visit.
+    rotation = Rotation(400e6, 8, (0, 3, 6))
+    s = low_frequency_s(rotation, 50.0, 50.0, rotation.slot / 50.0)
+    a = np.exp(-1)
+    held = a * a * (1 - a) / (1 - a ** 3)
+    charged = a * held + 1 - a
+    assert s[1, 0] == pytest.approx(2 * (1 - a) * charged)
+    assert s[2, 0] == pytest.approx(2 * (1 - a) * a * charged)
+    assert s[0, 0] == pytest.approx(1 - 2 * (charged - held))
+    assert db(s[2, 0]) == pytest.approx(-10.19, abs=0.01)
+
+
 def test_open_switches_give_the_port_reflection():
     net = carotor_network()
     system = lptv.discretise(net, ROTATION, np.zeros((64, PORTS, LAYERS)))
