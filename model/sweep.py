@@ -50,8 +50,9 @@ class Run:
                        temperature=net.temperature)
 
 
-def figures(system, rotation, frequencies):
-    """Worst insertion loss, worst isolation and worst return coefficient (dB) at each frequency.
+def worst_figures(s_matrices, rotation):
+    """Worst insertion loss, worst isolation and worst return coefficient (dB) from S at each
+    frequency, by name such as il_f210.
 
     The forward rotation carries each port to the next in the order of the phase map's offsets.
     """
@@ -59,8 +60,10 @@ def figures(system, rotation, frequencies):
     after = {port: order[(index + 1) % len(order)] for index, port in enumerate(order)}
     before = {port: order[index - 1] for index, port in enumerate(order)}
     result = {}
-    for frequency in frequencies:
-        s = np.abs(lptv.s_parameters(system, frequency))
+    for frequency, s in s_matrices.items():
+        s = np.abs(np.asarray(s))
+        if s.shape != (rotation.ports, rotation.ports) or not np.all(np.isfinite(s)) or np.any(s <= 0):
+            raise ModelError(f"S at {frequency / 1e6:g} MHz is not a {rotation.ports}-port matrix of finite gains")
         tag = f"f{frequency / 1e6:03.0f}"
         result[f"il_{tag}"] = max(-20 * np.log10(s[after[p], p]) for p in order)
         result[f"iso_{tag}"] = min(-20 * np.log10(s[before[p], p]) for p in order)
@@ -107,7 +110,7 @@ def sweep(runs, layer_pf, bond_nh, frequencies, limits):
             for bond in bond_nh:
                 network = run.network_at(layer * 1e-12 / typical_layer, bond * 1e-9)
                 system = lptv.discretise(network, run.rotation, run.conductance)
-                values = figures(system, run.rotation, frequencies)
+                values = worst_figures({f: lptv.s_parameters(system, f) for f in frequencies}, run.rotation)
                 rows.append({"corner": run.corner, "layer_pf": float(layer), "bond_nh": float(bond), **values,
                              "margin_db": margin(values, limits)})
     return rows
@@ -121,6 +124,15 @@ def write_csv(path, rows):
             out.writerow({key: value if isinstance(value, str) else f"{value:.3f}" for key, value in row.items()})
 
 
+def least_margins(rows):
+    """Least margin over the corners at each (layer, bond wire) point."""
+    points = {}
+    for row in rows:
+        key = (row["layer_pf"], row["bond_nh"])
+        points[key] = min(points.get(key, np.inf), row["margin_db"])
+    return points
+
+
 def table(rows, frequencies):
     """A plain text table, and the point with the largest least margin over every corner."""
     tags = [f"f{frequency / 1e6:03.0f}" for frequency in frequencies]
@@ -129,10 +141,7 @@ def table(rows, frequencies):
     for row in rows:
         lines.append(f"{row['corner']:<7} {row['layer_pf']:5.2f} {row['bond_nh']:5.1f}  "
                      + "  ".join(f"{row[name]:8.2f}" for name in names) + f"  {row['margin_db']:6.2f}")
-    points = {}
-    for row in rows:
-        key = (row["layer_pf"], row["bond_nh"])
-        points[key] = min(points.get(key, np.inf), row["margin_db"])
+    points = least_margins(rows)
     best = max(points, key=points.get)
     corners = sorted({row["corner"] for row in rows})
     lines.append(f"largest least margin over {', '.join(corners)}: {points[best]:.2f} dB at "
