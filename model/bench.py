@@ -8,7 +8,12 @@ import resource
 import subprocess
 import sys
 
-import numpy as np
+# The model's matrices are 17 by 17, which run fastest on one BLAS thread, and the cores are shared
+# with the simulations.
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
