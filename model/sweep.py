@@ -93,10 +93,16 @@ def read_limits(path, frequencies):
     return limits
 
 
-def margin(values, limits):
-    """Least distance inside the limits over every figure, negative where one is missed."""
-    return min(bound - values[name] if is_max else values[name] - bound
-               for name, (bound, is_max) in limits.items())
+def margins(values, limits):
+    """Least distance inside the limits for each figure over its frequencies, and over all of them,
+    negative where one is missed."""
+    found = {}
+    for name, (bound, is_max) in limits.items():
+        figure = name.split("_")[0]
+        distance = bound - values[name] if is_max else values[name] - bound
+        found[figure] = min(found.get(figure, np.inf), distance)
+    found["least"] = min(found.values())
+    return {f"{key}_margin_db": value for key, value in found.items()}
 
 
 def sweep(runs, layer_pf, bond_nh, frequencies, limits):
@@ -117,7 +123,7 @@ def sweep(runs, layer_pf, bond_nh, frequencies, limits):
                 system = lptv.discretise(network, run.rotation, run.conductance)
                 values = worst_figures({f: lptv.s_parameters(system, f) for f in frequencies}, run.rotation)
                 rows.append({"corner": run.corner, "layer_pf": float(layer), "bond_nh": float(bond), **values,
-                             "margin_db": margin(values, limits)})
+                             **margins(values, limits)})
     return rows
 
 
@@ -129,30 +135,39 @@ def write_csv(path, rows):
             out.writerow({key: value if isinstance(value, str) else f"{value:.3f}" for key, value in row.items()})
 
 
-def least_margins(rows):
-    """Least margin over the corners at each (layer, bond wire) point."""
+def least_margins(rows, key):
+    """Least of one margin over the corners at each (layer, bond wire) point."""
     points = {}
     for row in rows:
-        key = (row["layer_pf"], row["bond_nh"])
-        points[key] = min(points.get(key, np.inf), row["margin_db"])
+        point = (row["layer_pf"], row["bond_nh"])
+        points[point] = min(points.get(point, np.inf), row[key])
     return points
 
 
 def table(rows, frequencies):
-    """A plain text table, and the point with the largest least margin over every corner."""
+    """Every row, then each point's least margins over the corners and the points that balance them.
+
+    The layers and the bond wire trade isolation against return, so the balance is taken on those
+    two, and on all three figures apart.
+    """
     tags = [f"f{frequency / 1e6:03.0f}" for frequency in frequencies]
     names = [f"{figure}_{tag}" for figure in FIGURES for tag in tags]
     lines = ["corner   C pF  L nH  " + "  ".join(f"{name:>8}" for name in names) + "  margin"]
     for row in rows:
         lines.append(f"{row['corner']:<7} {row['layer_pf']:5.2f} {row['bond_nh']:5.1f}  "
-                     + "  ".join(f"{row[name]:8.2f}" for name in names) + f"  {row['margin_db']:6.2f}")
-    points = least_margins(rows)
-    best = max(points, key=points.get)
-    corners = sorted({row["corner"] for row in rows})
-    lines.append(f"largest least margin over {', '.join(corners)}: {points[best]:.2f} dB at "
-                 f"{best[0]:.2f} pF and {best[1]:.1f} nH")
-    for key in sorted(points):
-        lines.append(f"least margin at {key[0]:.2f} pF, {key[1]:.1f} nH: {points[key]:.2f} dB")
+                     + "  ".join(f"{row[name]:8.2f}" for name in names) + f"  {row['least_margin_db']:6.2f}")
+
+    corners = ", ".join(sorted({row["corner"] for row in rows}))
+    least = {figure: least_margins(rows, f"{figure}_margin_db") for figure in FIGURES + ("least",)}
+    trade = {point: min(least["iso"][point], least["s11"][point]) for point in least["least"]}
+    lines += ["", f"least margin over {corners} (dB)", " C pF  L nH      il     iso     s11     all"]
+    for point in sorted(trade):
+        lines.append(f"{point[0]:5.2f} {point[1]:5.1f}  " + "  ".join(
+            f"{least[figure][point]:6.2f}" for figure in FIGURES + ("least",)))
+    for label, points in (("isolation and return", trade), ("all three figures", least["least"])):
+        best = max(points, key=points.get)
+        lines.append(f"largest least margin of {label}: {points[best]:.2f} dB at {best[0]:.2f} pF and "
+                     f"{best[1]:.1f} nH")
     return "\n".join(lines)
 
 

@@ -56,21 +56,36 @@ def test_broken_s_matrix_fails():
 
 # margins and the best point
 
-def test_margin_is_the_least_distance_inside_each_limit():
-    values = {"il_f210": 4.5, "iso_f210": 15.2, "s11_f210": -11.0}
-    assert sweep.margin(values, LIMITS) == pytest.approx(0.2)
-    assert sweep.margin({**values, "il_f210": 5.3}, LIMITS) == pytest.approx(-0.3)
-    assert sweep.margin({**values, "s11_f210": -9.0}, LIMITS) == pytest.approx(-1.0)
+def test_margins_are_the_least_distance_inside_each_limit():
+    limits = {**LIMITS, "il_f030": (5.0, True), "iso_f030": (15.0, False)}
+    values = {"il_f210": 4.5, "il_f030": 4.7, "iso_f210": 15.2, "iso_f030": 16.0, "s11_f210": -11.0}
+    found = sweep.margins(values, limits)
+    assert found == {"il_margin_db": pytest.approx(0.3), "iso_margin_db": pytest.approx(0.2),
+                     "s11_margin_db": pytest.approx(1.0), "least_margin_db": pytest.approx(0.2)}
+    assert sweep.margins({**values, "il_f030": 5.3}, limits)["least_margin_db"] == pytest.approx(-0.3)
+    assert sweep.margins({**values, "il_f210": 5.3}, limits)["il_margin_db"] == pytest.approx(-0.3)
+    assert sweep.margins({**values, "s11_f210": -9.0}, limits)["least_margin_db"] == pytest.approx(-1.0)
 
 
 @pytest.mark.parametrize("corners", [("tt", "ss_cold"), ("ss_cold", "tt")])
 def test_best_point_takes_the_worst_corner_first(corners):
     margins = {("tt", 3.0): 1.0, ("ss_cold", 3.0): 0.1, ("tt", 3.2): 0.4, ("ss_cold", 3.2): 0.3}
-    rows = [{"corner": corner, "layer_pf": layer, "bond_nh": 4.0, "margin_db": margins[(corner, layer)]}
+    rows = [{"corner": corner, "layer_pf": layer, "bond_nh": 4.0, "least_margin_db": margins[(corner, layer)]}
             for corner in corners for layer in (3.0, 3.2)]
-    points = sweep.least_margins(rows)
+    points = sweep.least_margins(rows, "least_margin_db")
     assert points == {(3.0, 4.0): pytest.approx(0.1), (3.2, 4.0): pytest.approx(0.3)}
     assert max(points, key=points.get) == (3.2, 4.0)
+
+
+def test_table_balances_isolation_against_return():
+    rows = []
+    for layer, iso, s11, il in ((3.0, 1.0, 1.1, -0.3), (3.4, -0.1, 2.5, -0.1)):
+        rows.append({"corner": "tt", "layer_pf": layer, "bond_nh": 4.0, "il_f210": 0.0, "iso_f210": 0.0,
+                     "s11_f210": 0.0, "il_margin_db": il, "iso_margin_db": iso, "s11_margin_db": s11,
+                     "least_margin_db": min(il, iso, s11)})
+    text = sweep.table(rows, [210e6])
+    assert "largest least margin of isolation and return: 1.00 dB at 3.00 pF and 4.0 nH" in text
+    assert "largest least margin of all three figures: -0.10 dB at 3.40 pF and 4.0 nH" in text
 
 
 def test_limits_come_from_the_specification():
