@@ -386,6 +386,74 @@ The image plot gives the conversion from port 1 at f into f + k·fs at the large
 from the same tt model run, up to 1.6 GHz. The eight layers cancel each other's images, so every
 image stays 39.9 dB or more below the input.
 
+Layer capacitance and bond wire
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model_sweep`` runs the model bench at tt and at ss_cold and then runs the model again on each
+run's own switch conductance, pulse times and node capacitances, with the layer capacitance swept
+from 2.6 to 3.6 pF and the bond wire from 2 to 6 nH (``model/sweep.py``). The layer value is the
+whole layer node at tt, and at ss_cold every layer keeps its extracted ratio to tt (1.08). Each bond
+wire keeps its Q of 20 at 400 MHz. The figures below come from the model, in the run of 2026-12-20
+(model bench at tt and ss_cold, extracted core), and each is the worst over the three paths or ports
+and the three tones. The sweep takes about 8 CPU-minutes and is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer (pF), bond wire (nH)
+     - insertion loss, tt / ss_cold (dB)
+     - isolation, tt / ss_cold (dB)
+     - return coefficient, tt / ss_cold (dB)
+   * - 2.6, 4
+     - 4.75 / 5.46
+     - 19.99 / 17.82
+     - -9.95 / -9.66
+   * - 2.8, 4
+     - 4.57 / 5.36
+     - 18.77 / 16.88
+     - -10.82 / -10.39
+   * - 3.0, 4
+     - 4.42 / 5.29
+     - 17.73 / 16.05
+     - -11.72 / -11.11
+   * - 3.2, 4
+     - 4.32 / 5.26
+     - 16.82 / 15.34
+     - -12.62 / -11.82
+   * - 3.4, 4
+     - 4.25 / 5.25
+     - 16.02 / 14.71
+     - -13.54 / -12.51
+   * - 3.6, 4
+     - 4.21 / 5.28
+     - 15.32 / 14.15
+     - -14.45 / -13.20
+   * - 3.0, 2
+     - 4.64 / 5.20
+     - 17.96 / 16.40
+     - -10.44 / -10.56
+   * - 3.0, 3
+     - 4.46 / 5.22
+     - 18.02 / 16.33
+     - -11.15 / -11.06
+   * - 3.0, 5
+     - 4.43 / 5.36
+     - 17.39 / 15.78
+     - -11.67 / -10.97
+   * - 3.0, 6
+     - 4.45 / 5.42
+     - 17.04 / 15.52
+     - -11.60 / -10.86
+
+Each 0.2 pF more on the layers costs 0.7 to 1.2 dB of isolation and gains 0.7 to 0.9 dB of return,
+while the loss at ss_cold moves by 0.1 dB or less. Over both corners, isolation and return keep their
+largest least margin at 3.0 pF, 1.05 dB with 4 nH and 1.06 dB with 3 nH. At 2.6 pF the return
+coefficient misses -10 dB, and from 3.4 pF the isolation at ss_cold misses 15 dB. Shorter bond wires
+take up to 0.09 dB off the loss at ss_cold but bring the return at 390 MHz to -10.44 dB at tt with
+2 nH, and longer ones add loss and lose isolation. The loss at ss_cold misses 5 dB at every point of
+the grid, by 0.14 dB at best (3.4 pF and 2 nH, where the isolation at ss_cold is 14.99 dB), so neither
+the layers nor the bond wire can repair it. The sweep therefore keeps 3.0 pF with 4 nH as the balance.
+
 Gate timing
 -----------
 

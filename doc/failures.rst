@@ -442,3 +442,26 @@ Noise figure counted the load's own noise
    its source deliver to the load, so the load's termination is now left out. The same case then
    gives 3.62 dB, a little under the loss because port 3 is not perfectly matched, and the model
    bench at tt gives 4.21 dB against 4.46 dB of loss on the extracted core (2026-12-20).
+
+Switch conductance read without a known answer
+   In the review of the complete circuit, doubling every switch conductance in the model bench left
+   all 18 model tests passing and moved an idealised core's S21 at 210 MHz by 0.22 dB, under the
+   0.5 dB of the model row. The bench's own switch deck now runs in a test with fixed resistors of
+   2.5 and 4 ohm and a 3 ohm voltage-controlled switch in the transistors' place, and the bench's
+   reader must give 1/R; a copy of the bench with the conductance doubled fails that test. The span
+   of each probe pair is now read from the deck that ran instead of being typed in the reader.
+
+Switching rate fixed when the model was imported
+   The clock, the layer and port counts and the phase map were module constants, and two modules
+   copied the period when imported, so the model could not run at another rate without an edit. They
+   are now one rotation that the bench hands to the model and checks against the repeat of the slot
+   pulses. Ideal cores at 250 MHz with six layers and at 100 MHz with five layers meet their
+   low-frequency limit within 0.002 of S.
+
+Port voltage averaged from the start of each sub-interval
+   The model takes each harmonic of the port voltage from its values at the start of every
+   sub-interval, which is first order in the step wherever the port current changes abruptly. The
+   ideal-core test, whose bond wire is negligible, needs 800 sub-intervals a slot for 0.002. With the
+   4 nH bond wire the current is smooth, and on the model bench's tt run of 2026-12-20 the bench's
+   1000 sub-intervals give S21 at 210 MHz of -4.4272 dB against -4.4318 dB with 4000, so the bench
+   keeps 1000.

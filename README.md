@@ -147,13 +147,24 @@ wires, pads and bus resistance, three port buses, 24 switches and 8 layers, 17 s
 slot is stepped in sub-intervals with an exact matrix exponential, and the periodic steady state at
 each frequency comes from the monodromy matrix. Each switch's conductance over a pulse comes from a
 run of one driver and one switch at the same corner, the node capacitances from an AC run of the
-extracted core, the pulse times from a run of the whole circuit, and which switch closes on which
-pulse from the phase map written into the model. The same whole-circuit run gives the transistors'
-S21 at 210 MHz, so a wrong wire in the circuit shows as a difference. The noise figure from port 2 to
+extracted core and the pulse times from a run of the whole circuit. The switching rate, the number of
+layers and ports and the phase map are arguments of the model, which the bench sets to 400 MHz, eight
+layers and offsets 0, 3 and 6 and checks against the repeat of the slot pulses. The same
+whole-circuit run gives the transistors' S21 at 210 MHz, so a wrong wire in the circuit shows as a
+difference. The noise figure from port 2 to
 port 3 is an estimate: ngspice has no periodic noise analysis, so each switch carries a white current
 of the density that `.noise` gives for a closed switch (checked against 4kT/R, as is an rppd),
 scaled by its conductance over time, through the model. The model leaves out the channel charge that
-a switch moves as it opens and closes. `tests/test_model.py` holds its known-answer and error tests.
+a switch moves as it opens and closes. `tests/test_model.py` holds its known-answer and error tests,
+among them ideal cores at other rates and layer counts against their low-frequency limit, and
+`tests/test_model_switch_g.py` runs the bench's switch deck with fixed resistors in the switches'
+place, which the bench must read back as 1/R.
+
+`make model_sweep` runs the model bench at tt and ss_cold and then the model again on each run's own
+switch conductance, pulse times and node capacitances, over layers of 2.6 to 3.6 pF and bond wires of
+2 to 6 nH (`model/sweep.py`, about 8 CPU-minutes, not part of CI). In its run of 2026-12-20,
+isolation and return keep their largest margin over both corners at 3.0 pF with 3 or 4 nH, while the
+loss at ss_cold misses 5 dB at every point of the grid, by 0.14 dB at best.
 
 ## Drawn core
 
