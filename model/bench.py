@@ -8,8 +8,8 @@ import resource
 import subprocess
 import sys
 
-# The model's matrices are 17 by 17, which run fastest on one BLAS thread, and the cores are shared
-# with the simulations.
+# The model's matrices are small and run fastest on one BLAS thread, and the cores are shared with
+# the simulations.
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(variable, "1")
 
@@ -129,7 +129,7 @@ def model_network(folder, values, temperature_c, rotation):
     )
 
 
-def write_inputs(path, rotation, network, rises, falls, vdd, temperature_c):
+def write_inputs(path, rotation, network, rises, falls, vdd):
     """What the model took from the runs, so that it can be run again on other element values."""
     inputs = {
         "rotation": {"rate": rotation.rate, "layers": rotation.layers, "offsets": list(rotation.offsets)},
@@ -140,7 +140,6 @@ def write_inputs(path, rotation, network, rises, falls, vdd, temperature_c):
         "rises": list(map(float, rises)),
         "falls": list(map(float, falls)),
         "vdd": vdd,
-        "temperature_c": temperature_c,
     }
     with open(path, "w") as handle:
         json.dump(inputs, handle, indent=1)
@@ -237,7 +236,7 @@ def main():
         on_conductance = [response.closed(width) for response in responses]
 
         # model
-        write_inputs(os.path.join(folder, INPUTS), rotation, network, rises, falls, vdd, temperature_c)
+        write_inputs(os.path.join(folder, INPUTS), rotation, network, rises, falls, vdd)
         system = lptv.discretise(network, rotation, switching.schedule(rotation, responses, rises, falls, STEPS))
         model_s = {frequency: lptv.s_parameters(system, frequency) for frequency in REPORTED}
         write_sparameters(os.path.join(folder, "model_sparameters.csv"), system)

@@ -7,8 +7,8 @@ import os
 import sys
 import tomllib
 
-# The model's matrices are 17 by 17, which run fastest on one BLAS thread, and the cores are shared
-# with the simulations.
+# The model's matrices are small and run fastest on one BLAS thread, and the cores are shared with
+# the simulations.
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(variable, "1")
 
