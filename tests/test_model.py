@@ -211,6 +211,24 @@ def test_tone_fit_sees_through_images():
     assert found == pytest.approx(wanted, abs=1e-9)
 
 
+def test_pulse_timing_reads_each_slot_and_checks_the_rate():
+    period, slot, ramp, width = ROTATION.period, ROTATION.slot, 30e-12, 290e-12
+    time = np.arange(0, 20e-9, 1e-12)
+    pulses = []
+    for pulse in range(LAYERS):
+        phase = (time - pulse * slot) % period
+        pulses.append(1.2 * np.clip(np.minimum(phase / ramp, (width - phase) / ramp), 0, 1))
+    rises, falls, edge_rise, edge_fall = waves.pulse_timing(time, np.array(pulses), 1.2, 1e-9, ROTATION)
+    assert rises == pytest.approx(np.arange(LAYERS) * slot + ramp / 2, abs=0.5e-12)
+    assert falls == pytest.approx(np.arange(LAYERS) * slot + width - ramp / 2, abs=0.5e-12)
+    assert edge_rise == pytest.approx(0.8 * ramp, abs=0.5e-12)
+    assert edge_fall == pytest.approx(0.8 * ramp, abs=0.5e-12)
+    with pytest.raises(ModelError, match="repeats"):
+        waves.pulse_timing(time, np.array(pulses), 1.2, 1e-9, Rotation(300e6, LAYERS, ROTATION.offsets))
+    with pytest.raises(ModelError, match="slot pulses"):
+        waves.pulse_timing(time, np.array(pulses[:7]), 1.2, 1e-9, ROTATION)
+
+
 def test_short_window_fails():
     time = np.arange(0, 20e-9, 10e-12)
     gate = np.where(time > 2e-9, 1.2, 0.0)
