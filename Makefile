@@ -87,7 +87,7 @@ plots: setup $(PEX) $(COSIM)
 	$(PYTHON) doc/plots.py build/signoff/carotor doc build/signoff/carotor/spec/model/tt build/plots/model_ss_hot/spec/model/ss_hot
 
 # model over layer capacitance and bond-wire inductance at tt and ss_cold, from a model bench run at
-# each corner; outside CI, since the two runs take about 8 CPU-minutes
+# each corner; outside CI, since the two runs take about 7 CPU-minutes
 MODEL_SWEEP_DIR ?= build/model_sweep
 
 .PHONY: model_sweep

@@ -162,7 +162,7 @@ place, which the bench must read back as 1/R.
 
 `make model_sweep` runs the model bench at tt and ss_cold and then the model again on each run's own
 switch conductance, pulse times and node capacitances, over layers of 2.6 to 3.6 pF and bond wires of
-2 to 6 nH (`model/sweep.py`, about 8 CPU-minutes, not part of CI). In its run of 2026-12-20,
+2 to 6 nH (`model/sweep.py`, about 7 CPU-minutes, not part of CI). In its run of 2026-12-20,
 isolation and return keep their largest margin over both corners at 3.0 pF with 3 or 4 nH, while the
 loss at ss_cold misses 5 dB at every point of the grid, by 0.14 dB at best.
 
