@@ -1,4 +1,4 @@
-Carotor stability: loop gain of the clkbuf feedback inverters, broken at the feedback resistor
+Carotor stability: return ratio of the clkbuf input inverters' loop, common and differential mode
 .include ../circuit/clkbuf.sp
 
 Vdd vdd 0 {vdd}
@@ -19,11 +19,12 @@ XLckb_n 0 ckb 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 m=8 ad=0.544p as=0.544p pd=3.
 XLckb_p vdd ckb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=8 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 Cw_ckb ckb 0 30f ; 200 um
 
-* Probes on the cell's own nets, so each loop stays closed and loaded as built. Tian's double
-* injection at the gate end of the feedback resistor: a series voltage Vt, then a shunt current.
-* The cell can't be cut from here, so Vt goes in as its Norton equivalent, a current Vt/R from the
-* inverter output into the gate, with R measured in place. The resistor's few fF of end capacitance
-* stay on the gate side; a copy of the cell with a real cut gives the same margin within 0.1 deg.
+* Tian's double injection at the gate end of both feedback resistors
+* The two inverters share the supply filter and the termination, so one side broken alone still
+* closes through the other. Both are broken at once, in phase (common mode) and in antiphase
+* (differential mode). By symmetry each mode is then one loop, and the ratio read on either side is
+* that loop's return ratio. The cell can't be cut from here, so the series voltage Vt goes in as its
+* Norton equivalent, a current Vt/R from the inverter output into the gate, with R measured in place.
 Idc_p 0 xdut.gate_p dc 0
 Iv_p xdut.s1_p xdut.gate_p dc 0 ac 0
 Ii_p 0 xdut.gate_p dc 0 ac 0
@@ -31,9 +32,13 @@ Idc_n 0 xdut.gate_n dc 0
 Iv_n xdut.s1_n xdut.gate_n dc 0 ac 0
 Ii_n 0 xdut.gate_n dc 0 ac 0
 
+* closed-loop step, 1 uA into the P gate alone, which moves both modes by half
+Vkick kick 0 dc 0 pulse(0 1 2n 10p 10p 1 2)
+Gkick 0 xdut.gate_p kick 0 1u
+
 .control
 set num_threads=1
-save v(xdut.gate_p) v(xdut.s1_p) v(xdut.gate_n) v(xdut.s1_n)
+save v(xdut.gate_p) v(xdut.s1_p) v(xdut.gate_n) v(xdut.s1_n) v(kick)
 
 * feedback resistance in place: 100 nA into each gate returns through its resistor alone
 op
@@ -52,85 +57,68 @@ alter @idc_n[dc] = 0
 setplot const
 let rfb_p = ({$stepped}.step_p - {$base}.drop_p) / 1e-7
 let rfb_n = ({$stepped}.step_n - {$base}.drop_n) / 1e-7
-let gv = 0
-let crossings = 0
-let unmeasured = 0
-let pm_worst = 0
-let fc_worst = 0
-let lf_worst = 1000
-let peak_db = -1000
 if rfb_p le 0 or rfb_n le 0
-  let unmeasured = 2
-  echo "feedback resistance not measured: no loop gain"
+  echo "feedback resistance not measured: no return ratio written"
+  quit 1
 end
+let feedback_kohm = 1e-3 * rfb_p
+print feedback_kohm
+let gv_p = 1 / rfb_p
+let gv_n = 1 / rfb_n
 
-* both sides, each loop on its own
-foreach side p n
-  * voltage injection: Vt = 1 through its Norton current
-  let const.gv = 1 / rfb_$side
-  alter @iv_{$side}[acmag] = $&gv
-  ac dec 20 1e5 1e11
-  alter @iv_{$side}[acmag] = 0
-  let tv = -(v(xdut.gate_$side) - 1) / v(xdut.gate_$side)
+* both modes, the N side's injection at 0 or 180 deg
+foreach sign_n 1 -1
+  set mode = cm
+  set phase_n = 0
+  if $sign_n lt 0
+    set mode = dm
+    set phase_n = 180
+  end
+
+  * voltage injection, Vt = 1 on the P side
+  alter @iv_p[acmag] = $&const.gv_p
+  alter @iv_n[acmag] = $&const.gv_n
+  alter @iv_n[acphase] = $phase_n
+  ac dec 50 1e5 1e11
+  alter @iv_p[acmag] = 0
+  alter @iv_n[acmag] = 0
+  let tv_p = -(v(xdut.gate_p) - 1) / v(xdut.gate_p)
+  let tv_n = -(v(xdut.gate_n) - $sign_n) / v(xdut.gate_n)
   set voltage_run = $curplot
 
-  * current injection, It = 1
-  alter @ii_{$side}[acmag] = 1
-  ac dec 20 1e5 1e11
-  alter @ii_{$side}[acmag] = 0
-  let ix = (v(xdut.gate_$side) - v(xdut.s1_$side)) / rfb_$side
-  let ti = ix / (1 - ix)
-  let tv = {$voltage_run}.tv
+  * current injection, It = 1 on the P side
+  alter @ii_p[acmag] = 1
+  alter @ii_n[acmag] = 1
+  alter @ii_n[acphase] = $phase_n
+  ac dec 50 1e5 1e11
+  alter @ii_p[acmag] = 0
+  alter @ii_n[acmag] = 0
+  alter @ii_n[acphase] = 0
+  alter @iv_n[acphase] = 0
+  let ix_p = (v(xdut.gate_p) - v(xdut.s1_p)) / const.rfb_p
+  let ix_n = (v(xdut.gate_n) - v(xdut.s1_n)) / const.rfb_n
+  let ti_p = ix_p / (1 - ix_p)
+  let ti_n = ix_n / ($sign_n - ix_n)
+  let tv_p = {$voltage_run}.tv_p
+  let tv_n = {$voltage_run}.tv_n
 
-  * loop gain and its margin at every 0 dB crossing, log-interpolated
-  let t = (tv * ti - 1) / (tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180 / pi * cph(t)
-  let freq = real(frequency)
-  if vecmax(tdb) gt const.peak_db
-    let const.peak_db = vecmax(tdb)
-  end
-  if tdb[0] lt const.lf_worst
-    let const.lf_worst = tdb[0]
-  end
-  let side_crossings = 0
-  let points = length(tdb)
-  let k = 0
-  while k lt points - 1
-    if (tdb[k] ge 0) ne (tdb[k+1] ge 0)
-      let frac = tdb[k] / (tdb[k] - tdb[k+1])
-      let pm = 180 + tph[k] + frac * (tph[k+1] - tph[k])
-      let fc = 10^(log10(freq[k]) + frac * (log10(freq[k+1]) - log10(freq[k])))
-      if const.crossings = 0 or pm lt const.pm_worst
-        let const.pm_worst = pm
-        let const.fc_worst = fc
-      end
-      let const.crossings = const.crossings + 1
-      let side_crossings = side_crossings + 1
-    end
-    let k = k + 1
-  end
-  if side_crossings = 0
-    let const.unmeasured = const.unmeasured + 1
-    echo "side $side: loop gain never crosses 0 dB between 100 kHz and 100 GHz, so it has no phase margin"
-  end
+  * return ratio on each side, written for the margin script
+  let t_p = (tv_p * ti_p - 1) / (tv_p + ti_p + 2)
+  let t_n = (tv_n * ti_n - 1) / (tv_n + ti_n + 2)
+  let re_{$mode}_p = real(t_p)
+  let im_{$mode}_p = imag(t_p)
+  let re_{$mode}_n = real(t_n)
+  let im_{$mode}_n = imag(t_n)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_{$mode}.txt re_{$mode}_p im_{$mode}_p re_{$mode}_n im_{$mode}_n
 end
 
-setplot const
-let feedback_kohm = 1e-3 * rfb_p
-let loop_gain_lf_db = lf_worst
-let loop_gain_peak_db = peak_db
-print feedback_kohm
-print loop_gain_lf_db
-print loop_gain_peak_db
-if unmeasured = 0
-  let phase_margin_deg = pm_worst
-  let crossover_mhz = 1e-6 * fc_worst
-  print phase_margin_deg
-  print crossover_mhz
-else
-  echo "no phase margin printed"
-end
+* closed loop, step into the P gate
+tran 50p 60n
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(kick) v(xdut.gate_p) v(xdut.gate_n)
 rusage time
 .endc
 .end

@@ -442,3 +442,23 @@ Noise figure counted the load's own noise
    its source deliver to the load, so the load's termination is now left out. The same case then
    gives 3.62 dB, a little under the loss because port 3 is not perfectly matched, and the model
    bench at tt gives 4.21 dB against 4.46 dB of loss on the extracted core (2026-12-20).
+
+Review repairs
+--------------
+
+Stability bench broke one side and added 180 deg
+   The stability bench broke one input inverter at a time, so the other still closed its loop through
+   the shared filtered rail and the termination, and it printed 180 deg plus the unwrapped phase, which
+   passes a loop with +150 deg at its crossing. It now breaks both inverters at once by Tian's double
+   injection, in common and in differential mode, and ``benches/loop_margin.py`` reads 180 deg less the
+   magnitude of the return ratio's phase at every 0 dB crossing, with a closed-loop step on the gates
+   that must decay. At every corner the differential mode reads 81 to 87 deg at 59 to 131 MHz, but the
+   common mode can't be judged (stability, all five corners, 2026-12-20, schematic). Its return ratio
+   crosses 0 dB with +88 deg at tt, is regenerative at 100 kHz at ss_hot and ss_cold, and stays under 0
+   dB at ff_cold and sf_cold, and at tt, ff_cold and sf_cold the step leaves a swing of 18 to 22 % of
+   its excursion. It is a limit cycle: after a 1 nA kick of 100 ps, CK rises every 6 to 9 ns with no
+   clock at the pins (a hand run of the deck at tt, 2026-12-20). Stages 2 to 4 sit at their trip points
+   on the same filtered rail as stage 1, and their supply current closes a second common-mode loop
+   through the 30 ohm filter resistor into stage 1's supply. In copies of the cell run by hand at tt,
+   with the filter resistor shorted or with stages 2 to 4 on VDD, both modes read 85 to 87 deg near 101
+   MHz and the step settles. The circuit is not changed yet, so the row has no value.
