@@ -462,3 +462,14 @@ Stability bench broke one side and added 180 deg
    through the 30 ohm filter resistor into stage 1's supply. In copies of the cell run by hand at tt,
    with the filter resistor shorted or with stages 2 to 4 on VDD, both modes read 85 to 87 deg near 101
    MHz and the step settles. The circuit is not changed yet, so the row has no value.
+
+A revolution in the old rotation after a clock stop in the hold
+   With EN risen, one PH0 edge, the clock stopped, DIR changed from 0 to 1 and the clock restarted,
+   the logic raised RUN on the next edge with DIR_SEL still 0, and the switches ran one revolution
+   forward before turning (Icarus, 2026-12-20). The hold counted edges from EN and compared DIR's first
+   synchroniser stage, which can be settling, and no edge had sampled the new DIR yet. The testbench's
+   model was written from the same pipeline, so it agreed. DIR differing from its synchronised value
+   now clears the hold at once, as EN low does, RUN rises on the second edge after that stop ends, and
+   DIR_SEL loads the second stage. The testbench's model is written from the README's table of events,
+   a lane stops the clock inside the hold and while running, and every lane fails if RUN is high while
+   DIR_SEL differs from DIR. The old logic gives 1,524 failures there, 30 of them in the new lane.

@@ -1,55 +1,58 @@
 // Rotation control: starts and stops the switch pulses and sets their rotation, clocked by PH0.
-// EN low clears run at once, with or without a clock, and dir_sel right behind it. After EN rises,
-// run goes high on the second PH0 edge, so the switches stay open for two revolutions, and DIR
-// reaches dir_sel through a two-flop synchroniser and a staging flop while run is low.
+// EN low, or DIR differing from its synchronised value, clears the hold at once, with or without a
+// clock, so run falls and the switches open. Once the stop ends, run rises on the second PH0 edge
+// through a two-flop synchroniser, which keeps the switches open for two revolutions. dir_sel loads
+// the synchronised DIR on every edge while EN is high and is cleared behind run in standby.
 //
-// A DIR change while running drops run, loads dir_sel two edges later and restarts the two-edge hold.
-// We chose this over holding the change until the next standby because EN may be tied high, and a
-// held change would then never reach the switches. The same comparison puts right any power-up
-// state, so with EN tied high both outputs are known from the fifth PH0 edge. It also spans the
-// synchroniser's first stage, so that on a first start, when the clock has not run in standby, run
-// waits for DIR rather than turning the wrong way for a revolution.
+// Only dir_sync and later flops decide when run rises and what dir_sel loads. Raw DIR can only stop
+// the switches, like EN, so a DIR change while the clock is stopped, even inside the hold, holds them
+// until DIR has passed the synchroniser and dir_sel has taken it, and run never rises in the old
+// rotation. We chose this over holding a change until the next standby because EN may be tied high,
+// and a held change would then never reach the switches.
 
 `timescale 1ns / 1ps
 
 module ctrl (input logic ph0, input logic en, input logic dir, output logic run, output logic dir_sel);
 
+  logic dir_meta, dir_sync;
   logic en_meta;
-  logic dir_meta, dir_sync, dir_next;
+  logic stop;
   logic dir_clear;
-  logic steady;
 
-  // DIR synchroniser and staging
-  // These run in standby too. A DIR change made while the clock is stopped is seen only once it
-  // returns, so run can rise in the old rotation first and then turn round.
+  // DIR synchroniser
+  // It runs in standby too, so a DIR change made there with the clock running is through it by the
+  // time EN rises.
   always_ff @(posedge ph0) begin
     dir_meta <= dir;
     dir_sync <= dir_meta;
-    dir_next <= dir_sync;
   end
 
-  assign steady = (dir_meta == dir_sync) && (dir_sync == dir_next) && (dir_next == dir_sel);
+  // stop and hold
+  // The stop clears both flops at once and is released either on an edge, when dir_sync catches up
+  // with DIR, or at any time by EN or DIR. en_meta can then settle for a whole period before run
+  // samples it, and run's own input is low while the stop is released.
+  assign stop = !en || (dir != dir_sync);
 
-  // EN synchroniser and hold
-  always_ff @(posedge ph0 or negedge en)
-    if (!en) begin
+  always_ff @(posedge ph0 or posedge stop)
+    if (stop) begin
       en_meta <= 1'b0;
       run <= 1'b0;
     end else begin
       en_meta <= 1'b1;
-      run <= en_meta && steady;
+      run <= en_meta;
     end
 
   // rotation select
-  // The rotation mux and the pulse enable race in the pulse generator, so dir_sel never moves on an
-  // edge where run rises or falls, and run stays low for a period after it moves. The clear is taken
-  // from run so that dir_sel falls behind run on entering standby.
+  // The rotation mux and the pulse enable race in the pulse generator. dir_sync moves only while the
+  // stop holds run low, and the hold keeps run low for a period after dir_sel takes it, so dir_sel
+  // never moves on an edge where run rises or while it is high. The clear is taken from run so that
+  // dir_sel falls behind run on entering standby.
   assign dir_clear = !en && !run;
 
   always_ff @(posedge ph0 or posedge dir_clear)
     if (dir_clear)
       dir_sel <= 1'b0;
     else
-      dir_sel <= dir_next;
+      dir_sel <= dir_sync;
 
 endmodule

@@ -18,9 +18,15 @@ module ctrl_check #(parameter int LANE = 0) (
     unknowns = 0;
   end
 
-  // model state: DIR as sampled at the last five edges (samples[0] newest) and the edges of EN high
-  logic [4:0] samples = 'x;
-  int en_edges = 0;
+  // Reference model, from the README's table of events at the pins. The synchronised DIR after an
+  // edge is DIR as the edge before it saw it. EN low, or DIR differing from the synchronised DIR,
+  // is a stop: RUN low at once, with or without a clock. RUN rises on the second edge after a stop
+  // ends, so it is high only if no stop was in force at this edge or the one before. While EN is
+  // high each edge gives DIR_SEL the synchronised DIR, and EN low clears it behind RUN.
+  logic seen = 'x;
+  logic synced = 'x;
+  logic stopped_now = 'x;
+  logic stopped_before = 'x;
   logic model_run = 'x;
   logic model_dir_sel = 'x;
 
@@ -31,31 +37,40 @@ module ctrl_check #(parameter int LANE = 0) (
                en, dir, run, dir_sel, model_run, model_dir_sel);
   endtask
 
-  // Reference model: run rises on the second edge with EN high, provided the DIR samples of the
-  // edges four to one back agree, and dir_sel is the DIR sample of three edges back.
-  // EN low forces both low at once.
+  function automatic logic stop_now();
+    if (en === 1'b0) return 1'b1;
+    if ($isunknown({en, dir, synced})) return 1'bx;
+    return dir != synced;
+  endfunction
+
+  function automatic logic run_from_stops();
+    if (stopped_now === 1'b1 || stopped_before === 1'b1) return 1'b0;
+    if (stopped_now === 1'b0 && stopped_before === 1'b0) return 1'b1;
+    return 1'bx;
+  endfunction
+
   always @(posedge ph0) begin
     edges++;
-    samples = {samples[3:0], dir};
-    en_edges = en ? en_edges + 1 : 0;
-    if (!en) begin
-      model_run = 1'b0;
-      model_dir_sel = 1'b0;
-    end else begin
-      model_dir_sel = samples[3];
-      if (en_edges < 2)
-        model_run = 1'b0;
-      else if ($isunknown(samples[4:1]))
-        model_run = 'x;
-      else
-        model_run = samples[4] == samples[3] && samples[3] == samples[2] && samples[2] == samples[1];
+    stopped_before = stopped_now;
+    stopped_now = stop_now();
+    if (en === 1'b1) model_dir_sel = synced;
+    synced = seen;
+    seen = dir;
+    if (stop_now() === 1'b1) begin
+      stopped_now = 1'b1;
+      stopped_before = 1'b1;
     end
+    model_run = run_from_stops();
   end
 
-  always @(negedge en) begin
-    en_edges = 0;
-    model_run = 1'b0;
-    model_dir_sel = 1'b0;
+  always @(en or dir) begin
+    #0;
+    if (stop_now() === 1'b1) begin
+      stopped_now = 1'b1;
+      stopped_before = 1'b1;
+      model_run = 1'b0;
+    end
+    if (en === 1'b0) model_dir_sel = 1'b0;
   end
 
   // Outputs must be known with EN low, and from the sixth edge on in every case
@@ -65,6 +80,7 @@ module ctrl_check #(parameter int LANE = 0) (
 
   // sample off the 10 ps grid of clock edges and stimulus
   bit mismatch = 0;
+  bit wrong_rotation = 0;
   initial begin
     #0.105;
     forever begin
@@ -78,6 +94,11 @@ module ctrl_check #(parameter int LANE = 0) (
         mismatch = 1;
       end else
         mismatch = 0;
+      if (edges >= FLUSH_EDGES && run === 1'b1 && dir_sel !== dir) begin
+        if (!wrong_rotation) fail("switches running in a rotation other than DIR's");
+        wrong_rotation = 1;
+      end else
+        wrong_rotation = 0;
       #0.25;
     end
   end
@@ -124,12 +145,12 @@ endmodule
 module ctrl_tb;
 
   localparam realtime PERIOD = 2.5;
-  localparam int LANES = 11;
+  localparam int LANES = 12;
   localparam int RANDOM_STEPS = 4000;
   string names [LANES] = '{
     "standby_reset", "en_high_from_zero_dir0", "en_high_from_zero_dir1", "clock_stopped_in_standby",
     "clock_stopped_running", "dir_in_standby", "dir_while_running", "dir_with_en", "en_pulses",
-    "random", "random_clock_stops"
+    "random", "random_clock_stops", "dir_with_clock_stopped"
   };
 
   logic ph0 [LANES];
@@ -363,6 +384,41 @@ module ctrl_tb;
     clock_on[10] = 1;
     edges_then(10, 10, 0.5);
     done[10] = 1;
+  end
+
+  // DIR changing while the clock is stopped, first inside the hold after one edge, then before
+  // any edge of the hold, then while running. Each restart must leave RUN low until DIR_SEL has
+  // taken the new DIR on the third edge, and raise it on the fourth.
+  task automatic restart_with(input logic level, input int held_edges);
+    en[11] = 0;
+    edges_then(11, 6, 0.4);
+    en[11] = 1;
+    edges_then(11, held_edges, 0.4);
+    clock_on[11] = 0;
+    #7.3 dir[11] = level;
+    #6.1 clock_on[11] = 1;
+    for (int edge_count = 1; edge_count <= 12; edge_count++) begin
+      @(posedge ph0[11]);
+      #0.4;
+      if (edge_count < 4 && run[11] !== 1'b0)
+        lane[11].check.fail($sformatf("run high on edge %0d after the restart", edge_count));
+      if (edge_count >= 4 && run[11] !== 1'b1)
+        lane[11].check.fail($sformatf("run low on edge %0d after the restart", edge_count));
+      if (dir_sel[11] !== (edge_count < 3 ? !level : level))
+        lane[11].check.fail($sformatf("dir_sel %b on edge %0d after the restart", dir_sel[11], edge_count));
+    end
+  endtask
+
+  initial begin
+    en[11] = 0; dir[11] = 0; clock_on[11] = 1;
+    edges_then(11, 6, 0.4);
+    restart_with(1, 1);
+    restart_with(0, 1);
+    restart_with(1, 0);
+    restart_with(0, 0);
+    restart_with(1, 3);
+    restart_with(0, 3);
+    done[11] = 1;
   end
 
   // totals once every lane is done; a lane that never finishes stops the run

@@ -114,25 +114,37 @@ buffer takes 3.5 to 3.8 mW at sf_cold and ff_cold, over its 3 mW budget.
 
 ## Control logic
 
-`rtl/ctrl.sv` starts and stops the switches and sets their rotation. It has six flip-flops clocked by
-PH0 and drives the pulse generator's enable (RUN) and rotation select (DIR_SEL).
+`rtl/ctrl.sv` starts and stops the switches and sets their rotation. It has five flip-flops clocked by
+PH0 and drives the pulse generator's enable (RUN) and rotation select (DIR_SEL). DIR passes a
+two-stage synchroniser, so after each PH0 edge the synchronised DIR is the level that the edge before
+it saw. Only the synchronised DIR decides when RUN rises and what DIR_SEL takes. DIR itself can only
+stop the switches, as EN does: while EN is low or DIR differs from the synchronised DIR, RUN is low,
+with or without a clock. RUN rises on the second PH0 edge after that stop ends, and while EN is high
+each PH0 edge gives DIR_SEL the synchronised DIR. A DIR change while the clock is stopped, even inside
+the hold, therefore keeps the switches open until DIR has passed the synchroniser and DIR_SEL has
+taken it, and they never run in the old rotation.
 
 | event | what the logic does |
 |---|---|
 | EN falls | RUN falls at once, with or without a clock, and DIR_SEL is cleared right behind it |
-| EN rises | RUN rises on the second PH0 edge, two revolutions of hold, once DIR has passed its synchroniser |
-| DIR changes while running | RUN falls, DIR_SEL changes two edges later and RUN rises one edge after that |
-| DIR changes in standby | DIR_SEL is held at 0 in standby and takes DIR on the first edge after EN rises |
-| power-up with EN tied high | both outputs are known from the fifth PH0 edge |
+| EN rises | DIR_SEL takes DIR on the first PH0 edge and RUN rises on the second, two revolutions of hold, once DIR has passed its synchroniser |
+| DIR changes, running, in the hold or in standby | RUN falls at once, with or without a clock. DIR has passed its synchroniser on the second PH0 edge after the change, DIR_SEL takes it on the third, and RUN rises on the fourth if EN is high |
+| DIR pulses and is back before the next PH0 edge | RUN falls at once and rises on the second edge after the pulse |
+| power-up with EN tied high | both outputs are known from the third PH0 edge |
+
+When two rows apply, RUN rises on the later of their edges. Counted in PH0 edges, the hold is the same
+whether the clock runs or stops in between, so a first start after a standby without a clock also
+waits for DIR.
 
 In the circuit's benches the logic is co-simulated through ngspice's d_cosim, compiled by Verilator
 (`make cosim`), with every bridge's delay set in `circuit/carotor.sp`: 20 ps into the logic, 0.3 ns
 from PH0 to its outputs (the kit's flip-flop clock to output) and 0.1 ns edges out of it. Its
-self-checking testbench (`tests/ctrl/`) runs in Icarus against a reference model of the intended
-behaviour, with a reset test that counts unknown outputs, runs with EN high from time zero and with
-the clock stopped, and seeded random stimulus. `flow/run.sh` takes it through the stock OpenROAD flow
-for ihp-sg13g2 at 2.5 ns with a 5 % derate at the slow and fast corners, and OpenSTA reads each corner
-on its own after routing.
+self-checking testbench (`tests/ctrl/`) runs in Icarus against a reference model written from the table
+above, with a reset test that counts unknown outputs, runs with EN high from time zero and with the
+clock stopped, DIR changes while the clock is stopped inside the hold and while running, and seeded
+random stimulus. It also fails whenever RUN is high while DIR_SEL differs from DIR. `flow/run.sh` takes
+it through the stock OpenROAD flow for ihp-sg13g2 at 2.5 ns with a 5 % derate at the slow and fast
+corners, and OpenSTA reads each corner on its own after routing.
 
 The mode bench (`benches/mode.sp`, tt) runs the whole circuit through a sequence: EN rises, DIR rises
 while running, EN falls, DIR falls in standby, EN rises again, the clock stops with EN high, EN falls
