@@ -473,3 +473,12 @@ A revolution in the old rotation after a clock stop in the hold
    DIR_SEL loads the second stage. The testbench's model is written from the README's table of events,
    a lane stops the clock inside the hold and while running, and every lane fails if RUN is high while
    DIR_SEL differs from DIR. The old logic gives 1,524 failures there, 30 of them in the new lane.
+
+Power window inside the supply's settling
+   The forward power was read from 10 to 12.5 ns, 3.5 ns after the first gate pulse at 6.55 ns, while
+   the 1 nH bond wire and about 400 pF of decoupling settle with a time constant of about 2.5 ns, and
+   both windows were typed into the deck. ``benches/power.py`` now finds each rotation's first gate
+   pulse in the run and averages over two whole revolutions from the first G1_0 pulse at least 10 ns
+   after it, and it fails if RUN falls or the record ends before the window does. The run is 60 ns
+   with the standby at 30 ns. At tt the windows are 18.8 to 23.8 ns and 49.7 to 54.7 ns, and the
+   power is 16.44 mW forward and reversed (power, 2026-12-20), 4.8 CPU-minutes against 2.8 before.
