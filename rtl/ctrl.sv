@@ -1,14 +1,12 @@
 // Rotation control: starts and stops the switch pulses and sets their rotation, clocked by PH0.
-// EN low, or DIR differing from its synchronised value, clears the hold at once, with or without a
-// clock, so run falls and the switches open. Once the stop ends, run rises on the second PH0 edge
-// through a two-flop synchroniser, which keeps the switches open for two revolutions. dir_sel loads
+// EN low, or DIR differing from its synchronised value, stops the switches at once, with or without a
+// clock. Once the stop ends, run rises on the second PH0 edge, two revolutions of hold. dir_sel loads
 // the synchronised DIR on every edge while EN is high and is cleared behind run in standby.
 //
-// Only dir_sync and later flops decide when run rises and what dir_sel loads. Raw DIR can only stop
-// the switches, like EN, so a DIR change while the clock is stopped, even inside the hold, holds them
-// until DIR has passed the synchroniser and dir_sel has taken it, and run never rises in the old
-// rotation. We chose this over holding a change until the next standby because EN may be tied high,
-// and a held change would then never reach the switches.
+// Raw DIR can only stop the switches, like EN, and only dir_sync and later flops decide when run
+// rises and what dir_sel loads. A DIR change while the clock is stopped, even inside the hold, thus
+// keeps them open until dir_sel has taken the new DIR. A change while running restarts them in the new
+// rotation rather than waiting for the next standby, because EN may be tied high.
 
 `timescale 1ns / 1ps
 
