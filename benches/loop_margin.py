@@ -125,7 +125,8 @@ def main(argv):
                 problems.append(f"{name} has no margin to read")
                 continue
             for at, angle, margin, direction in found:
-                print(f"{name}: 0 dB {direction} at {at / 1e6:.4g} MHz, phase {angle:+.1f} deg, margin {margin:.2f} deg")
+                print(f"{name}: 0 dB {direction} at {at / 1e6:.4g} MHz, phase {angle:+.1f} deg, "
+                      f"margin {margin:.2f} deg")
                 count += 1
                 if worst is None or margin < worst[0]:
                     worst = (margin, at)
