@@ -465,3 +465,43 @@ Port voltage averaged from the start of each sub-interval
    4 nH bond wire the current is smooth, and on the model bench's tt run of 2026-12-20 the bench's
    1000 sub-intervals give S21 at 210 MHz of -4.4272 dB against -4.4318 dB with 4000, so the bench
    keeps 1000.
+
+Review repairs
+--------------
+
+Stability bench broke one side and added 180 deg
+   The stability bench broke one input inverter at a time, so the other still closed its loop through
+   the shared filtered rail and the termination, and it printed 180 deg plus the unwrapped phase, which
+   passes a loop with +150 deg at its crossing. It now breaks both inverters at once by Tian's double
+   injection, in common and in differential mode, and ``benches/loop_margin.py`` reads 180 deg less the
+   magnitude of the return ratio's phase at every 0 dB crossing, with a closed-loop step on the gates
+   that must decay. At every corner the differential mode reads 81 to 87 deg at 59 to 131 MHz, but the
+   common mode can't be judged (stability, all five corners, 2026-12-20, schematic). Its return ratio
+   crosses 0 dB with +88 deg at tt, is regenerative at 100 kHz at ss_hot and ss_cold, and stays under 0
+   dB at ff_cold and sf_cold, and at tt, ff_cold and sf_cold the step leaves a swing of 18 to 22 % of
+   its excursion. It is a limit cycle: after a 1 nA kick of 100 ps, CK rises every 6 to 9 ns with no
+   clock at the pins (a hand run of the deck at tt, 2026-12-20). Stages 2 to 4 sit at their trip points
+   on the same filtered rail as stage 1, and their supply current closes a second common-mode loop
+   through the 30 ohm filter resistor into stage 1's supply. In copies of the cell run by hand at tt,
+   with the filter resistor shorted or with stages 2 to 4 on VDD, both modes read 85 to 87 deg near 101
+   MHz and the step settles. The circuit is not changed yet, so the row has no value.
+
+A revolution in the old rotation after a clock stop in the hold
+   With EN risen, one PH0 edge, the clock stopped, DIR changed from 0 to 1 and the clock restarted,
+   the logic raised RUN on the next edge with DIR_SEL still 0, and the switches ran one revolution
+   forward before turning (Icarus, 2026-12-20). The hold counted edges from EN and compared DIR's first
+   synchroniser stage, which can be settling, and no edge had sampled the new DIR yet. The testbench's
+   model was written from the same pipeline, so it agreed. DIR differing from its synchronised value
+   now clears the hold at once, as EN low does, RUN rises on the second edge after that stop ends, and
+   DIR_SEL loads the second stage. The testbench's model is written from the README's table of events,
+   a lane stops the clock inside the hold and while running, and every lane fails if RUN is high while
+   DIR_SEL differs from DIR. The old logic gives 1,524 failures there, 30 of them in the new lane.
+
+Power window inside the supply's settling
+   The forward power was read from 10 to 12.5 ns, 3.5 ns after the first gate pulse at 6.55 ns, while
+   the 1 nH bond wire and about 400 pF of decoupling settle with a time constant of about 2.5 ns, and
+   both windows were typed into the deck. ``benches/power.py`` now finds each rotation's first gate
+   pulse in the run and averages over two whole revolutions from the first G1_0 pulse at least 10 ns
+   after it, and it fails if RUN falls or the record ends before the window does. The run is 60 ns
+   with the standby at 30 ns. At tt the windows are 18.8 to 23.8 ns and 49.7 to 54.7 ns, and the
+   power is 16.44 mW forward and reversed (power, 2026-12-20), 4.8 CPU-minutes against 2.8 before.
