@@ -1,50 +1,80 @@
-Drawn core insertion loss, port 1 to 2 at 210 MHz
+Drawn core insertion loss, port 1 to 2 at 210 MHz, driven through the counter, pulse generator and drivers
 .include ../circuit/sc_core.sp
 .include ../circuit/swdrv.sp
+.include ../circuit/johnson.sp
+.include ../circuit/nonoverlap.sp
 
 Vsupply vdd 0 {vdd}
+Ven en_source 0 pwl(0 0 0.2n 0 0.25n {vdd})
+Ren en_source en 1k
+Vdir dir_source 0 0
+Rdir dir_source dir 1k
 
-* slot pulses
-* Each corner's edges (10 to 90 %) and gap (between VDD/2 crossings) are those of the slot pulses
-* in the nonoverlap_tb circuit (schematic, 2026-12-20, with the sliced generator), the largest edge
-* and least gap of the eight pulses. Pulse k crosses VDD/2 rising at k slots plus half the
-* gap and falling one slot later less half the gap.
-.param slot=312.5p start=1n rise=67p fall=46p gap=22p
-.param ramp_rise={rise/0.8} ramp_fall={fall/0.8} width={slot-gap-ramp_rise/2-ramp_fall/2}
-Vp0 p0 0 pulse(0 {vdd} {start+0*slot+gap/2-ramp_rise/2} {ramp_rise} {ramp_fall} {width} {8*slot})
-Vp1 p1 0 pulse(0 {vdd} {start+1*slot+gap/2-ramp_rise/2} {ramp_rise} {ramp_fall} {width} {8*slot})
-Vp2 p2 0 pulse(0 {vdd} {start+2*slot+gap/2-ramp_rise/2} {ramp_rise} {ramp_fall} {width} {8*slot})
-Vp3 p3 0 pulse(0 {vdd} {start+3*slot+gap/2-ramp_rise/2} {ramp_rise} {ramp_fall} {width} {8*slot})
-Vp4 p4 0 pulse(0 {vdd} {start+4*slot+gap/2-ramp_rise/2} {ramp_rise} {ramp_fall} {width} {8*slot})
-Vp5 p5 0 pulse(0 {vdd} {start+5*slot+gap/2-ramp_rise/2} {ramp_rise} {ramp_fall} {width} {8*slot})
-Vp6 p6 0 pulse(0 {vdd} {start+6*slot+gap/2-ramp_rise/2} {ramp_rise} {ramp_fall} {width} {8*slot})
-Vp7 p7 0 pulse(0 {vdd} {start+7*slot+gap/2-ramp_rise/2} {ramp_rise} {ramp_fall} {width} {8*slot})
+* complementary clocks, each a pulse source into three kit inverters as in clkbuf's last stages
+Vck ck_source 0 pulse({vdd} 0 0.3n 15p 15p 141.25p 312.5p)
+XMck1_n ck1 ck_source 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XMck1_p ck1 ck_source vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMck2_n ck2 ck1 0 0 sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.65p pd=6.76u ps=9.84u
+XMck2_p ck2 ck1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.3p pd=13.52u ps=17.04u
+XMck3_n CK ck2 0 0 sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.76p pd=19.04u ps=23.4u
+XMck3_p CK ck2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.52p pd=33.52u ps=38.7u
+Cw_ck CK 0 30f ; 200 um
+Vckb ckb_source 0 pulse(0 {vdd} 0.3n 15p 15p 141.25p 312.5p)
+XMckb1_n ckb1 ckb_source 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XMckb1_p ckb1 ckb_source vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMckb2_n ckb2 ckb1 0 0 sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.65p pd=6.76u ps=9.84u
+XMckb2_p ckb2 ckb1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.3p pd=13.52u ps=17.04u
+XMckb3_n CKB ckb2 0 0 sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.76p pd=19.04u ps=23.4u
+XMckb3_p CKB ckb2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.52p pd=33.52u ps=38.7u
+Cw_ckb CKB 0 30f ; 200 um
+
+* counter with its phase wires
+Xcounter CK PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 vdd 0 johnson
+Cw_ph0 PH0 0 30f ; 130 um and the control logic's clock
+Cw_ph1 PH1 0 20f ; 130 um
+Cw_ph2 PH2 0 20f ; 130 um
+Cw_ph3 PH3 0 20f ; 130 um
+Cw_ph4 PH4 0 30f ; 130 um and its dummy
+Cw_ph5 PH5 0 20f ; 130 um
+Cw_ph6 PH6 0 20f ; 130 um
+Cw_ph7 PH7 0 20f ; 130 um
+
+* slot pulse generator as in carotor.sp
+Xpulses ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 CKB dir en P0 P1 P2 P3 P4 P5 P6 P7 vdd 0 nonoverlap
+Cw_pulse0 P0 0 50f ; 330 um, three drivers
+Cw_pulse1 P1 0 50f ; 330 um, three drivers
+Cw_pulse2 P2 0 50f ; 330 um, three drivers
+Cw_pulse3 P3 0 50f ; 330 um, three drivers
+Cw_pulse4 P4 0 50f ; 330 um, three drivers
+Cw_pulse5 P5 0 50f ; 330 um, three drivers
+Cw_pulse6 P6 0 50f ; 330 um, three drivers
+Cw_pulse7 P7 0 50f ; 330 um, three drivers
 
 * drivers, port p of layer k on pulse k + o_p, o = 0, 3, 6
-Xdrv1_0 p0 d1_0 vdd 0 swdrv
-Xdrv1_1 p1 d1_1 vdd 0 swdrv
-Xdrv1_2 p2 d1_2 vdd 0 swdrv
-Xdrv1_3 p3 d1_3 vdd 0 swdrv
-Xdrv1_4 p4 d1_4 vdd 0 swdrv
-Xdrv1_5 p5 d1_5 vdd 0 swdrv
-Xdrv1_6 p6 d1_6 vdd 0 swdrv
-Xdrv1_7 p7 d1_7 vdd 0 swdrv
-Xdrv2_0 p3 d2_0 vdd 0 swdrv
-Xdrv2_1 p4 d2_1 vdd 0 swdrv
-Xdrv2_2 p5 d2_2 vdd 0 swdrv
-Xdrv2_3 p6 d2_3 vdd 0 swdrv
-Xdrv2_4 p7 d2_4 vdd 0 swdrv
-Xdrv2_5 p0 d2_5 vdd 0 swdrv
-Xdrv2_6 p1 d2_6 vdd 0 swdrv
-Xdrv2_7 p2 d2_7 vdd 0 swdrv
-Xdrv3_0 p6 d3_0 vdd 0 swdrv
-Xdrv3_1 p7 d3_1 vdd 0 swdrv
-Xdrv3_2 p0 d3_2 vdd 0 swdrv
-Xdrv3_3 p1 d3_3 vdd 0 swdrv
-Xdrv3_4 p2 d3_4 vdd 0 swdrv
-Xdrv3_5 p3 d3_5 vdd 0 swdrv
-Xdrv3_6 p4 d3_6 vdd 0 swdrv
-Xdrv3_7 p5 d3_7 vdd 0 swdrv
+Xdrv1_0 P0 d1_0 vdd 0 swdrv
+Xdrv1_1 P1 d1_1 vdd 0 swdrv
+Xdrv1_2 P2 d1_2 vdd 0 swdrv
+Xdrv1_3 P3 d1_3 vdd 0 swdrv
+Xdrv1_4 P4 d1_4 vdd 0 swdrv
+Xdrv1_5 P5 d1_5 vdd 0 swdrv
+Xdrv1_6 P6 d1_6 vdd 0 swdrv
+Xdrv1_7 P7 d1_7 vdd 0 swdrv
+Xdrv2_0 P3 d2_0 vdd 0 swdrv
+Xdrv2_1 P4 d2_1 vdd 0 swdrv
+Xdrv2_2 P5 d2_2 vdd 0 swdrv
+Xdrv2_3 P6 d2_3 vdd 0 swdrv
+Xdrv2_4 P7 d2_4 vdd 0 swdrv
+Xdrv2_5 P0 d2_5 vdd 0 swdrv
+Xdrv2_6 P1 d2_6 vdd 0 swdrv
+Xdrv2_7 P2 d2_7 vdd 0 swdrv
+Xdrv3_0 P6 d3_0 vdd 0 swdrv
+Xdrv3_1 P7 d3_1 vdd 0 swdrv
+Xdrv3_2 P0 d3_2 vdd 0 swdrv
+Xdrv3_3 P1 d3_3 vdd 0 swdrv
+Xdrv3_4 P2 d3_4 vdd 0 swdrv
+Xdrv3_5 P3 d3_5 vdd 0 swdrv
+Xdrv3_6 P4 d3_6 vdd 0 swdrv
+Xdrv3_7 P5 d3_7 vdd 0 swdrv
 
 * gate lines and port buses, the drawn resistance at the core's pins as in carotor.sp
 Rw_g1_0 d1_0 g1_0 2.1 tc1=3.4e-3
@@ -94,53 +124,15 @@ Rterm3 0 out3 50
 * -20 dBm available at 210 MHz into port 1
 Vtone src1 0 sin(0 0.0632456 210meg)
 
-* The corner is told by its temperature and supply, read back from an operating point. ff_cold and
-* sf_cold share both, so both get sf_cold's figures, the slower pair (ff_cold: 46.7, 32.7 and 26.3 ps).
-* An unknown corner writes no data, so the post script fails.
-Btemperature temperature 0 v=temper
+* The counter and flip-flops settle within a few ns, and the window is the last 100 ns.
 .control
 set num_threads=1
-op
-let celsius = v(temperature)
-let supply = v(vdd)
-let known = 0
-if abs(celsius - 27) < 1
-  alterparam rise = 66.7p
-  alterparam fall = 45.7p
-  alterparam gap = 22.4p
-  let known = 1
-end
-if abs(celsius - 125) < 1
-  alterparam rise = 99.5p
-  alterparam fall = 69.8p
-  alterparam gap = 20.4p
-  let known = 1
-end
-if abs(celsius + 40) < 1
-  if abs(supply - 1.08) < 0.01
-    alterparam rise = 87.5p
-    alterparam fall = 61.9p
-    alterparam gap = 30.1p
-    let known = 1
-  end
-  if abs(supply - 1.32) < 0.01
-    alterparam rise = 50.1p
-    alterparam fall = 37.6p
-    alterparam gap = 25.3p
-    let known = 1
-  end
-end
-if known = 1
-  reset
-  save v(src1) v(out2)
-  tran 10p 110n 10n
-  linearize v(src1) v(out2)
-  set wr_singlescale
-  set wr_vecnames
-  wrdata core_ports.txt v(src1) v(out2)
-else
-  echo core_sp: no pulse figures for this temperature and supply
-end
+save v(src1) v(out2)
+tran 10p 110n 10n
+linearize v(src1) v(out2)
+set wr_singlescale
+set wr_vecnames
+wrdata core_ports.txt v(src1) v(out2)
 rusage time
 .endc
 .end
