@@ -7,11 +7,11 @@
 * channel and the front end is made faster, which shortens the delay that the spread scales with.
 
 * input stage
-XMn1 A IN VSS VSS sg13_lv_nmos w=8u l=0.2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; longer channel halves this stage's share of the spread on the slow input edge
+XMn1 A IN VSS VSS sg13_lv_nmos w=8u l=0.2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 0.2 um roughly halves this stage's share of the spread, on the slow input edge
 XMp1 A IN VDD VDD sg13_lv_pmos w=28u l=0.2u ng=7 ad=5.92p as=5.92p pd=34.96u ps=34.96u ; wide, so that the falling delay stays near the rising one
 
 * taper
-XMn2 B A VSS VSS sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u ; fan-out under 3 into C, which shortens the two slowest stages
+XMn2 B A VSS VSS sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u ; nearly twice the first cut, which shortens stages 2 and 3 and with them the spread
 XMp2 B A VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u
 XMn3 C B VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u ; trimmed with the output stage to pay for the front end
 XMp3 C B VDD VDD sg13_lv_pmos w=50u l=0.13u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; fast rise of C, which starts the gate's fall

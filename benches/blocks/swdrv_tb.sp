@@ -5,7 +5,8 @@ Vsupply VDD 0 {vdd}
 Vdut VDUT 0 {vdd}
 
 * slot pulse from the pulse generator's output inverter
-* Scaled with the drivers' input capacitance so that the pulse net keeps edges of about 55 ps at tt, as with the first cut's drivers.
+* Scaled with the drivers' input capacitance, so that the pulse net keeps the first cut's edges
+* of about 55 ps at tt.
 Vpulse SRC 0 pulse(0 {vdd} 0.5n 30p 30p 282.5p 2.5n)
 XMsn PB SRC 0 0 sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u
 XMsp PB SRC VDD VDD sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
