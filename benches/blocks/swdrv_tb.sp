@@ -5,18 +5,15 @@ Vsupply VDD 0 {vdd}
 Vdut VDUT 0 {vdd}
 
 * slot pulse from the pulse generator's output inverter
-* Scaled with the drivers' input capacitance, so that the pulse net keeps the first cut's edges
-* of about 55 ps at tt.
 Vpulse SRC 0 pulse(0 {vdd} 0.5n 30p 30p 282.5p 2.5n)
-XMsn PB SRC 0 0 sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u
-XMsp PB SRC VDD VDD sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
-XMon P PB 0 0 sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
-XMop P PB VDD VDD sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
+XMsn PB SRC 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMsp PB SRC VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=7.52u ps=13.36u
+XMon P PB 0 0 sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=16.36u
+XMop P PB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 Cw_pulse P 0 50f
 
-* three drivers on the pulse net, the first measured through its own input source
-Vin_dut P PD 0
-Xdut PD D VDUT 0 swdrv
+* three drivers on the pulse net, the first measured
+Xdut P D VDUT 0 swdrv
 Xload2 P D2 VDD 0 swdrv
 Xload3 P D3 VDD 0 swdrv
 
@@ -33,7 +30,7 @@ XMsw3 0 G3 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps
 
 .control
 set num_threads=1
-save p g vdut#branch vin_dut#branch vdd
+save p g vdut#branch vdd
 tran 0.25p 5.5n
 
 * thresholds from the supply
@@ -41,34 +38,23 @@ let vs = v(vdd)[0]
 let v10 = 0.1*vs
 let v50 = 0.5*vs
 let v90 = 0.9*vs
-let von = 0.3
 
 * second pulse, clear of the start
 meas tran tr trig v(g) val=$&v10 rise=2 targ v(g) val=$&v90 rise=2
 meas tran tf trig v(g) val=$&v90 fall=2 targ v(g) val=$&v10 fall=2
 meas tran tdr trig v(p) val=$&v50 rise=2 targ v(g) val=$&v50 rise=2
 meas tran tdf trig v(p) val=$&v50 fall=2 targ v(g) val=$&v50 fall=2
-meas tran tdr_on trig v(p) val=$&v50 rise=2 targ v(g) val=$&von rise=2
-meas tran tdf_off trig v(p) val=$&v50 fall=2 targ v(g) val=$&von fall=2
 meas tran tin trig v(p) val=$&v10 rise=2 targ v(p) val=$&v90 rise=2
 meas tran idut avg i(vdut) from=3n to=5.5n
-
-* input charge of one driver over each edge of the second pulse
-meas tran qin_rise integ i(vin_dut) from=2.95n to=3.25n
-meas tran qin_fall integ i(vin_dut) from=3.25n to=3.55n
 
 let rise_ps = tr*1e12
 let fall_ps = tf*1e12
 let delay_rise_ps = tdr*1e12
 let delay_fall_ps = tdf*1e12
 let delay_mismatch_ps = abs(tdr-tdf)*1e12
-let delay_rise_0v3_ps = tdr_on*1e12
-let delay_fall_0v3_ps = tdf_off*1e12
 let input_rise_ps = tin*1e12
-let cin_rise_ff = qin_rise/vs*1e15
-let cin_fall_ff = -qin_fall/vs*1e15
 let driver_mw = -idut*vs*1e3
 let drivers24_mw = 24*driver_mw
-print rise_ps fall_ps delay_rise_ps delay_fall_ps delay_rise_0v3_ps delay_fall_0v3_ps delay_mismatch_ps input_rise_ps cin_rise_ff cin_fall_ff driver_mw drivers24_mw
+print rise_ps fall_ps delay_rise_ps delay_fall_ps delay_mismatch_ps input_rise_ps driver_mw drivers24_mw
 .endc
 .end
