@@ -10,7 +10,7 @@ Ren en_source en 1k
 Vdir dir_source 0 0
 Rdir dir_source dir 1k
 
-* complementary clocks, each a pulse source into three kit inverters as in clkbuf's last stages
+* clock, a pulse source into three kit inverters, about 22 ps edges at tt as from clkbuf
 Vck ck_source 0 pulse({vdd} 0 0.3n 15p 15p 141.25p 312.5p)
 XMck1_n ck1 ck_source 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XMck1_p ck1 ck_source vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
@@ -19,14 +19,6 @@ XMck2_p ck2 ck1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.3p pd=13.5
 XMck3_n CK ck2 0 0 sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.76p pd=19.04u ps=23.4u
 XMck3_p CK ck2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.52p pd=33.52u ps=38.7u
 Cw_ck CK 0 30f ; 200 um
-Vckb ckb_source 0 pulse(0 {vdd} 0.3n 15p 15p 141.25p 312.5p)
-XMckb1_n ckb1 ckb_source 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XMckb1_p ckb1 ckb_source vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMckb2_n ckb2 ckb1 0 0 sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.65p pd=6.76u ps=9.84u
-XMckb2_p ckb2 ckb1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.3p pd=13.52u ps=17.04u
-XMckb3_n CKB ckb2 0 0 sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.76p pd=19.04u ps=23.4u
-XMckb3_p CKB ckb2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.52p pd=33.52u ps=38.7u
-Cw_ckb CKB 0 30f ; 200 um
 
 * counter with its phase wires
 Xcounter CK PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 vdd 0 johnson
@@ -40,7 +32,7 @@ Cw_ph6 PH6 0 20f ; 130 um
 Cw_ph7 PH7 0 20f ; 130 um
 
 * slot pulse generator as in carotor.sp
-Xpulses ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 CKB dir en P0 P1 P2 P3 P4 P5 P6 P7 vdd 0 nonoverlap
+Xpulses ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dir en P0 P1 P2 P3 P4 P5 P6 P7 vdd 0 nonoverlap
 Cw_pulse0 P0 0 50f ; 330 um, three drivers
 Cw_pulse1 P1 0 50f ; 330 um, three drivers
 Cw_pulse2 P2 0 50f ; 330 um, three drivers

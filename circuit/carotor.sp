@@ -27,7 +27,7 @@ Cctrl_ph0 PH0 VSS 10f ; the logic's clock buffer (sg13g2_buf_4, 3.7 fF) and its 
 Cctrl_ph4 PH4 VSS 10f ; dummy buffer and wire, matches PH0
 
 * slot pulses
-Xnonoverlap PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 CKB DIR_SEL RUN PULSE0 PULSE1 PULSE2 PULSE3 PULSE4 PULSE5 PULSE6 PULSE7 VDD VSS nonoverlap
+Xnonoverlap PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 DIR_SEL RUN PULSE0 PULSE1 PULSE2 PULSE3 PULSE4 PULSE5 PULSE6 PULSE7 VDD VSS nonoverlap
 Cw_pulse0 PULSE0 VSS 50f ; 330 um, three drivers
 Cw_pulse1 PULSE1 VSS 50f ; 330 um, three drivers
 Cw_pulse2 PULSE2 VSS 50f ; 330 um, three drivers

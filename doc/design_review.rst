@@ -21,7 +21,8 @@ some corner, and *risk* where the margin was gone. A later reading of the plan a
      - blocking
      - 3.0 pF a layer (MIM plus node parasitics) with 4 nH bond wires, the paper's operating point
        Z0·C = Ts/(2N).
-     - every ``fwd_iso`` and ``fwd_s`` row. The model's sweep of C and L is not built (pending)
+     - every ``fwd_iso`` and ``fwd_s`` row, and the model's sweep of C and L (``make model_sweep``,
+       recorded in the datasheet, not run in CI)
    * - DR2
      - With P<k> = S<k>·!S<k+1> the inverter sits in the ending edge's path forward and in the starting
        edge's path reversed, so the reversed gap grows by two inverter delays (60 to 100 ps).
@@ -208,7 +209,8 @@ bench, one bench and corner at a time, before the CI run.
      - With DIR high from power-up, EN passes two flip-flops and DIR three, so the switches first ran
        forward and turned round two revolutions later.
      - risk
-     - The hold's comparison spans DIR's first synchroniser stage, so run waits for DIR.
+     - DIR differing from its synchronised value stops the switches at once, and RUN rises only
+       after the second synchroniser stage has taken DIR (see DR27).
      - ``logic_failures`` against the testbench's reference model; ``sp_rev`` and ``gap_rev``
    * - R4
      - Icarus's engine runs once in an ngspice process, so the start-up bench (nine runs) could not
@@ -248,3 +250,110 @@ bench, one bench and corner at a time, before the CI run.
      - blocking
      - PH4 carries a dummy of the same load, as the counter's complementary phases must stay matched.
      - ``gap`` and ``rev_gap`` over 8 samples
+
+Review of the complete circuit
+------------------------------
+
+The complete circuit (every block, the drawn core, the model, the logic and its flow) was read again
+as netlists and benches, its gaps were probed stage by stage, the model's tests were tried against
+planted errors and the logic was run through extra sequences. DR24 to DR31 come from that reading and
+DR32 to DR36 from a review of the revised slot timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR24
+     - Each gap is the difference of two paths of about 640 ps at tt from the CK edge to the gate, so
+       mismatch spreads it with a sigma of 4.6 ps at tt and 6.4 ps at ss_cold, and the least gap over
+       8 samples is 12.4 ps at tt.
+     - blocking
+     - Not fixed. Three retimed generators were simulated and none worked at ss_hot and ss_cold
+       (design failures, Slot retiming). The sliced generator stays.
+     - pending rows ``gap``, ``rev_gap``, the forward loss rows at ss_hot and ss_cold, and
+       ``slot_retiming``
+   * - DR25
+     - The stability bench broke one inverter and printed 180 deg plus the unwrapped phase, so a loop
+       near -1 could pass.
+     - blocking
+     - Both inverters broken at once in common and differential mode. The rebuilt bench showed a
+       common-mode loop through the first stage's filter resistor that ran by itself every 6 to 9 ns,
+       so stages 2 to 4 of the clock buffer moved to VDD. The margin is now 82 to 87 deg at every
+       corner.
+     - ``clkbuf_phase_margin`` at every corner; ``tests/test_loop_margin.py``
+   * - DR26
+     - core_sp drove the drivers from typed pulses chosen by temperature and supply, so ff_cold ran
+       with sf_cold's edges.
+     - blocking
+     - core_sp simulates the counter and the pulse generator in the same run, from a clock with real
+       edges.
+     - ``core_il_12_f210`` at every corner
+   * - DR27
+     - The logic decided on its first synchroniser stage. With the clock stopped during the hold and
+       DIR changed, the switches ran one revolution in the old rotation.
+     - risk
+     - Only the second stage and later feed decisions, and DIR differing from its synchronised value
+       stops the switches at once. A testbench lane runs that sequence against a model written from
+       the README's event table.
+     - ``logic_failures``, ``ctrl_dir_early`` and the mode bench
+   * - DR28
+     - Doubling every switch conductance in the model bench left all model tests passing.
+     - risk
+     - A known-answer test runs the bench's own switch deck with fixed resistors and a switch in the
+       transistors' place and must read 1/R; a copy with the conductance doubled must fail.
+     - ``tests/test_model_switch_g.py``
+   * - DR29
+     - The forward power window opened 3.5 ns after the first gate pulse, while the supply still
+       settled.
+     - risk
+     - ``benches/power.py`` averages two revolutions from at least 10 ns after each rotation's first
+       gate pulse, found in the run.
+     - ``power``, ``rev_power``; ``tests/test_power.py``
+   * - DR30
+     - The plan put the three-tone intermodulation 80 dB under each tone, while it is about 57 dB.
+     - no row
+     - None to the benches. It moves isolation by 0.1 dB at most.
+     - none needed
+   * - DR31
+     - The model's switching rate was a module constant copied at import.
+     - risk
+     - Rate, layer count and phase map are one argument of the model, and the port count follows the
+       phase map.
+     - ``tests/test_model.py`` (ideal cores at 250 MHz with six layers and at 100 MHz with five)
+   * - DR32
+     - Retiming flip-flops that sample a decode through the counter's buffers sample it on its own
+       edge.
+     - blocking
+     - Met in each retiming design simulated: a branch delayed to follow the decode, or a decode
+       from the counter's storage nodes. Neither design worked at the slow corners, so no retiming
+       flip-flop is in the circuit and no slack is printed.
+     - pending ``slot_retiming``
+   * - DR33
+     - A nominal gap of 18 ps with sigma 1.7 ps misses 15 ps over 384 gaps.
+     - blocking
+     - Nominal at least 15 ps plus 3.6 sigma. Not reached (DR24).
+     - pending ``gap``, ``rev_gap`` and ``gap_sigma``
+   * - DR34
+     - Sizing the driver alone cannot reach the sigma, and sizing everything costs the power.
+     - blocking
+     - The kit draws each transistor's length with a 2 nm sigma whatever its area, which made about
+       90 % of the driver's variance, so a wider driver helps little. A faster driver reached 1.68 ps
+       at tt against 2.47 ps, but its 85 fF input needs a new generator output and it is not in the
+       circuit.
+     - pending ``gap_sigma``; design failures, Driver sized against mismatch
+   * - DR35
+     - 180 deg less the magnitude of an inverting loop's phase reads 180 deg less the margin.
+     - blocking
+     - The margin is read as the distance from -180 deg at every 0 dB crossing, with known-answer
+       tests of 30 and 60 deg loops, a loop past -180 deg and one with phase lead.
+     - ``tests/test_loop_margin.py``; ``clkbuf_phase_margin``
+   * - DR36
+     - The plan expected G2_0 six slots after G1_0 reversed, where the phase map gives five.
+     - no row
+     - The power bench checks five.
+     - ``rev_rotation``

@@ -261,6 +261,65 @@ Driver power on the falling edge
    four tapered inverters.
 
 
+Slot retiming
+-------------
+
+The review of the complete circuit asked for every slot edge to come from one CK branch through one
+flip-flop right before the drivers. Three designs of that generator were built and simulated in a
+scratch testbench (the counter, the generator, 24 drivers on 190 um switches, nominal unless a seed is
+given, 2026-12-20, schematic). None works at all five corners, so the circuit keeps the sliced
+generator with its rise-delayed buffer and AND, and the gap and slow-corner loss rows stay pending.
+The scratch generators are not in the repository.
+
+Attempt 1, true single-phase flip-flops on windows decoded from the counter's storage nodes
+   Each window PH<k>·PH<k+5> was decoded by a three-input AOI (with the rotation select) from one tap
+   inverter on each counter storage node, and sampled by a TSPC flip-flop clocked from CKB through one
+   to five inverters. At tt the gate gap could be set from -0.7 to 63 ps with the rppd on the output
+   buffer's pull-down, and over 8 mismatch samples of seed 7001 the generator alone gave a gap of
+   23.6 ps mean with sigma 2.57 ps at its outputs. At ss_cold it failed: the decoded window lasted
+   406 ps instead of 312 ps, because the counter's Q rises a stage after it falls and the tap adds
+   more, so the flip-flop captured the same window at two edges (slices 1 and 5). With the flip-flop's
+   Q pull-down weakened to balance the gap, Q also stalled half way when CKR fell at ss_cold.
+
+Attempt 2, the same flip-flops on windows decoded from PH, with a branch that follows the decode
+   The windows open about 350 ps after CK at tt and 550 ps at ss_hot, so the branch had seven to eleven
+   inverters, P pulled the flip-flop's input down once a pulse had started (one capture a window), and
+   Q's pull-down was stacked with the inverse of X so that it no longer fought Q's rise. Gate gaps were
+   21.0 ps at tt, 20.5 ps at ff_cold and 20.4 ps at sf_cold with 43.9 and 23.7 ps edges at tt, and
+   setup and hold of 82 and 77 ps at tt. The slow corners did not work: at ss_hot the long inverter
+   branch held CKR high for only 134 ps of the 312 ps period, and Y and Q could not finish inside it,
+   so Q stopped at 0.6 to 0.8 V. At ss_cold X rose 90 to 130 ps after CKR fell, too late for Y to
+   discharge before the next edge. Branches of 0.18 and 0.3 um inverters swallowed the 3.2 GHz clock at
+   ss_hot.
+
+Attempt 3, static master-slave flip-flops
+   A transmission-gate flip-flop with a shared complement clock removes the precharge and the duty
+   limit. With the eleven-inverter branch the gaps were -43 ps at tt, -21 ps at ff_cold and -32 ps at
+   sf_cold (overlaps, since Q falls through the slave's PMOS after the complement clock), and ss_hot
+   and ss_cold lost or doubled pulses. With a seven-inverter branch and an earlier complement they
+   were -23 to -40 ps at tt and -330 to -540 ps at ss_hot, where the flip-flops sampled the wrong
+   windows.
+
+What would close it
+   The windows must be sampled well inside their slot at every corner, while they open at 1.1 slots
+   after CK at tt and 1.8 slots at ss_hot. A decode that settles within a fraction of a slot (a
+   self-correcting one-hot ring at 3.2 GHz, or the counter's storage nodes through taps that cannot
+   upset them) would remove the tracking branch, and the flip-flop should be characterised for setup,
+   hold and clock-to-output at every corner before the gap element is sized. The review's hand
+   calculation puts every gap at 18 ps at 4.81 dB for ss_cold and 4.73 dB for ss_hot.
+
+Driver sized against mismatch
+   The kit draws each transistor instance's channel length with a 2 nm sigma whatever its width, and
+   that term made about 90 % of the driver's delay variance at tt (swdrv_tb with the kit's length and
+   width terms zeroed, 0.46 against 1.69 ps, hand runs). A driver with a 0.2 um input stage and a faster
+   front end gave a driver share of the gap (the root sum of the rise and fall delay sigmas to 0.3 V)
+   of 1.68 ps at tt, 2.55 ps at ss_hot and 2.04 ps at ss_cold, against 2.47, 3.95 and 3.59 ps for the
+   first cut (swdrv_tb, 32 samples, seeds 4101 to 4103), at 13.46 mW for 24 drivers. Its input is
+   85 fF, five times the first cut's, which the sliced generator's output stage can't drive without a
+   redesign, so it is not in the circuit. Edges of 42 and 26 ps at ss_hot would need about 25 mW
+   (63 and 35 ps at 13.5 mW), and 150 to 170 um switches buy 5 to 7 ps of rise at the cost of an
+   Ron over 5 ohm at ss_hot (swdrv_tb and a copy with the switch width as a parameter).
+
 Johnson counter
 ---------------
 

@@ -24,23 +24,19 @@ Cw_ck ck 0 30f ; 200 um
 
 Xdut ck ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_counter 0 johnson
 
-* phase wires, with the control logic's clock and its dummy on PH0 and PH4
-Cw_ph0 ph0 0 30f
-Cw_ph1 ph1 0 20f
-Cw_ph2 ph2 0 20f
-Cw_ph3 ph3 0 20f
-Cw_ph4 ph4 0 30f
-Cw_ph5 ph5 0 20f
-Cw_ph6 ph6 0 20f
-Cw_ph7 ph7 0 20f
-
-* the pulse generator that the phases drive, forward rotation
-XMckb_n ckb ck 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMckb_p ckb ck vdd_load vdd_load sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.2p pd=9.52u ps=13.84u
+* phase wires and the pulse generator that the phases drive, forward rotation
+Cw_ph0 ph0 0 20f ; 130 um
+Cw_ph1 ph1 0 20f ; 130 um
+Cw_ph2 ph2 0 20f ; 130 um
+Cw_ph3 ph3 0 20f ; 130 um
+Cw_ph4 ph4 0 20f ; 130 um
+Cw_ph5 ph5 0 20f ; 130 um
+Cw_ph6 ph6 0 20f ; 130 um
+Cw_ph7 ph7 0 20f ; 130 um
 Vdir dir_source 0 0
 Rdir dir_source dir 10k
 Ren vdd_load en 10k
-Xload ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ckb dir en p0 p1 p2 p3 p4 p5 p6 p7 vdd_load 0 nonoverlap
+Xload ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dir en p0 p1 p2 p3 p4 p5 p6 p7 vdd_load 0 nonoverlap
 Cw_pulse0 p0 0 50f
 Cw_pulse1 p1 0 50f
 Cw_pulse2 p2 0 50f
