@@ -48,7 +48,7 @@ Block diagram
    * - sc_core
      - 24 NMOS switches of 190 um and 8 layers of three MIM capacitors, drawn
    * - ctrl
-     - the rotation control logic (six flip-flops), clocked by PH0
+     - the rotation control logic (five flip-flops), clocked by PH0
 
 Port p of layer k closes on pulse (k + o_p) mod 8, with o_1 = 0, o_2 = 3 and o_3 = 6, so a layer
 meets port 1, then port 2 three slots later, then port 3. With DIR high the pulses run backwards and
@@ -507,25 +507,30 @@ Clock input
 -----------
 
 The clock enters through a 100 ohm termination and cap_cmim coupling into two self-biased
-inverters, whose supply is filtered by a 30 ohm rppd and 40 pF of MOS capacitance. Every bench drives
+inverters, whose supply is filtered by a 30 ohm rppd and 40 pF of MOS capacitance. The three
+stages after them run from VDD. Every bench drives
 0.3 V peak at each pin (0.6 V of EMF behind 50 ohm a leg). In its own testbench the buffer still
 toggles with 0.2 V a pin at all five corners, with a CK duty of 48.6 to 49.8 % (clkbuf_tb,
 schematic, 2026-12-20). The self-bias is slow to settle at ss_cold: there PH0 first rises near 9.8 ns
 after the supply, against 3.3 ns at tt (a short run of the whole circuit at each corner, 2026-12-20).
-The stability bench breaks the feedback loop at its resistor and reads a phase margin of 188 to
-268 deg, because the supply filter degenerates the first stage below the filter's corner and lifts
-that above it. With the filter resistor shorted the same bench gives 86.7 deg at 101 MHz (tt,
-2026-12-20).
+The stability bench breaks both input inverters' loops at once, in common and in differential mode,
+by double injection at each feedback resistor, and reads the margin as the distance from -180 deg
+at every 0 dB crossing. It also sends a step into the feedback node, which must decay. With stages
+2 to 4 on the filtered rail, their supply current through the filter resistor closed a common-mode
+loop around the first stage that ran by itself every 6 to 9 ns with no clock, so they now run from
+VDD. The margin is then 82.2 to 87.0 deg at 60 to 133 MHz over the five corners (stability,
+schematic, 2026-12-20), and the CK duty in clkbuf_tb is 50.5 to 51.0 % at tt and 51.8 to 52.5 % at
+ss_cold from 0.2 to 0.6 V a pin.
 
 Standby and reversal
 --------------------
 
 EN low opens every switch at once, with or without a clock: the control logic clears RUN
 asynchronously, and RUN low forces every slot pulse low in the pulse generator. After EN rises the
-switches stay open for two revolutions (two PH0 periods), and longer if DIR has changed within the
-last four PH0 edges, until DIR has passed the logic's synchroniser. A change of DIR while running
-stops the switches, turns the rotation and starts them again, so DIR never reaches the rotation
-select while the switches run.
+switches stay open for two revolutions (two PH0 periods). A change of DIR, running, in the hold or in
+standby, stops the switches at once, with or without a clock, and they start again in the new
+rotation on the fourth PH0 edge, once DIR has passed the logic's two-stage synchroniser, so DIR never
+reaches the rotation select while the switches run.
 
 The mode bench runs the whole circuit at tt through EN rising, DIR rising while running, EN falling,
 DIR falling in standby, EN rising again, the clock stopping with EN high and EN falling with no

@@ -6,8 +6,9 @@ set_clock_uncertainty 0.05 [get_clocks ph0]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# EN and DIR are asynchronous to PH0, so we time neither. DIR enters through dir_meta. A release of EN
-# can catch en_meta or dir_sel at an edge, and both have a whole period to settle before run samples them.
+# EN and DIR are asynchronous to PH0, so we time neither. DIR enters through dir_meta, and both reach
+# the asynchronous clear of en_meta and run as a stop. A release of the stop can catch en_meta at an
+# edge, and it has a whole period to settle before run samples it.
 set_false_path -from [get_ports {en dir}]
 
 # run and dir_sel must settle inside the period in which they change
