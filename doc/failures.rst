@@ -320,6 +320,22 @@ Driver sized against mismatch
    (63 and 35 ps at 13.5 mW), and 150 to 170 um switches buy 5 to 7 ps of rise at the cost of an
    Ron over 5 ohm at ss_hot (swdrv_tb and a copy with the switch width as a parameter).
 
+Model prediction of the slow-corner loss
+   Before the whole-circuit S-parameter run at ss_cold with the clock buffer's stages on VDD, the
+   model bench at ss_cold (the landed drivers and switches, 2026-12-20) gave S21 at 210 MHz of
+   -5.27 dB from the model against -5.35 dB from its own single-tone transistor run. sp_fwd_p1 at
+   ss_cold then gave a loss of 5.38 dB from port 1 to port 2 at 210 MHz (2026-12-20, extracted core).
+   At ss_hot the model bench ran beside sp_fwd_p1 rather than before it: the model gave 5.03 dB and
+   its transistor run 5.02 dB, and sp_fwd_p1 gave 5.06 dB. Both slow corners stay over 5 dB, as the
+   model's sweep of layer capacitance and bond wire also shows at ss_cold.
+
+core_sp through the real pulse path
+   With its drivers fed from the counter and the pulse generator simulated in the same run, in place
+   of pulses typed from an earlier testbench, core_sp gives 4.39 dB at tt and 5.32 dB at ss_cold,
+   where the typed pulses gave 4.41 and 5.15 dB (core_sp, 2026-12-20, extracted core). The typed
+   ss_cold pulses had been the faster pair of edges. The run takes 7.0 and 8.1 CPU-minutes there,
+   over the 5 budgeted.
+
 Johnson counter
 ---------------
 
