@@ -110,14 +110,13 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C
 Performance
 -----------
 
-The table comes from the CI run of bb6ae06 on 2026-12-20 (``.ci/run`` on a clean clone, which runs
-``signoff run`` on both configurations) and is printed by ``doc/results_table.py --rst`` from that
-run's ``spec/values.csv`` files. Each cell is the worst value over the ports, paths or mismatch
-samples that the row covers, and **miss** marks a value outside the specification's limit. The
-reversed rotation, the power, the model, the mode changes and the logic are specified at tt alone.
-The plots below come from the CI run of 742a001, the same circuits and benches before two post
-scripts were made to share one helper, which gave the same values to the last digit. Where a
-section below says "CI run", it means these two runs.
+The table comes from the CI run of 433cb8f, started on 2026-12-20 (``.ci/run`` on a clean clone,
+which runs ``signoff run`` on both configurations) and is printed by ``doc/results_table.py --rst``
+from that run's ``spec/values.csv`` files. Each cell is the worst value over the ports, paths or
+mismatch samples that the row covers, and **miss** marks a value outside the specification's limit.
+The reversed rotation, the power, the model, the mode changes and the logic are specified at tt
+alone. The plots below come from the same run, the model's ss_hot curves from a model run of the
+same commit. Where a section below says "CI run", it means that run.
 
 .. list-table::
    :header-rows: 1
@@ -133,34 +132,34 @@ section below says "CI run", it means these two runs.
      - view
    * - insertion loss, worst path, 30 / 210 / 390 MHz (dB)
      - at most 5
-     - 4.30 / 4.47 / 4.53
-     - 4.79 / **5.11 miss** / **5.01 miss**
+     - 4.30 / 4.48 / 4.53
+     - 4.80 / **5.11 miss** / **5.01 miss**
      - **5.09 miss** / **5.43 miss** / **5.25 miss**
-     - 4.31 / 4.44 / 4.56
+     - 4.32 / 4.44 / 4.56
      - 4.21 / 4.38 / 4.43
      - sp_fwd_p1..p3
      - extracted core
    * - isolation, worst path, 30 / 210 / 390 MHz (dB)
      - at least 15
-     - 18.03 / 19.02 / 18.37
-     - 16.42 / 17.34 / 16.66
+     - 18.02 / 19.02 / 18.35
+     - 16.42 / 17.34 / 16.65
      - 16.31 / 17.19 / 16.41
-     - 19.69 / 20.91 / 20.09
-     - 18.14 / 19.12 / 18.45
+     - 19.68 / 20.91 / 20.07
+     - 18.14 / 19.13 / 18.44
      - sp_fwd_p1..p3
      - extracted core
    * - return coefficient, worst port, 30 / 210 / 390 MHz (dB)
      - at most -10
-     - -11.62 / -12.74 / -11.16
+     - -11.61 / -12.74 / -11.15
      - -11.38 / -13.53 / -11.29
-     - -10.84 / -13.08 / -10.82
-     - -10.86 / -11.39 / -10.33
-     - -11.75 / -12.80 / -11.21
+     - -10.85 / -13.08 / -10.83
+     - -10.85 / -11.38 / -10.33
+     - -11.74 / -12.80 / -11.21
      - sp_fwd_p1..p3
      - extracted core
    * - reversed: insertion loss, worst path (dB)
      - at most 5
-     - 4.30 / 4.47 / 4.52
+     - 4.30 / 4.48 / 4.53
      - ..
      - ..
      - ..
@@ -169,7 +168,7 @@ section below says "CI run", it means these two runs.
      - extracted core
    * - reversed: isolation, worst path (dB)
      - at least 15
-     - 18.02 / 19.01 / 18.37
+     - 18.02 / 19.01 / 18.36
      - ..
      - ..
      - ..
@@ -178,7 +177,7 @@ section below says "CI run", it means these two runs.
      - extracted core
    * - reversed: return coefficient, worst port (dB)
      - at most -10
-     - -11.61 / -12.74 / -11.15
+     - -11.60 / -12.74 / -11.15
      - ..
      - ..
      - ..
@@ -187,20 +186,20 @@ section below says "CI run", it means these two runs.
      - extracted core
    * - \|S21\| over \|S31\| at 210 MHz (dB)
      - at least 10
-     - 14.93
+     - 14.92
      - 12.53
-     - 12.04
-     - 16.97
+     - 12.06
+     - 16.95
      - 15.11
      - sp_fwd_p1
      - extracted core
    * - least gap at the gates, 8 mismatch samples (ps)
      - at least 15
-     - **12.42 miss**
-     - **11.38 miss**
-     - 22.08
+     - **12.44 miss**
+     - **11.35 miss**
+     - 22.21
      - 17.59
-     - 17.23
+     - 17.21
      - gap_fwd
      - extracted core
    * - overlap at the gates, 8 mismatch samples (ps)
@@ -214,7 +213,7 @@ section below says "CI run", it means these two runs.
      - extracted core
    * - reversed: least gap, 8 mismatch samples (ps)
      - at least 15
-     - **11.46 miss**
+     - **11.41 miss**
      - ..
      - ..
      - ..
@@ -232,7 +231,7 @@ section below says "CI run", it means these two runs.
      - extracted core
    * - supply power, forward (mW)
      - at most 20
-     - 16.46
+     - 16.47
      - ..
      - ..
      - ..
@@ -241,7 +240,7 @@ section below says "CI run", it means these two runs.
      - extracted core
    * - supply power, reversed (mW)
      - at most 20
-     - 16.44
+     - 16.47
      - ..
      - ..
      - ..
@@ -250,25 +249,25 @@ section below says "CI run", it means these two runs.
      - extracted core
    * - start-up, worst of nine runs (ns)
      - at most 200
-     - 12.45
-     - 22.48
-     - 22.80
-     - 9.42
-     - 12.32
+     - 12.44
+     - 20.60
+     - 21.53
+     - 9.41
+     - 12.31
      - startup
      - extracted core
    * - loop phase margin of the input inverters (deg)
      - at least 45
-     - 194.50
-     - 215.13
-     - 267.86
-     - 188.25
-     - 190.89
+     - 85.25
+     - 84.99
+     - 82.20
+     - 86.99
+     - 85.14
      - stability
      - schematic
    * - input P1dB, port 1 to 2, stretch (dBm)
      - at least 0
-     - **-0.93 miss**
+     - **-0.90 miss**
      - ..
      - ..
      - ..
@@ -277,7 +276,7 @@ section below says "CI run", it means these two runs.
      - extracted core
    * - supply ripple after start-up, peak to peak (mV)
      - at most 30
-     - 12.17
+     - 11.83
      - ..
      - ..
      - ..
@@ -331,7 +330,7 @@ section below says "CI run", it means these two runs.
      - RTL (Icarus)
    * - control logic: setup / hold slack, slow corner (ns)
      - at least 0
-     - 1.45 / 0.26
+     - 1.55 / 0.23
      - ..
      - ..
      - ..
@@ -340,7 +339,7 @@ section below says "CI run", it means these two runs.
      - routed logic (OpenSTA)
    * - control logic: setup / hold slack, fast corner (ns)
      - at least 0
-     - 2.04 / 0.08
+     - 2.08 / 0.07
      - ..
      - ..
      - ..
@@ -358,10 +357,10 @@ section below says "CI run", it means these two runs.
      - routed logic (OpenSTA)
    * - drawn core alone: insertion loss 1 to 2 at 210 MHz (dB)
      - at most 5
-     - 4.41
-     - 4.92
-     - **5.15 miss**
-     - 4.36
+     - 4.39
+     - **5.01 miss**
+     - **5.32 miss**
+     - 4.39
      - 4.30
      - core_sp
      - extracted core
@@ -373,11 +372,11 @@ S-parameters and images
 
 The curves are the model's S21, S31 and S11 with port 1 driven, from 10 to 800 MHz, and the marks are
 the transistors' values at the three tones (sp_fwd_p1, extracted core). The tt curves come from the
-model bench of the CI run of 742a001, the ss_hot curves from ``signoff sim signoff/carotor.toml
+model bench of the CI run of 433cb8f, the ss_hot curves from ``signoff sim signoff/carotor.toml
 model --corner ss_hot`` of that commit (``make plots``). The model steps each slot in sub-intervals, with each switch's
 conductance over time taken from a driver and switch run at the same corner, the node capacitances
 from the extracted core and the pulse times from a run of the whole circuit. Its S21 at 210 MHz lies
-0.02 dB from the transistors' at tt and 0.02 dB at ss_hot. The model holds each node's
+0.02 dB from the transistors' at tt and 0.01 dB at ss_hot. The model holds each node's
 capacitance constant, so it leaves out the channel charge that a switch moves as it opens and closes.
 
 .. image:: images.png
@@ -461,8 +460,12 @@ Gate timing
 
 Each point is the least (filled) or largest (open) gap at the 24 switch gates of one mismatch sample,
 between one gate falling through 0.3 V and the next rising through 0.3 V, over two revolutions
-(gap_fwd at every corner and gap_rev at tt, CI run). The gap is the difference of two paths of
-about 200 ps through the pulse generator, so 1 % of mismatch moves it by about 3 ps.
+(gap_fwd at every corner and gap_rev at tt, CI run). Each gap is the difference of two paths of
+about 640 ps at tt from the CK edge to the gates, through the counter, the pulse generator and a
+driver, and over the 8 samples its sigma is 4.6 ps at tt and 6.4 ps at ss_cold (gap_fwd with every
+stage probed, in the review of the complete circuit). A generator that retimes every slot edge from
+one CK branch was simulated in three forms and did not work at the slow corners (design failures,
+Slot retiming), so the circuit keeps the sliced generator.
 
 .. image:: revolution.png
 
@@ -473,10 +476,11 @@ Power
 -----
 
 The supply power over one revolution of a transient, with the supply fed through its bond wire, is
-16.46 mW in the forward rotation and 16.44 mW in the reversed one (power bench at tt, CI run
-above, limit 20 mW). The same run passes through standby to turn the rotation round and finds G2_0
-three slots after G1_0 forward and five slots after it reversed. The supply ripple at the circuit is
-12.2 mV peak to peak.
+16.47 mW in both rotations (power bench at tt, CI run above, limit 20 mW). Each figure is the mean
+over two revolutions that start at least 10 ns after the rotation's first gate pulse, found in the
+run (18.8 to 23.8 ns forward and 49.7 to 54.7 ns reversed). The same run passes through standby to
+turn the rotation round and finds G2_0 three slots after G1_0 forward and five slots after it
+reversed. The supply ripple at the circuit is 11.8 mV peak to peak.
 
 .. list-table::
    :header-rows: 1
@@ -563,7 +567,7 @@ The counter has no reset and corrects itself from any state within eight clocks.
 bench ramps the supply in 10 ns with the clock held off and the counter seeded into an unused state,
 then starts the clock, and also starts at full supply from each of the eight unused states. It prints
 the time from the end of the ramp, or the release at full supply, to the end of eight correct slot
-pulses in a row, which takes in the control logic's hold. The worst of the nine runs is 12.4 ns at tt, 22.5 ns at ss_hot, 22.8 ns at ss_cold, 9.4 ns at ff_cold and 12.3 ns at sf_cold
+pulses in a row, which takes in the control logic's hold. The worst of the nine runs is 12.4 ns at tt, 20.6 ns at ss_hot, 21.5 ns at ss_cold, 9.4 ns at ff_cold and 12.3 ns at sf_cold
 (startup bench, CI run, limit 200 ns).
 
 Noise
@@ -574,7 +578,7 @@ no periodic noise analysis and its devices are silent in a transient. Each switc
 current of the density that ``.noise`` gives for a closed switch at the corner, scaled by its
 conductance over time, and the bond wires, pads and ports their thermal noise. The noise of a closed
 switch was 1.03 times 4kT/R and that of an rppd 1.00 times, in the same run. The
-estimate is 4.21 dB against the model's 4.46 dB of loss on the same path, 0.25 dB apart (model
+estimate is 4.21 dB against the model's 4.47 dB of loss on the same path, 0.25 dB apart (model
 bench at tt, CI run; the specification's stretch row asks for at most 1 dB). A passive
 network at one temperature has a noise figure equal to its loss, and the estimate lands a little
 under it because port 3 is not perfectly matched.
@@ -583,7 +587,7 @@ Compression
 -----------
 
 A 100 MHz tone into port 1, stepped from -20 to 8 dBm of available power every 15 ns, loses 1 dB of
-gain to port 2 at -0.93 dBm of input (p1db bench at tt, CI run). The specification's stretch
+gain to port 2 at -0.90 dBm of input (p1db bench at tt, CI run). The specification's stretch
 row asks for at least 0 dBm. The switches' gate drive is fixed at VDD, so a large signal on a port
 reduces the on switch's overdrive at its positive peaks and turns the off switches on at its
 negative peaks.
@@ -620,16 +624,18 @@ reach.
      - the gates rise in 50 to 57 ps at the slow corners, and the gap spreads to 57 ps, which leaves
        dead time around each slot
    * - gap at least 15 ps in every mismatch sample
-     - 12.4 ps at tt and 11.4 ps at ss_hot forward, 11.5 ps at tt reversed, each in one or two of 8
+     - 12.4 ps at tt and 11.4 ps at ss_hot forward, 11.4 ps at tt reversed, each in one or two of 8
        samples
-     - each gap is the difference of two paths of about 200 ps, so 1 % of mismatch moves it by 3 ps
+     - each gap is the difference of two paths of about 640 ps, whose sigma is 4.6 ps at tt; the
+       retimed generator that would shorten them is not built
    * - drawn core alone, insertion loss at most 5.0 dB
-     - 5.15 dB at ss_cold (core_sp)
-     - the slot pulses' slow edges and 30 ps gap at ss_cold
+     - 5.32 dB at ss_cold and 5.01 dB at ss_hot (core_sp)
+     - the slot pulses' slow edges and gap at ss_cold, now simulated through the counter and the
+       pulse generator in the same run
    * - input P1dB at least 0 dBm (stretch)
-     - -0.93 dBm
+     - -0.90 dBm
      - the fixed gate drive
 
-The switch drivers' edges (57 ps rising and 33 ps falling at ss_hot, against 40 and 30 ps), the
+The switch drivers' edges (57 ps rising and 33 ps falling at ss_hot, against 42 and 26 ps), the
 clock buffer's and pulse generator's power and the core's area (0.039 against about 0.03 mm2) are
 over their budgets in the architecture, which no locked limit judges.

@@ -21,82 +21,103 @@ The datasheet is `doc/datasheet.rst`.
 ## Results
 
 The figures below come from one whole CI run (`.ci/run` on a clean clone with an empty HOME, which runs
-`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit bb6ae06 on 2026-12-20,
-whose circuits, logic, layout and benches are those of this commit. The CI run of 742a001, before two
-post scripts were made to share one helper, gave the same values to the last digit, and the datasheet's
-plots and the run-time table below come from that run. Every whole-circuit
+`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit 433cb8f, started on
+2026-12-20, whose circuits, logic, layout and benches are those of this commit. Every whole-circuit
 bench simulates the drawn core as extracted in the same run (capacitance only, with the drawn wire
 resistance at its pins), with the clock buffer, counter, pulse generator and drivers as schematics
 and the control logic co-simulated from its RTL. The stability bench simulates the clock buffer's
-schematic alone, the model bench compares the model with a run of the whole circuit, and the logic
-and flow rows judge the RTL and its routed layout. `python3 doc/results_table.py VALUES
-[CORE_VALUES]` prints the table from the run's `spec/values.csv` files. Each cell is the worst value
-over the ports, paths or mismatch samples that the row covers, and **miss** marks a value outside the
-specification's limit. Misses are listed in `signoff/pending`. The three planted circuit and logic
-faults and the layout fault were each caught in the same run.
+schematic alone, the model bench compares the model with a run of the whole circuit, core_sp drives
+the extracted core alone through the counter, pulse generator and drivers, and the logic and flow
+rows judge the RTL and its routed layout. `python3 doc/results_table.py VALUES [CORE_VALUES]` prints
+the table from the run's `spec/values.csv` files. Each cell is the worst value over the ports, paths
+or mismatch samples that the row covers, and **miss** marks a value outside the specification's
+limit. Misses are listed in `signoff/pending`. The three planted circuit and logic faults and the
+layout fault were each caught in the same run.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | sf_cold | bench | view |
 |---|---|---|---|---|---|---|---|---|
-| insertion loss, worst path, 30 / 210 / 390 MHz (dB) | at most 5 | 4.30 / 4.47 / 4.53 | 4.79 / **5.11 miss** / **5.01 miss** | **5.09 miss** / **5.43 miss** / **5.25 miss** | 4.31 / 4.44 / 4.56 | 4.21 / 4.38 / 4.43 | sp_fwd_p1..p3 | extracted core |
-| isolation, worst path, 30 / 210 / 390 MHz (dB) | at least 15 | 18.03 / 19.02 / 18.37 | 16.42 / 17.34 / 16.66 | 16.31 / 17.19 / 16.41 | 19.69 / 20.91 / 20.09 | 18.14 / 19.12 / 18.45 | sp_fwd_p1..p3 | extracted core |
-| return coefficient, worst port, 30 / 210 / 390 MHz (dB) | at most -10 | -11.62 / -12.74 / -11.16 | -11.38 / -13.53 / -11.29 | -10.84 / -13.08 / -10.82 | -10.86 / -11.39 / -10.33 | -11.75 / -12.80 / -11.21 | sp_fwd_p1..p3 | extracted core |
-| reversed: insertion loss, worst path (dB) | at most 5 | 4.30 / 4.47 / 4.52 |  |  |  |  | sp_rev_p1..p3 | extracted core |
-| reversed: isolation, worst path (dB) | at least 15 | 18.02 / 19.01 / 18.37 |  |  |  |  | sp_rev_p1..p3 | extracted core |
-| reversed: return coefficient, worst port (dB) | at most -10 | -11.61 / -12.74 / -11.15 |  |  |  |  | sp_rev_p1..p3 | extracted core |
-| \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 14.93 | 12.53 | 12.04 | 16.97 | 15.11 | sp_fwd_p1 | extracted core |
-| least gap at the gates, 8 mismatch samples (ps) | at least 15 | **12.42 miss** | **11.38 miss** | 22.08 | 17.59 | 17.23 | gap_fwd | extracted core |
+| insertion loss, worst path, 30 / 210 / 390 MHz (dB) | at most 5 | 4.30 / 4.48 / 4.53 | 4.80 / **5.11 miss** / **5.01 miss** | **5.09 miss** / **5.43 miss** / **5.25 miss** | 4.32 / 4.44 / 4.56 | 4.21 / 4.38 / 4.43 | sp_fwd_p1..p3 | extracted core |
+| isolation, worst path, 30 / 210 / 390 MHz (dB) | at least 15 | 18.02 / 19.02 / 18.35 | 16.42 / 17.34 / 16.65 | 16.31 / 17.19 / 16.41 | 19.68 / 20.91 / 20.07 | 18.14 / 19.13 / 18.44 | sp_fwd_p1..p3 | extracted core |
+| return coefficient, worst port, 30 / 210 / 390 MHz (dB) | at most -10 | -11.61 / -12.74 / -11.15 | -11.38 / -13.53 / -11.29 | -10.85 / -13.08 / -10.83 | -10.85 / -11.38 / -10.33 | -11.74 / -12.80 / -11.21 | sp_fwd_p1..p3 | extracted core |
+| reversed: insertion loss, worst path (dB) | at most 5 | 4.30 / 4.48 / 4.53 |  |  |  |  | sp_rev_p1..p3 | extracted core |
+| reversed: isolation, worst path (dB) | at least 15 | 18.02 / 19.01 / 18.36 |  |  |  |  | sp_rev_p1..p3 | extracted core |
+| reversed: return coefficient, worst port (dB) | at most -10 | -11.60 / -12.74 / -11.15 |  |  |  |  | sp_rev_p1..p3 | extracted core |
+| \|S21\| over \|S31\| at 210 MHz (dB) | at least 10 | 14.92 | 12.53 | 12.06 | 16.95 | 15.11 | sp_fwd_p1 | extracted core |
+| least gap at the gates, 8 mismatch samples (ps) | at least 15 | **12.44 miss** | **11.35 miss** | 22.21 | 17.59 | 17.21 | gap_fwd | extracted core |
 | overlap at the gates, 8 mismatch samples (ps) | at most 0 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | gap_fwd | extracted core |
-| reversed: least gap, 8 mismatch samples (ps) | at least 15 | **11.46 miss** |  |  |  |  | gap_rev | extracted core |
+| reversed: least gap, 8 mismatch samples (ps) | at least 15 | **11.41 miss** |  |  |  |  | gap_rev | extracted core |
 | reversed: overlap, 8 mismatch samples (ps) | at most 0 | 0.00 |  |  |  |  | gap_rev | extracted core |
-| supply power, forward (mW) | at most 20 | 16.46 |  |  |  |  | power | extracted core |
-| supply power, reversed (mW) | at most 20 | 16.44 |  |  |  |  | power | extracted core |
-| start-up, worst of nine runs (ns) | at most 200 | 12.45 | 22.48 | 22.80 | 9.42 | 12.32 | startup | extracted core |
-| loop phase margin of the input inverters (deg) | at least 45 | 194.50 | 215.13 | 267.86 | 188.25 | 190.89 | stability | schematic |
-| input P1dB, port 1 to 2, stretch (dBm) | at least 0 | **-0.93 miss** |  |  |  |  | p1db | extracted core |
-| supply ripple after start-up, peak to peak (mV) | at most 30 | 12.17 |  |  |  |  | power | extracted core |
+| supply power, forward (mW) | at most 20 | 16.47 |  |  |  |  | power | extracted core |
+| supply power, reversed (mW) | at most 20 | 16.47 |  |  |  |  | power | extracted core |
+| start-up, worst of nine runs (ns) | at most 200 | 12.44 | 20.60 | 21.53 | 9.41 | 12.31 | startup | extracted core |
+| loop phase margin of the input inverters (deg) | at least 45 | 85.25 | 84.99 | 82.20 | 86.99 | 85.14 | stability | schematic |
+| input P1dB, port 1 to 2, stretch (dBm) | at least 0 | **-0.90 miss** |  |  |  |  | p1db | extracted core |
+| supply ripple after start-up, peak to peak (mV) | at most 30 | 11.83 |  |  |  |  | power | extracted core |
 | model against transistors, \|S21\| at 210 MHz (dB) | at most 0.5 | 0.02 |  |  |  |  | model | model and extracted core |
 | noise figure estimate less insertion loss, 2 to 3, stretch (dB) | at most 1 | 0.25 |  |  |  |  | model | model and extracted core |
 | switches on together on a port or layer, mode changes (ps) | at most 0 | 0.00 |  |  |  |  | mode | extracted core |
 | control logic: testbench failures | at most 0 | 0.00 |  |  |  |  | logic | RTL (Icarus) |
 | control logic: unknown outputs after reset | at most 0 | 0.00 |  |  |  |  | logic | RTL (Icarus) |
-| control logic: setup / hold slack, slow corner (ns) | at least 0 | 1.45 / 0.26 |  |  |  |  | flow | routed logic (OpenSTA) |
-| control logic: setup / hold slack, fast corner (ns) | at least 0 | 2.04 / 0.08 |  |  |  |  | flow | routed logic (OpenSTA) |
+| control logic: setup / hold slack, slow corner (ns) | at least 0 | 1.55 / 0.23 |  |  |  |  | flow | routed logic (OpenSTA) |
+| control logic: setup / hold slack, fast corner (ns) | at least 0 | 2.08 / 0.07 |  |  |  |  | flow | routed logic (OpenSTA) |
 | control logic: routing violations | at most 0 | 0.00 |  |  |  |  | flow | routed logic (OpenSTA) |
-| drawn core alone: insertion loss 1 to 2 at 210 MHz (dB) | at most 5 | 4.41 | 4.92 | **5.15 miss** | 4.36 | 4.30 | core_sp | extracted core |
+| drawn core alone: insertion loss 1 to 2 at 210 MHz (dB) | at most 5 | 4.39 | **5.01 miss** | **5.32 miss** | 4.39 | 4.30 | core_sp | extracted core |
 
 Gate timing in the same run, read from gap_fwd's post logs (8 mismatch samples, 48 boundaries each):
 
 | gap_fwd, 8 mismatch samples | tt | ss_hot | ss_cold | ff_cold | sf_cold |
 |---|---|---|---|---|---|
-| least gap (ps), limit at least 15 | **12.4 miss** | **11.4 miss** | 22.1 | 17.6 | 17.2 |
-| largest gap (ps), plan 22 | 39.7 | 47.8 | 57.2 | 36.9 | 37.4 |
-| largest rising / falling gate edge, 10 to 90 % (ps), plan 40 / 30 at ss | 39.8 / 22.4 | 56.6 / 32.6 | 49.8 / 28.5 | 29.2 / 17.1 | 31.0 / 18.2 |
+| least gap (ps), limit at least 15 | **12.4 miss** | **11.4 miss** | 22.2 | 17.6 | 17.2 |
+| largest gap (ps), plan 20 to 24 | 39.6 | 47.7 | 57.1 | 36.9 | 37.3 |
+| sigma of the gap (ps), plan 1.4 at tt and 2.0 at ss | 4.6 | | 6.4 | | |
+| largest rising / falling gate edge, 10 to 90 % (ps), plan 42 / 26 at ss | 39.8 / 22.4 | 56.6 / 32.6 | 49.6 / 28.4 | 29.2 / 17.2 | 31.0 / 18.3 |
+
+The sigma row comes from gap_fwd probed stage by stage over the same 8 sign-off samples in the review
+of the complete circuit, not from a block testbench: the retimed generator whose block testbench would
+print it was not built (Slot timing below).
 
 At tt, ff_cold and sf_cold the circulator meets every S-parameter row in both rotations, with 4.2 to
 4.6 dB of loss, 18 dB or more of isolation and S11 of -10.3 dB or better. The worst paths of the two
 rotations agree within 0.01 dB at tt, since the reversal only permutes equal loads. At ss_hot the loss
 reaches 5.11 dB at 210 MHz and at ss_cold 5.05 to 5.43 dB, while isolation, S11 and circulation hold
 at every corner. The remaining loss is the dead time around each slot: the gates still rise in 50 to
-57 ps at the slow corners, and the gap spreads over boundaries and samples. Each gap is the difference
-of two paths of about 200 ps through the pulse generator, so 1 % of mismatch moves it by about 3 ps,
-and the least gap misses its 15 ps floor in one sample at tt, one at ss_hot and two reversed.
+57 ps at the slow corners, and the gap spreads over boundaries and samples (Slot timing below).
 
 The model's S21 at 210 MHz lies 0.02 dB from the transistors' (model -4.43 dB, whole circuit
--4.40 dB), and its noise figure estimate from port 2 to port 3 is 4.21 dB against its 4.46 dB of loss
+-4.41 dB), and its noise figure estimate from port 2 to port 3 is 4.21 dB against its 4.47 dB of loss
 on that path. The control logic passes its testbench with no failure and no unknown output, and the
-routed block has no violation and 0.08 ns or more of slack. Through every mode change of the mode
+routed block has no violation and 0.07 ns or more of slack. Through every mode change of the mode
 bench no two switches on one port or one layer were on together, the rotation select never moved
 while the switches ran, and no gate stayed on in standby with the clock stopped. In standby at 0 dBm,
 beyond the -10 dBm that standby is specified for, S11 is -2.7 dB and each other port sees -25.1 dB.
-The power bench prints a ripple of 12.2 mV on the supply and finds G2_0 three slots after G1_0 forward
-and five slots after it reversed, in one run that passes through standby. With the logic's hold,
-start-up takes 2 to 3 ns longer than before and the first gate pulse comes at 6.3 to 6.6 ns at tt,
-ff_cold and sf_cold, 11.3 ns at ss_hot and 13.5 ns at ss_cold. The loop phase margin reads 188 to
-268 deg because the clock buffer's supply filter degenerates its first stage below the filter's
-corner (6 dB less loop gain at tt) and its capacitor lifts that degeneration above it, which puts
-phase lead near the crossover. With the filter resistor shorted the same bench gives 86.7 deg at
-101 MHz (tt, 2026-12-20). A loop gain at +8 to +88 deg at its crossover lies far from the critical
-point in either direction.
+The power bench averages two revolutions from 18.8 ns forward and 49.7 ns reversed, at least 10 ns
+after each rotation's first gate pulse, and prints a ripple of 11.8 mV on the supply. It finds G2_0
+three slots after G1_0 forward and five slots after it reversed, in one run that passes through
+standby. The first gate pulse comes at 6.3 to 6.6 ns at tt, ff_cold and sf_cold, 8.5 ns at ss_hot and
+11.6 ns at ss_cold, 2 to 3 ns earlier at the slow corners than before, since the clock buffer's
+stages 2 to 4 moved to VDD. That move also removed a common-mode oscillation of the clock buffer,
+which the rebuilt stability bench found: both input inverters' loops are now broken at once, in common
+and differential mode, and the least margin over every 0 dB crossing is 82.2 to 87.0 deg.
+
+### Slot timing
+
+Each gap between adjacent slots is the difference of two paths from a CK edge to the switch gates,
+about 640 ps at tt through the counter, the pulse generator's select, rise-delayed buffer and AND, and
+a driver. Over the 8 sign-off samples its sigma is 4.6 ps at tt and 6.4 ps at ss_cold (gap_fwd with
+every stage probed, in the review of the complete circuit), so the least gap misses 15 ps at tt and
+ss_hot although the nominal gap is 24 ps. The plan's cure is to retime every slot edge from one CK
+branch through one flip-flop right before the drivers. Three such generators were simulated (design
+failures, Slot retiming): flip-flops on windows decoded from the counter's storage nodes, the same on
+windows decoded from PH with a sampling branch that follows the decode, and static master-slave
+flip-flops. The second reached gate gaps of 21.0, 20.5 and 20.4 ps at tt, ff_cold and sf_cold, but
+none worked at ss_hot and ss_cold, where the windows open 1.8 slots after CK and the flip-flops could
+not both catch them and finish their own transitions within a half period. The circuit therefore
+keeps the sliced generator, and the gap rows, the slow-corner loss rows and the retiming itself stay
+on the pending list. A driver resized against mismatch (0.2 um input stage, faster front end) brought
+its own share of the gap's sigma from 2.47 to 1.68 ps at tt (swdrv_tb, 32 samples of seed 4101), but
+its 85 fF input needs a new generator output, so it is not in the circuit either. The kit draws each
+transistor's channel length with a 2 nm sigma whatever its area, which made about 90 % of the
+driver's variance, so that spread shrinks with delay rather than with area.
 
 Design runs outside sign-off, on the schematic unless marked (`make ron` and `make layer_cap`,
 2026-12-20):
@@ -109,8 +130,10 @@ Design runs outside sign-off, on the schematic unless marked (`make ron` and `ma
 
 In their own testbenches at tt (2026-12-20, schematic) the clock buffer takes 2.8 mW, the counter
 0.8 mW, the pulse generator 1.3 mW and the 24 drivers 13.0 mW. Each testbench drives its block from
-ideal sources into stand-in loads, so these do not add up to the power bench's 16.5 mW. The clock
-buffer takes 3.5 to 3.8 mW at sf_cold and ff_cold, over its 3 mW budget.
+ideal sources into stand-in loads, so these do not add up to the power bench's 16.5 mW. With its
+stages 2 to 4 on VDD the clock buffer takes 3.4 mW at sf_cold and 3.7 mW at ff_cold with 0.3 V a
+pin, over its 3 mW budget, and toggles at 0.2 V a pin at every corner with a CK duty of 49.4 to
+51.8 % (clkbuf_tb, schematic, 2026-12-20 and 2026-12-21).
 
 ## Control logic
 
@@ -211,7 +234,9 @@ By hand, a switch charging its three MIM parts sees about 0.26 to 0.40 ohm of th
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's ranges
 allow beyond the five locked corners (`benches/blocks/blocks.toml`, schematic, 2026-12-20). No block
-stopped working at any of them.
+stopped working at any of them. The clock buffer's rows come from before its stages 2 to 4 moved
+to VDD. Rerun since, at ss with 1.32 V and -40 C it takes 3.24 mW with a CK duty of 50.7 % at 0.2 V a
+pin (clkbuf_tb, 2026-12-21).
 
 | block, bench, figure | ss, 1.32 V, -40 C | ff, 1.08 V, 125 C | tt, R and C at wcs | tt, R and C at bcs |
 |---|---|---|---|---|
@@ -286,28 +311,31 @@ installs).
 
 ## Run time
 
-CPU time of each bench on one thread, from the CI run of 742a001 (`make cputime`), which ran the
-benches eight at a time on the 8 cores of this machine. Each deck prints ngspice's own analysis
-time, and the model bench prints its own CPU time, children included.
+CPU time of each bench on one thread, from the CI run of 433cb8f (`make cputime`), which ran the
+benches eight at a time on the 8 cores of this machine. For about ten of its 62 minutes one to four
+other simulations ran beside it (a model run at its start, clock buffer testbenches near its end).
+Each deck prints ngspice's own analysis time, and the model bench prints its own CPU time, children
+included.
 
 | bench | CPU-min at tt | largest at any corner | budget |
 |---|---|---|---|
-| sp_fwd_p1..p3, sp_rev_p1..p3, each (125 ns) | 8.5 to 9.2 | 12.9 (sp_fwd_p2, ff_cold) | 10 at tt |
-| gap_fwd, gap_rev, each mismatch sample (25 ns) | **2.3** | 2.8 (ff_cold) | 1 |
-| power (one 35 ns run through standby) | **2.8** | | 2 |
-| startup (nine runs) | 4.5 | 5.7 | 6 |
+| sp_fwd_p1..p3, sp_rev_p1..p3, each (125 ns) | 8.1 to **11.1** | 16.3 (sp_fwd_p2 and p3, ff_cold) | 10 at tt |
+| gap_fwd, gap_rev, each mismatch sample (25 ns) | **2.2** | 2.9 (tt) | 1 |
+| power (one 60 ns run through standby) | **3.9** | | 2 |
+| startup (nine runs) | 3.9 | 4.8 | 6 |
 | stability | under 0.1 | under 0.1 | 0.2 |
-| p1db | 10.2 | | 15 |
-| mode (70 ns) | 4.1 | | none set |
-| model (four decks and the model) | 3.3 | | 8 |
-| core_sp | **3.1** | 3.4 | 1 |
+| p1db | 8.3 | | 15 |
+| mode (70 ns) | 3.1 | | none set |
+| model (four decks and the model) | 2.9 | | 8 |
+| core_sp (counter, pulse generator, drivers and core, 110 ns) | **8.5** | 10.6 (ff_cold) | 5 |
 
 The logic and flow commands print no CPU time; the flow took 1.7 CPU-minutes in a run of its own
-(2026-12-20). All runs that `make cputime` counts took 332 CPU-minutes, and the whole CI run 56
-minutes of wall time (3,345 s), under the 60-minute limit and over the 30 minutes aimed at. The run
-of bb6ae06 took 340 CPU-minutes and 56 minutes (3,361 s). No single
-run took more than 25 CPU-minutes. Any XSPICE device makes ngspice cut trtol to 1, which doubled the
-S-parameter run, so every deck sets xtrtol=7 (the figures moved by 0.04 dB at most). The load of the
-machine moves these figures by about a quarter (sp_fwd_p1 at tt took 12.8 CPU-minutes against 9.1 in
-two earlier CI runs of the same circuit). The circuit has about 560 transistors, and the extracted
-core keeps its 24 switches as 24 devices.
+(2026-12-20). All runs that `make cputime` counts took 361 CPU-minutes, and the whole CI run 62
+minutes of wall time (3,747 s), over both the 60-minute limit and the 30 minutes aimed at. Most of
+the growth is core_sp, which now simulates the counter and the pulse generator with the core and
+runs after the whole circuit's benches. No single run took more than 25 CPU-minutes. Any XSPICE
+device makes ngspice cut trtol to 1, which doubled the S-parameter run, so every deck sets xtrtol=7
+(the figures moved by 0.04 dB at most). The load of the machine moves these figures by about a
+quarter (sp_fwd_p1 at tt took 12.8 CPU-minutes against 9.1 in two earlier CI runs of the same
+circuit). The circuit has about 560 transistors, and the extracted core keeps its 24 switches as 24
+devices.
