@@ -22,7 +22,7 @@ XRfb_n S1_N GATE_N VSS rppd w=0.5u l=40u ; 20 kohm
 * 0.15 V at ss_cold these stages swing only a few hundred mV around the trip point, and an offset
 * between them turns straight into duty error. Stage 1's rail sits below VDD by its own current
 * through the filter, which shifts its trip point against the others'; CK duty stays within 49.4 to
-* 52.5 % at every corner in clkbuf_tb.
+* 52.4 % at every corner in clkbuf_tb.
 
 * P side to CK
 XM1p_p S1_P GATE_P VDDF VDDF sg13_lv_pmos w=20u l=0.13u ng=16 ad=3.8p as=4.175p pd=26.08u ps=29.18u ; wide, so its own drain rather than stage 2 loads it

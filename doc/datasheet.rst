@@ -523,7 +523,7 @@ at every 0 dB crossing. It also sends a step into the feedback node, which must 
 2 to 4 on the filtered rail, their supply current through the filter resistor closed a common-mode
 loop around the first stage that ran by itself every 6 to 9 ns with no clock, so they now run from
 VDD. The margin is then 82.2 to 87.0 deg at 60 to 133 MHz over the five corners (stability,
-schematic, 2026-12-20), and the CK duty in clkbuf_tb is 50.5 to 51.0 % at tt and 51.8 to 52.5 % at
+schematic, 2026-12-20), and the CK duty in clkbuf_tb is 50.5 to 51.0 % at tt and 51.8 to 52.4 % at
 ss_cold from 0.2 to 0.6 V a pin.
 
 Standby and reversal
