@@ -1,12 +1,11 @@
 """Tests of benches/gaps.py on gate waveforms built here, with known gaps and edges."""
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from post_run import run_post
+
 SLOT = 312.5e-12
 VDD = 1.2
 OFFSETS = {1: 0, 2: 3, 3: 6}
@@ -48,14 +47,7 @@ def write(folder, time, columns, names=None):
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, "benches/gaps.py"], cwd=ROOT, capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(folder)})
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return result.returncode, figures, result.stdout + result.stderr
+    return run_post("benches/gaps.py", folder)
 
 
 def uniform(gap, count=24):

@@ -7,6 +7,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from post_run import run_post
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREQUENCY = np.logspace(3, 11, 8 * 50 + 1)
 CROSSING_HZ = 100e6
@@ -79,15 +81,7 @@ def write_step(folder, kind="decaying", dm_kind=None, step_at=2e-9, length=60e-9
 
 
 def run(folder, *loop_files, convention="return", step="step.txt"):
-    command = [sys.executable, "benches/loop_margin.py", "--convention", convention, "--step", step, *loop_files]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(folder)})
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return result.returncode, figures, result.stdout + result.stderr
+    return run_post("benches/loop_margin.py", folder, "--convention", convention, "--step", step, *loop_files)
 
 
 @pytest.mark.parametrize("margin", [30, 60])

@@ -1,12 +1,11 @@
 """Tests of benches/mode.py on a mode sequence built here, with known slots, overlaps and standby ports."""
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from post_run import run_post
+
 SLOT = 312.5e-12
 VDD = 1.2
 STEP = 2e-12
@@ -68,14 +67,7 @@ def write_all(folder, gates=None, select_edge=18e-9, s21=0.05):
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, "benches/mode.py"], cwd=ROOT, capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(folder)})
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return result.returncode, figures, result.stdout + result.stderr
+    return run_post("benches/mode.py", folder)
 
 
 @pytest.fixture(scope="module")

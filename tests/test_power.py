@@ -6,6 +6,8 @@ import sys
 import numpy as np
 import pytest
 
+from post_run import run_post
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SLOT = 312.5e-12
 REVOLUTION = 8 * SLOT
@@ -66,14 +68,7 @@ def write(folder, time, columns, names=COLUMNS):
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, "benches/power.py"], cwd=ROOT, capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(folder)})
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures.setdefault(name, []).append(float(value))
-    return result.returncode, figures, result.stdout + result.stderr
+    return run_post("benches/power.py", folder, repeated=True)
 
 
 def test_known_power_ripple_and_slots(tmp_path):
