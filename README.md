@@ -305,7 +305,8 @@ Run the measurement tests and `signoff run` on every configuration in `signoff/`
 capacitance at tt on the schematic and on the extracted core, `make blocks` runs the block testbenches
 at tt, and `make cputime` tabulates the CPU time of every run left in `build/signoff`. `make cosim`
 compiles the control logic with Verilator for the circuit's benches, `make logic` runs its Icarus
-testbench, `make flow` takes it through the OpenROAD flow, and `make plots` redraws the datasheet's
+testbench, `make flow` takes it through the OpenROAD flow, `make model_sweep` runs the model over layer
+capacitance and bond wire at tt and ss_cold (not part of CI), and `make plots` redraws the datasheet's
 plots from the last `make test` (it also runs the model at ss_hot and needs matplotlib, which it
 installs).
 
