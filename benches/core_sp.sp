@@ -116,7 +116,8 @@ Rterm3 0 out3 50
 * -20 dBm available at 210 MHz into port 1
 Vtone src1 0 sin(0 0.0632456 210meg)
 
-* The counter and flip-flops settle within a few ns, and the window is the last 100 ns.
+* The counter reaches its cycle and the pulses start within a few ns, and the window is the last
+* 100 ns.
 .control
 set num_threads=1
 save v(src1) v(out2)
