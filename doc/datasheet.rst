@@ -511,20 +511,18 @@ Clock input
 -----------
 
 The clock enters through a 100 ohm termination and cap_cmim coupling into two self-biased
-inverters, whose supply is filtered by a 30 ohm rppd and 40 pF of MOS capacitance. The three
-stages after them run from VDD. Every bench drives
-0.3 V peak at each pin (0.6 V of EMF behind 50 ohm a leg). In its own testbench the buffer still
-toggles with 0.2 V a pin at all five corners, with a CK duty of 48.6 to 49.8 % (clkbuf_tb,
-schematic, 2026-12-20). The self-bias is slow to settle at ss_cold: there PH0 first rises near 9.8 ns
-after the supply, against 3.3 ns at tt (a short run of the whole circuit at each corner, 2026-12-20).
+inverters, whose supply is filtered by a 30 ohm rppd and 40 pF of MOS capacitance. Every later
+stage runs from VDD. Every bench drives 0.3 V peak at each pin (0.6 V of EMF behind 50 ohm a leg).
+In its own testbench the buffer still toggles with 0.2 V a pin at all five corners, with a CK duty
+of 49.4 to 51.8 % (clkbuf_tb, schematic, 2026-12-20 and 2026-12-21). The self-bias is slow to settle
+at ss_cold: there the first gate pulse comes at 11.6 ns, against 6.6 ns at tt (sp_fwd_p1, CI run).
 The stability bench breaks both input inverters' loops at once, in common and in differential mode,
 by double injection at each feedback resistor, and reads the margin as the distance from -180 deg
 at every 0 dB crossing. It also sends a step into the feedback node, which must decay. With stages
 2 to 4 on the filtered rail, their supply current through the filter resistor closed a common-mode
 loop around the first stage that ran by itself every 6 to 9 ns with no clock, so they now run from
 VDD. The margin is then 82.2 to 87.0 deg at 60 to 133 MHz over the five corners (stability,
-schematic, 2026-12-20), and the CK duty in clkbuf_tb is 50.5 to 51.0 % at tt and 51.8 to 52.4 % at
-ss_cold from 0.2 to 0.6 V a pin.
+schematic, 2026-12-20).
 
 Standby and reversal
 --------------------
