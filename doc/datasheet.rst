@@ -394,7 +394,8 @@ from 2.6 to 3.6 pF and the bond wire from 2 to 6 nH (``model/sweep.py``). The la
 whole layer node at tt, and at ss_cold every layer keeps its extracted ratio to tt (1.08). Each bond
 wire keeps its Q of 20 at 400 MHz. The figures below come from the model, in the run of 2026-12-20
 (model bench at tt and ss_cold, extracted core), and each is the worst over the three paths or ports
-and the three tones. The sweep takes about 7 CPU-minutes and is not part of CI.
+and the three tones. That run came before the clock buffer's stages 2 to 4 moved to VDD, which
+changes when the pulses start but not the drivers, switches or core that the model reads. The sweep takes about 7 CPU-minutes and is not part of CI.
 
 .. list-table::
    :header-rows: 1
