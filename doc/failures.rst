@@ -265,9 +265,9 @@ Slot retiming
 -------------
 
 The review of the complete circuit asked for every slot edge to come from one CK branch through one
-flip-flop right before the drivers. Three designs of that generator were built and simulated in a
+flip-flop right before the drivers. Four designs of that generator were built and simulated in a
 scratch testbench (the counter, the generator, 24 drivers on 190 um switches, nominal unless a seed is
-given, 2026-12-20, schematic). None works at all five corners, so the circuit keeps the sliced
+given, 2026-12-20 and, for the fourth, 2026-12-21, schematic). None works at all five corners, so the circuit keeps the sliced
 generator with its rise-delayed buffer and AND, and the gap and slow-corner loss rows stay pending.
 The scratch generators are not in the repository.
 
@@ -300,9 +300,30 @@ Attempt 3, static master-slave flip-flops
    were -23 to -40 ps at tt and -330 to -540 ps at ss_hot, where the flip-flops sampled the wrong
    windows.
 
+Attempt 4, the counter's flip-flop on decoded windows, with a branch that tracks the decode
+   A fourth generator (2026-12-21, same scratch testbench, nominal, schematic) took the counter's
+   outputs after two buffer stages, with no third stage and no cross-coupled pair, selected the
+   rotation with transmission gates on the phase lines (S<k> = PH<k> or PH<-k mod 8>), decoded each
+   window and its complement with a NAND and a NOR, and sampled it with a copy of the counter's
+   dual-rail flip-flop, clocked by a branch of six inverters from CK. EN cleared Q and held the
+   flip-flop's input node low, and two inverters drove P<k>. At tt, ff_cold and sf_cold every one of
+   the eight boundaries had the same gate gap within 0.4 ps: 22.0 to 22.3 ps, 12.3 to 12.6 ps and
+   18.4 to 18.8 ps, with edges of 43.9 and 23.3 ps at tt. The slow corners did not work. The windows
+   settled 260 to 300 ps after CK at tt, 180 to 200 ps at ff_cold and 410 to 470 ps at ss_hot, while
+   the branch put the sampling edge 180, 122 and 273 ps after CK. At ss_hot the flip-flop's input
+   node reached 0.90 V of 1.08 V before the sampling edge, the gaps spread from 1.5 to 19.5 ps, and
+   the two boundaries fed by PH0 and PH4, which also clock the control logic, overlapped by 83 and
+   103 ps (-13 to 8 ps and overlaps of 97 and 124 ps at ss_cold). An eight-inverter branch moved the
+   sampling edge late enough at ss_hot but left about 26 ps of hold margin at ff_cold, and with the
+   rotation select inside the decode (a three-high AOI) the decode took about 500 ps at ss_hot.
+   The decode's delay from CK grows 2.4 times from ff_cold to ss_hot, an inverter branch 2.2 times,
+   and a dynamic input node can only rise in the half period before the sampling edge, so the
+   branch delay that works at every corner lies within about 25 ps of 205 ps at tt (worked out by
+   hand from these runs' window and branch timings), too narrow for mismatch and supply noise.
+
 What would close it
    The windows must be sampled well inside their slot at every corner, while they open at 1.1 slots
-   after CK at tt and 1.8 slots at ss_hot. A decode that settles within a fraction of a slot (a
+   after CK at tt and 1.8 slots at ss_hot (0.9 and 1.4 slots with the decode of attempt 4). A decode that settles within a fraction of a slot (a
    self-correcting one-hot ring at 3.2 GHz, or the counter's storage nodes through taps that cannot
    upset them) would remove the tracking branch, and the flip-flop should be characterised for setup,
    hold and clock-to-output at every corner before the gap element is sized. The review's hand
