@@ -465,7 +465,8 @@ between one gate falling through 0.3 V and the next rising through 0.3 V, over t
 about 640 ps at tt from the CK edge to the gates, through the counter, the pulse generator and a
 driver, and over the 8 samples its sigma is 4.6 ps at tt and 6.4 ps at ss_cold (gap_fwd with every
 stage probed, in the review of the complete circuit). A generator that retimes every slot edge from
-one CK branch was simulated in four forms and did not work at the slow corners (design failures,
+one CK branch was simulated in five forms; four did not work at the slow corners, and the fifth,
+which does in a scratch testbench, is not yet built into the circuit (design failures,
 Slot retiming), so the circuit keeps the sliced generator.
 
 .. image:: revolution.png

@@ -273,8 +273,9 @@ DR32 to DR36 from a review of the revised slot timing.
        mismatch spreads it with a sigma of 4.6 ps at tt and 6.4 ps at ss_cold, and the least gap over
        8 samples is 12.4 ps at tt.
      - blocking
-     - Not fixed. Four retimed generators were simulated and none worked at ss_hot and ss_cold
-       (design failures, Slot retiming). The sliced generator stays.
+     - Not fixed. Five retimed generators were simulated. Four did not work at ss_hot and ss_cold;
+       the fifth works at every corner in a scratch testbench (nominal) but is not yet built into
+       the circuit or run over mismatch (design failures, Slot retiming). The sliced generator stays.
      - pending rows ``gap``, ``rev_gap``, the forward loss rows at ss_hot and ss_cold, and
        ``slot_retiming``
    * - DR25

@@ -265,10 +265,12 @@ Slot retiming
 -------------
 
 The review of the complete circuit asked for every slot edge to come from one CK branch through one
-flip-flop right before the drivers. Four designs of that generator were built and simulated in a
+flip-flop right before the drivers. Five designs of that generator were built and simulated in a
 scratch testbench (the counter, the generator, 24 drivers on 190 um switches, nominal unless a seed is
-given, 2026-12-20 and, for the fourth, 2026-12-21, schematic). None works at all five corners, so the circuit keeps the sliced
-generator with its rise-delayed buffer and AND, and the gap and slow-corner loss rows stay pending.
+given, schematic; the first three on 2026-12-20, the others on 2026-12-21). The first four did not
+work at ss_hot and ss_cold. The fifth works at all five corners in that testbench but is not yet
+built into the circuit or run over mismatch, so the circuit keeps the sliced generator with its
+rise-delayed buffer and AND, and the gap and slow-corner loss rows stay pending.
 The scratch generators are not in the repository.
 
 Attempt 1, true single-phase flip-flops on windows decoded from the counter's storage nodes
@@ -321,13 +323,35 @@ Attempt 4, the counter's flip-flop on decoded windows, with a branch that tracks
    branch delay that works at every corner lies within about 25 ps of 205 ps at tt (worked out by
    hand from these runs' window and branch timings), too narrow for mismatch and supply noise.
 
+Attempt 5, the same with a branch as long as the decode, inverted
+   The fourth generator's branch delay grew 2.2 times from ff_cold to ss_hot against the decode's
+   2.4, so a branch that is a fraction of the decode lands at a different point of the window at
+   each corner. A branch of eleven inverters (2026-12-21, same scratch testbench, nominal,
+   schematic) is about as long as the decode itself, and its odd count puts the sampling edge half a
+   period after the windows change, at every corner alike. The flip-flop's input nodes then reached
+   1.14 to 1.46 V before every sampling edge at all five corners, and the generator worked in both
+   rotations with the eight boundaries' gate gaps within 1 ps of each other. The gap was 22.0 ps at
+   tt, 12.5 ps at ff_cold, 18.7 ps at sf_cold, 46 ps at ss_cold and 54 to 57 ps at ss_hot, as Q rises
+   a stage after it falls and every stage is slower at ss. A weaker pull-down of Q (the clock and
+   input-node devices at 0.6 and 0.5 um in place of 1.3 and 1.0 um) delays the slot's end by a
+   part that tracks gate delay, and an rppd of 3.3 um under the first output inverter delays its
+   start by a fixed part. The gate gaps were then 19.4 ps at tt, 17.9 ps at ff_cold, 17.3 ps at
+   sf_cold, 24.4 to 25.3 ps at ss_hot and 32.7 to 33.5 ps at ss_cold, with the drivers' edges as
+   before (43.9 and 23.3 ps at tt, 63.0 and 34.3 ps at ss_hot). It is not in the circuit: ss_cold's
+   gap is 9 ps over the 24 ps aimed at (in one pair of runs a 3 um rppd added 29 ps at tt and 43 ps
+   at ss_hot), and the gap's sigma over mismatch, the generator's power, start-up, standby and the
+   mode bench are not yet run on it.
+   Its counter takes PH from two buffer stages with no third stage, and the rotation select is a
+   transmission gate on each phase line.
+
 What would close it
-   The windows must be sampled well inside their slot at every corner, while they open at 1.1 slots
-   after CK at tt and 1.8 slots at ss_hot (0.9 and 1.4 slots with the decode of attempt 4). A decode that settles within a fraction of a slot (a
-   self-correcting one-hot ring at 3.2 GHz, or the counter's storage nodes through taps that cannot
-   upset them) would remove the tracking branch, and the flip-flop should be characterised for setup,
-   hold and clock-to-output at every corner before the gap element is sized. The review's hand
-   calculation puts every gap at 18 ps at 4.81 dB for ss_cold and 4.73 dB for ss_hot.
+   Attempt 5 samples every window in its middle at all five corners, since its branch is as long as
+   the decode and inverted. What is left is its gap at ss_cold (33 ps against 24), where a fixed
+   part that does not grow with the rppd's slow corner (a capacitor on the first output inverter's
+   input, say) should replace part of the rppd; then the gap's sigma over at least 32 mismatch
+   samples, the generator's power, and start-up, standby and the mode bench with it in the circuit.
+   The review's hand calculation puts every gap at 18 ps at 4.81 dB for ss_cold and 4.73 dB for
+   ss_hot.
 
 Driver sized against mismatch
    The kit draws each transistor instance's channel length with a 2 nm sigma whatever its width, and

@@ -106,15 +106,17 @@ about 640 ps at tt through the counter, the pulse generator's select, rise-delay
 a driver. Over the 8 sign-off samples its sigma is 4.6 ps at tt and 6.4 ps at ss_cold (gap_fwd with
 every stage probed, in the review of the complete circuit), so the least gap misses 15 ps at tt and
 ss_hot although the nominal gap is 24 ps. The plan's cure is to retime every slot edge from one CK
-branch through one flip-flop right before the drivers. Four such generators were simulated (design
+branch through one flip-flop right before the drivers. Five such generators were simulated (design
 failures, Slot retiming): flip-flops on windows decoded from the counter's storage nodes, the same on
 windows decoded from PH with a sampling branch that follows the decode, static master-slave
 flip-flops, and the counter's own flip-flop on windows decoded after a two-stage buffer and a
-transmission-gate rotation select, sampled by a six-inverter branch. The fourth gave the same gate
-gap on all eight boundaries within 0.4 ps at tt, ff_cold and sf_cold (22.0 to 22.3, 12.3 to 12.6 and
-18.4 to 18.8 ps), but none worked at ss_hot and ss_cold, where the windows settle 1.3 to 1.8 slots
-after CK and the flip-flops could not both catch them and finish their own transitions within a half
-period. The circuit therefore
+transmission-gate rotation select, sampled by a six-inverter branch, and the same with an
+eleven-inverter branch. The first four did not work at ss_hot and ss_cold, where the windows settle
+1.3 to 1.8 slots after CK and the flip-flops could not both catch them and finish their own
+transitions within a half period. The fifth samples each window half a period after it changes at
+every corner; with a gap element it gave gate gaps of 19.4, 17.9, 17.3, 24.4 to 25.3 and 32.7 to
+33.5 ps at tt, ff_cold, sf_cold, ss_hot and ss_cold in a scratch testbench (nominal, schematic), but
+it has not been run over mismatch or built into the circuit. The circuit therefore
 keeps the sliced generator, and the gap rows, the slow-corner loss rows and the retiming itself stay
 on the pending list. A driver resized against mismatch (0.2 um input stage, faster front end) brought
 its own share of the gap's sigma from 2.47 to 1.68 ps at tt (swdrv_tb, 32 samples of seed 4101), but
