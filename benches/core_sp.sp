@@ -22,17 +22,17 @@ Cw_ck CK 0 30f ; 200 um
 
 * counter with its phase wires
 Xcounter CK PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 vdd 0 johnson
-Cw_ph0 PH0 0 15f ; 30 um and the control logic's clock
-Cw_ph1 PH1 0 5f ; 30 um
-Cw_ph2 PH2 0 5f ; 30 um
-Cw_ph3 PH3 0 5f ; 30 um
-Cw_ph4 PH4 0 15f ; 30 um and its dummy
-Cw_ph5 PH5 0 5f ; 30 um
-Cw_ph6 PH6 0 5f ; 30 um
-Cw_ph7 PH7 0 5f ; 30 um
+Cw_ph0 PH0 0 30f ; 130 um and the control logic's clock
+Cw_ph1 PH1 0 20f ; 130 um
+Cw_ph2 PH2 0 20f ; 130 um
+Cw_ph3 PH3 0 20f ; 130 um
+Cw_ph4 PH4 0 30f ; 130 um and its dummy
+Cw_ph5 PH5 0 20f ; 130 um
+Cw_ph6 PH6 0 20f ; 130 um
+Cw_ph7 PH7 0 20f ; 130 um
 
 * slot pulse generator as in carotor.sp
-Xpulses ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 CK dir en P0 P1 P2 P3 P4 P5 P6 P7 vdd 0 nonoverlap
+Xpulses ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dir en P0 P1 P2 P3 P4 P5 P6 P7 vdd 0 nonoverlap
 Cw_pulse0 P0 0 50f ; 330 um, three drivers
 Cw_pulse1 P1 0 50f ; 330 um, three drivers
 Cw_pulse2 P2 0 50f ; 330 um, three drivers

@@ -14,14 +14,13 @@ Bclkn clkn_source 0 v=-0.6*sin(2*pi*3.2g*time)*u(45n - time)
 Rclkn clkn_source clkn 50
 
 * mode sequence
-* EN rises at 2 ns. DIR rises at 10 ns while running, which the control logic turns into a stop, a
-* change of rotation and a restart. The switches run from about 6.5 ns, so the rotation runs for one
-* and a half revolutions before the stop, wherever in the revolution its first slot falls. EN falls at 26 ns, DIR falls in standby at 26.5 ns and EN rises
+* EN rises at 2 ns. DIR rises at 9 ns while running, which the control logic turns into a stop, a
+* change of rotation and a restart. EN falls at 26 ns, DIR falls in standby at 26.5 ns and EN rises
 * again at 34 ns, after DIR has passed the logic's three flip-flops. The clock stops at 45 ns with EN
 * high, and EN falls at 47 ns with no clock.
 Ven en_source 0 pwl(0 0 2n 0 2.1n {vdd} 26n {vdd} 26.1n 0 34n 0 34.1n {vdd} 47n {vdd} 47.1n 0)
 Ren en_source en 1k
-Vdir dir_source 0 pwl(0 0 10n 0 10.1n {vdd} 26.5n {vdd} 26.6n 0)
+Vdir dir_source 0 pwl(0 0 9n 0 9.1n {vdd} 26.5n {vdd} 26.6n 0)
 Rdir dir_source dir 1k
 
 * ports, 0 dBm at 200 MHz into port 1 from 48 ns, in standby with the clock stopped

@@ -6,14 +6,14 @@ Xclkbuf CLKP CLKN CK CKB VDD VSS clkbuf
 Cw_ck CK VSS 30f ; 200 um
 Cw_ckb CKB VSS 30f ; 200 um
 Xjohnson CK PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS johnson
-Cw_ph0 PH0 VSS 5f ; 30 um, the decode sits beside the counter
-Cw_ph1 PH1 VSS 5f ; 30 um, the decode sits beside the counter
-Cw_ph2 PH2 VSS 5f ; 30 um, the decode sits beside the counter
-Cw_ph3 PH3 VSS 5f ; 30 um, the decode sits beside the counter
-Cw_ph4 PH4 VSS 5f ; 30 um, the decode sits beside the counter
-Cw_ph5 PH5 VSS 5f ; 30 um, the decode sits beside the counter
-Cw_ph6 PH6 VSS 5f ; 30 um, the decode sits beside the counter
-Cw_ph7 PH7 VSS 5f ; 30 um, the decode sits beside the counter
+Cw_ph0 PH0 VSS 20f ; 130 um
+Cw_ph1 PH1 VSS 20f ; 130 um
+Cw_ph2 PH2 VSS 20f ; 130 um
+Cw_ph3 PH3 VSS 20f ; 130 um
+Cw_ph4 PH4 VSS 20f ; 130 um
+Cw_ph5 PH5 VSS 20f ; 130 um
+Cw_ph6 PH6 VSS 20f ; 130 um
+Cw_ph7 PH7 VSS 20f ; 130 um
 
 * rotation control, rtl/ctrl.sv through d_cosim
 * Every bridge's delay is given in the models below, since XSPICE would take 1 ns.
@@ -22,12 +22,12 @@ Actrl [ph0_logic en_logic dir_logic] [run_logic dir_sel_early] ctrl_logic
 Actrl_clear dir_sel_early dir_sel_logic ctrl_clear_gate
 Actrl_out [run_logic dir_sel_logic] [RUN DIR_SEL] ctrl_output
 Cctrl_ph0 PH0 VSS 10f ; the logic's clock buffer (sg13g2_buf_4, 3.7 fF) and its wire
-* PH0 and PH4 are complements that both feed the window decode, so PH4 carries a dummy buffer of the
-* same cell and wire and the eight windows settle alike.
+* PH0 and PH4 are complements whose edges set the gaps at the 3-4 and 7-0 boundaries, so PH4 carries
+* a dummy buffer of the same cell and wire.
 Cctrl_ph4 PH4 VSS 10f ; dummy buffer and wire, matches PH0
 
 * slot pulses
-Xnonoverlap PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 CK DIR_SEL RUN PULSE0 PULSE1 PULSE2 PULSE3 PULSE4 PULSE5 PULSE6 PULSE7 VDD VSS nonoverlap
+Xnonoverlap PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 DIR_SEL RUN PULSE0 PULSE1 PULSE2 PULSE3 PULSE4 PULSE5 PULSE6 PULSE7 VDD VSS nonoverlap
 Cw_pulse0 PULSE0 VSS 50f ; 330 um, three drivers
 Cw_pulse1 PULSE1 VSS 50f ; 330 um, three drivers
 Cw_pulse2 PULSE2 VSS 50f ; 330 um, three drivers

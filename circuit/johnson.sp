@@ -38,18 +38,25 @@ XMhold_pc Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=
 XMhold_nt QB Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMhold_pt QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* output buffers, two stages from the same rail
-* PH and PHB feed only the slot pulse generator's window decode beside the counter, which must settle
-* well inside a slot at every corner, and the control logic's clock. The slot edges no longer pass
-* here (the generator retimes them from CK), so the rails need no cross-coupled pair to match them.
-XMb1_nt B1T Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; light load on the storage node
-XMb1_pt B1T Q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMb2_nt PH B1T VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; four decode inputs, 5 fF of wire, and the logic's clock on PH0
-XMb2_pt PH B1T VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=4.88u ps=4.88u
-XMb1_nc B1C QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* output buffers, three stages from the opposite rail
+XMb1_nc B1C QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; light load on the storage node
 XMb1_pc B1C QB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMb2_nc PHB B1C VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMb2_pc PHB B1C VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=4.88u ps=4.88u
+XMb2_nc B2C B1C VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; fan-out 3
+XMb2_pc B2C B1C VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb3_nc PH B2C VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u ; about 60 fF of wire and mux inputs
+XMb3_pc PH B2C VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u ; rise matches fall within a few ps
+XMb1_nt B1T Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMb1_pt B1T Q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMb2_nt B2T B1T VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMb2_pt B2T B1T VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMb3_nt PHB B2T VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XMb3_pt PHB B2T VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
+* Q falls about a stage before QB rises, and the other way round. The cross-coupled pair pulls
+* the two rails' edges together before the last stage.
+XMtie_nc B2C B2T VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as strong as stage 2, so that the rails cross together
+XMtie_pc B2C B2T VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMtie_nt B2T B2C VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMtie_pt B2T B2C VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends johnson_stage
 
 .subckt johnson CK PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDD VSS

@@ -25,18 +25,18 @@ Cw_ck ck 0 30f ; 200 um
 Xdut ck ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_counter 0 johnson
 
 * phase wires and the pulse generator that the phases drive, forward rotation
-Cw_ph0 ph0 0 15f ; 30 um and the logic's clock or its dummy
-Cw_ph1 ph1 0 5f ; 30 um
-Cw_ph2 ph2 0 5f ; 30 um
-Cw_ph3 ph3 0 5f ; 30 um
-Cw_ph4 ph4 0 15f ; 30 um and the logic's clock or its dummy
-Cw_ph5 ph5 0 5f ; 30 um
-Cw_ph6 ph6 0 5f ; 30 um
-Cw_ph7 ph7 0 5f ; 30 um
+Cw_ph0 ph0 0 20f ; 130 um
+Cw_ph1 ph1 0 20f ; 130 um
+Cw_ph2 ph2 0 20f ; 130 um
+Cw_ph3 ph3 0 20f ; 130 um
+Cw_ph4 ph4 0 20f ; 130 um
+Cw_ph5 ph5 0 20f ; 130 um
+Cw_ph6 ph6 0 20f ; 130 um
+Cw_ph7 ph7 0 20f ; 130 um
 Vdir dir_source 0 0
 Rdir dir_source dir 10k
 Ren vdd_load en 10k
-Xload ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ck dir en p0 p1 p2 p3 p4 p5 p6 p7 vdd_load 0 nonoverlap
+Xload ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dir en p0 p1 p2 p3 p4 p5 p6 p7 vdd_load 0 nonoverlap
 Cw_pulse0 p0 0 50f
 Cw_pulse1 p1 0 50f
 Cw_pulse2 p2 0 50f
