@@ -466,7 +466,7 @@ about 640 ps at tt from the CK edge to the gates, through the counter, the pulse
 driver, and over the 8 samples its sigma is 4.6 ps at tt and 6.4 ps at ss_cold (gap_fwd with every
 stage probed, in the review of the complete circuit). A generator that retimes every slot edge from
 one CK branch was simulated in five forms; four did not work at the slow corners, and the fifth,
-which does in a scratch testbench, is not yet built into the circuit (design failures,
+which did without mismatch, lost and overlapped pulses at ss_hot over mismatch (design failures,
 Slot retiming), so the circuit keeps the sliced generator.
 
 .. image:: revolution.png

@@ -273,9 +273,11 @@ DR32 to DR36 from a review of the revised slot timing.
        mismatch spreads it with a sigma of 4.6 ps at tt and 6.4 ps at ss_cold, and the least gap over
        8 samples is 12.4 ps at tt.
      - blocking
-     - Not fixed. Five retimed generators were simulated. Four did not work at ss_hot and ss_cold;
-       the fifth works at every corner in a scratch testbench (nominal) but is not yet built into
-       the circuit or run over mismatch (design failures, Slot retiming). The sliced generator stays.
+     - Not fixed. Five retimed generators were simulated. Four did not work at ss_hot and ss_cold.
+       The fifth worked at every corner without mismatch and was built into the circuit, but its
+       gap's sigma at tt was 4.54 ps over 32 samples, and at ss_hot it lost and overlapped pulses
+       in three of the 8 sign-off samples, so it was taken out again (design failures, Slot
+       retiming). The sliced generator stays.
      - pending rows ``gap``, ``rev_gap``, the forward loss rows at ss_hot and ss_cold, and
        ``slot_retiming``
    * - DR25
@@ -331,8 +333,9 @@ DR32 to DR36 from a review of the revised slot timing.
        edge.
      - blocking
      - Met in each retiming design simulated: a branch delayed to follow the decode, or a decode
-       from the counter's storage nodes. Neither design worked at the slow corners, so no retiming
-       flip-flop is in the circuit and no slack is printed.
+       from the counter's storage nodes. The fifth design's testbench printed every flip-flop's
+       setup and hold slack at all five corners (26 ps or more nominal), but over mismatch the
+       slow-corner slack was too small, so no retiming flip-flop is in the circuit.
      - pending ``slot_retiming``
    * - DR33
      - A nominal gap of 18 ps with sigma 1.7 ps misses 15 ps over 384 gaps.

@@ -268,10 +268,11 @@ The review of the complete circuit asked for every slot edge to come from one CK
 flip-flop right before the drivers. Five designs of that generator were built and simulated in a
 scratch testbench (the counter, the generator, 24 drivers on 190 um switches, nominal unless a seed is
 given, schematic; the first three on 2026-12-20, the others on 2026-12-21). The first four did not
-work at ss_hot and ss_cold. The fifth works at all five corners in that testbench but is not yet
-built into the circuit or run over mismatch, so the circuit keeps the sliced generator with its
-rise-delayed buffer and AND, and the gap and slow-corner loss rows stay pending.
-The scratch generators are not in the repository.
+work at ss_hot and ss_cold. The fifth worked at all five corners without mismatch and was built
+into the circuit in commit 75603d0, but at ss_hot it lost and overlapped pulses over mismatch, so
+commit d09479e took it out again and the circuit keeps the sliced generator with its rise-delayed
+buffer and AND. The gap and slow-corner loss rows stay pending. The scratch generators are not in
+the repository.
 
 Attempt 1, true single-phase flip-flops on windows decoded from the counter's storage nodes
    Each window PH<k>·PH<k+5> was decoded by a three-input AOI (with the rotation select) from one tap
@@ -337,21 +338,44 @@ Attempt 5, the same with a branch as long as the decode, inverted
    part that tracks gate delay, and an rppd of 3.3 um under the first output inverter delays its
    start by a fixed part. The gate gaps were then 19.4 ps at tt, 17.9 ps at ff_cold, 17.3 ps at
    sf_cold, 24.4 to 25.3 ps at ss_hot and 32.7 to 33.5 ps at ss_cold, with the drivers' edges as
-   before (43.9 and 23.3 ps at tt, 63.0 and 34.3 ps at ss_hot). It is not in the circuit: ss_cold's
-   gap is 9 ps over the 24 ps aimed at (in one pair of runs a 3 um rppd added 29 ps at tt and 43 ps
-   at ss_hot), and the gap's sigma over mismatch, the generator's power, start-up, standby and the
-   mode bench are not yet run on it.
-   Its counter takes PH from two buffer stages with no third stage, and the rotation select is a
-   transmission gate on each phase line.
+   before (43.9 and 23.3 ps at tt, 63.0 and 34.3 ps at ss_hot). Its counter takes PH from two
+   buffer stages with no third stage, and the rotation select is a transmission gate on each phase
+   line.
+
+Attempt 5 in the circuit
+   Built into the circuit (commit 75603d0), the generator first failed the mode bench: with the
+   clock stopped high and EN then falling, three gates of one slot stayed on (gates_on_stopped = 3,
+   mode at tt, 2026-12-21, extracted core). A clock stopped high leaves the flip-flop's YC node low,
+   and the PMOS that it drives held Q up against EN's clear. A PMOS from EN then held YC high
+   whenever EN was low, and the same bench found no gate on. The mode bench also needed a longer
+   forward run, since the retimed pulses come about one slot later after RUN, and its pair of G1_0
+   and G2_0 pulses fell across the stop when DIR rose at 9 ns. That PMOS loads YC, which delays each
+   slot's start, so the Q pull-down was weakened to 0.5 and 0.42 um and the rppd lengthened to
+   4.4 um. Nominal, the gate gaps were then 25.4, 22.6 to 23.8, 35.3 to 36.3, 24.7 and 23.0 ps
+   forward at tt, ss_hot, ss_cold, ff_cold and sf_cold, with setup slack of at least 68, 26, 27, 99
+   and 92 ps and hold slack of at least 78, 27, 38, 99 and 89 ps (nonoverlap_tb, 2026-12-21,
+   schematic). The generator took 3.4 mW at tt in its testbench against its 2 mW budget, and the
+   whole circuit 18.2 mW (power at tt).
+
+   Over mismatch it did not hold. In 32 samples of seed 6101 at tt its gate gaps had a mean of
+   25.5 ps and a sigma of 4.54 ps, the least 12.1 ps, with setup slack of 58 ps or more (nonoverlap_tb,
+   2026-12-21, schematic): no better than the sliced generator's 4.6 ps, since the weak Q pull-down
+   and the rppd that trim the gap slow two stages, and the slot pulses reach the drivers with edges
+   of 92 to 148 ps at the slow corners (model bench, 2026-12-21). At ss_hot, where the setup slack was only 28 to 31 ps and
+   the hold slack 45 to 69 ps, gap_fwd over the 8 sign-off samples lost pulses in two samples (14
+   and 10 rising gates of 16 on port 1) and overlapped by 11.7 ps in another (2026-12-21, extracted
+   core). The input node rises only in the low half of CKR and takes most of it at ss_hot, which
+   leaves about 75 ps of window for the decode and the branch to meet in. The generator was taken
+   out again.
 
 What would close it
-   Attempt 5 samples every window in its middle at all five corners, since its branch is as long as
-   the decode and inverted. What is left is its gap at ss_cold (33 ps against 24), where a fixed
-   part that does not grow with the rppd's slow corner (a capacitor on the first output inverter's
-   input, say) should replace part of the rppd; then the gap's sigma over at least 32 mismatch
-   samples, the generator's power, and start-up, standby and the mode bench with it in the circuit.
-   The review's hand calculation puts every gap at 18 ps at 4.81 dB for ss_cold and 4.73 dB for
-   ss_hot.
+   A wider window at the slow corners: an input stage that rises well inside the half period (a
+   stronger pull-up on a lighter node, or a static latch in front of the flip-flop), so that both
+   slacks reach 60 ps or more at ss_hot. A gap element whose delay comes from a resistor and a
+   capacitor rather than from slowed transistors, since the kit's per-transistor length spread
+   grows with each stage's delay. Sharper slot pulses into the drivers. The gap at ss_cold, where
+   the drivers' slow rise through 0.3 V adds about 12 ps. The review's hand calculation puts every
+   gap at 18 ps at 4.81 dB for ss_cold and 4.73 dB for ss_hot.
 
 Driver sized against mismatch
    The kit draws each transistor instance's channel length with a 2 nm sigma whatever its width, and
@@ -373,6 +397,12 @@ Model prediction of the slow-corner loss
    At ss_hot the model bench ran beside sp_fwd_p1 rather than before it: the model gave 5.03 dB and
    its transistor run 5.02 dB, and sp_fwd_p1 gave 5.06 dB. Both slow corners stay over 5 dB, as the
    model's sweep of layer capacitance and bond wire also shows at ss_cold.
+
+   With the retimed generator of commit 75603d0, the model bench gave S21 at 210 MHz of -5.12 dB at
+   ss_cold and -4.93 dB at ss_hot from the model, and -5.21 and -4.96 dB from its own transistor
+   runs (2026-12-21, extracted core), which predicted losses of about 5.24 and 4.99 dB from port 1
+   to port 2 at 210 MHz. The S-parameter benches were not run on it, since it failed over mismatch
+   at ss_hot (Slot retiming).
 
 core_sp through the real pulse path
    With its drivers fed from the counter and the pulse generator simulated in the same run, in place

@@ -114,10 +114,12 @@ transmission-gate rotation select, sampled by a six-inverter branch, and the sam
 eleven-inverter branch. The first four did not work at ss_hot and ss_cold, where the windows settle
 1.3 to 1.8 slots after CK and the flip-flops could not both catch them and finish their own
 transitions within a half period. The fifth samples each window half a period after it changes at
-every corner; with a gap element it gave gate gaps of 19.4, 17.9, 17.3, 24.4 to 25.3 and 32.7 to
-33.5 ps at tt, ff_cold, sf_cold, ss_hot and ss_cold in a scratch testbench (nominal, schematic), but
-it has not been run over mismatch or built into the circuit. The circuit therefore
-keeps the sliced generator, and the gap rows, the slow-corner loss rows and the retiming itself stay
+every corner, and built into the circuit it gave nominal gate gaps of 22.6 to 37.7 ps over the five
+corners and both rotations with every flip-flop's setup and hold slack positive (nonoverlap_tb). Over mismatch it did
+not hold: its gap's sigma at tt was 4.54 ps over 32 samples of its own seed, no better than the
+sliced generator's, and at ss_hot, where the flip-flops had only 28 to 31 ps of setup slack, it lost
+pulses in two of the 8 sign-off samples and overlapped in a third. It was taken out again, so the
+circuit keeps the sliced generator, and the gap rows, the slow-corner loss rows and the retiming itself stay
 on the pending list. A driver resized against mismatch (0.2 um input stage, faster front end) brought
 its own share of the gap's sigma from 2.47 to 1.68 ps at tt (swdrv_tb, 32 samples of seed 4101), but
 its 85 fF input needs a new generator output, so it is not in the circuit either. The kit draws each
