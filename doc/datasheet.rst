@@ -110,8 +110,9 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C
 Performance
 -----------
 
-The table comes from the CI run of 433cb8f, started on 2026-12-20 (``.ci/run`` on a clean clone,
-which runs ``signoff run`` on both configurations) and is printed by ``doc/results_table.py --rst``
+The table comes from the CI run of c56783e, started on 2026-12-21 (``.ci/run`` on a clean clone,
+which runs ``signoff run`` on both configurations; every figure equals that of the CI run of
+433cb8f, whose circuit was the same) and is printed by ``doc/results_table.py --rst``
 from that run's ``spec/values.csv`` files. Each cell is the worst value over the ports, paths or
 mismatch samples that the row covers, and **miss** marks a value outside the specification's limit.
 The reversed rotation, the power, the model, the mode changes and the logic are specified at tt
@@ -372,7 +373,7 @@ S-parameters and images
 
 The curves are the model's S21, S31 and S11 with port 1 driven, from 10 to 800 MHz, and the marks are
 the transistors' values at the three tones (sp_fwd_p1, extracted core). The tt curves come from the
-model bench of the CI run of 433cb8f, the ss_hot curves from ``signoff sim signoff/carotor.toml
+model bench of the CI run of c56783e, the ss_hot curves from ``signoff sim signoff/carotor.toml
 model --corner ss_hot`` of that commit (``make plots``). The model steps each slot in sub-intervals, with each switch's
 conductance over time taken from a driver and switch run at the same corner, the node capacitances
 from the extracted core and the pulse times from a run of the whole circuit. Its S21 at 210 MHz lies

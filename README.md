@@ -21,8 +21,9 @@ The datasheet is `doc/datasheet.rst`.
 ## Results
 
 The figures below come from one whole CI run (`.ci/run` on a clean clone with an empty HOME, which runs
-`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit 433cb8f, started on
-2026-12-20, whose circuits, logic, layout and benches are those of this commit. Every whole-circuit
+`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit c56783e, started on
+2026-12-21, whose circuits, logic, layout and benches are those of this commit. Every figure equals
+that of the CI run of 433cb8f (2026-12-20), whose circuit was the same. Every whole-circuit
 bench simulates the drawn core as extracted in the same run (capacitance only, with the drawn wire
 resistance at its pins), with the clock buffer, counter, pulse generator and drivers as schematics
 and the control logic co-simulated from its RTL. The stability bench simulates the clock buffer's
@@ -108,23 +109,23 @@ every stage probed, in the review of the complete circuit), so the least gap mis
 ss_hot although the nominal gap is 24 ps. The plan's cure is to retime every slot edge from one CK
 branch through one flip-flop right before the drivers. Five such generators were simulated (design
 failures, Slot retiming): flip-flops on windows decoded from the counter's storage nodes, the same on
-windows decoded from PH with a sampling branch that follows the decode, static master-slave
-flip-flops, and the counter's own flip-flop on windows decoded after a two-stage buffer and a
-transmission-gate rotation select, sampled by a six-inverter branch, and the same with an
-eleven-inverter branch. The first four did not work at ss_hot and ss_cold, where the windows settle
-1.3 to 1.8 slots after CK and the flip-flops could not both catch them and finish their own
-transitions within a half period. The fifth samples each window half a period after it changes at
-every corner, and built into the circuit it gave nominal gate gaps of 22.6 to 37.7 ps over the five
-corners and both rotations with every flip-flop's setup and hold slack positive (nonoverlap_tb). Over mismatch it did
-not hold: its gap's sigma at tt was 4.54 ps over 32 samples of its own seed, no better than the
-sliced generator's, and at ss_hot, where the flip-flops had only 28 to 31 ps of setup slack, it lost
-pulses in two of the 8 sign-off samples and overlapped in a third. It was taken out again, so the
-circuit keeps the sliced generator, and the gap rows, the slow-corner loss rows and the retiming itself stay
-on the pending list. A driver resized against mismatch (0.2 um input stage, faster front end) brought
-its own share of the gap's sigma from 2.47 to 1.68 ps at tt (swdrv_tb, 32 samples of seed 4101), but
-its 85 fF input needs a new generator output, so it is not in the circuit either. The kit draws each
-transistor's channel length with a 2 nm sigma whatever its area, which made about 90 % of the
-driver's variance, so that spread shrinks with delay rather than with area.
+windows decoded from PH with a sampling branch that follows the decode, static master-slave flip-flops,
+and the counter's own flip-flop on windows decoded after a two-stage buffer and a transmission-gate
+rotation select, sampled by a six-inverter branch, and the same with an eleven-inverter branch. The
+first four did not work at ss_hot and ss_cold, where the windows settle 1.3 to 1.8 slots after CK and
+the flip-flops could not both catch them and finish their own transitions within a half period. The
+fifth samples each window half a period after it changes at every corner, and built into the circuit it
+gave nominal gate gaps of 22.6 to 37.7 ps over the five corners and both rotations with every
+flip-flop's setup and hold slack positive (its nonoverlap_tb, commit 75603d0, 2026-12-21). Over
+mismatch it did not hold: its gap's sigma at tt was 4.54 ps over 32 samples of its own seed, no better
+than the sliced generator's, and at ss_hot, where the flip-flops had only 28 to 31 ps of setup slack,
+it lost pulses in two of the 8 sign-off samples and overlapped in a third. It was taken out again, so
+the circuit keeps the sliced generator, and the gap rows, the slow-corner loss rows and the retiming
+itself stay on the pending list. A driver resized against mismatch (0.2 um input stage, faster front
+end) brought its own share of the gap's sigma from 2.47 to 1.68 ps at tt (swdrv_tb, 32 samples of seed
+4101), but its 85 fF input needs a new generator output, so it is not in the circuit either. The kit
+draws each transistor's channel length with a 2 nm sigma whatever its area, which made about 90 % of
+the driver's variance, so that spread shrinks with delay rather than with area.
 
 Design runs outside sign-off, on the schematic unless marked (`make ron` and `make layer_cap`,
 2026-12-20):
@@ -319,27 +320,27 @@ installs).
 
 ## Run time
 
-CPU time of each bench on one thread, from the CI run of 433cb8f (`make cputime`), which ran the
-benches eight at a time on the 8 cores of this machine. For about ten of its 62 minutes one to four
-other simulations ran beside it (a model run at its start, clock buffer testbenches near its end).
-Each deck prints ngspice's own analysis time, and the model bench prints its own CPU time, children
-included.
+CPU time of each bench on one thread, from the CI run of c56783e (`make cputime`), which ran the
+benches eight at a time on the 8 cores of this machine with nothing else running. Each deck prints
+ngspice's own analysis time, and the model bench prints its own CPU time, children included. The
+same decks' times differ from those of the run of 433cb8f by up to about a fifth either way, as the
+machine's load varied between the two runs.
 
 | bench | CPU-min at tt | largest at any corner | budget |
 |---|---|---|---|
-| sp_fwd_p1..p3, sp_rev_p1..p3, each (125 ns) | 8.1 to **11.1** | 16.3 (sp_fwd_p2 and p3, ff_cold) | 10 at tt |
-| gap_fwd, gap_rev, each mismatch sample (25 ns) | **2.2** | 2.9 (tt) | 1 |
-| power (one 60 ns run through standby) | **3.9** | | 2 |
-| startup (nine runs) | 3.9 | 4.8 | 6 |
+| sp_fwd_p1..p3, sp_rev_p1..p3, each (125 ns) | 8.2 to **10.2** | 14.1 (sp_fwd_p1, ff_cold) | 10 at tt |
+| gap_fwd, gap_rev, each mismatch sample (25 ns) | **2.2** | 2.7 (ff_cold) | 1 |
+| power (one 60 ns run through standby) | **4.8** | | 2 |
+| startup (nine runs) | 4.9 | 5.9 | 6 |
 | stability | under 0.1 | under 0.1 | 0.2 |
-| p1db | 8.3 | | 15 |
-| mode (70 ns) | 3.1 | | none set |
-| model (four decks and the model) | 2.9 | | 8 |
-| core_sp (counter, pulse generator, drivers and core, 110 ns) | **8.5** | 10.6 (ff_cold) | 5 |
+| p1db | 9.9 | | 15 |
+| mode (70 ns) | 3.8 | | none set |
+| model (four decks and the model) | 3.3 | | 8 |
+| core_sp (counter, pulse generator, drivers and core, 110 ns) | **10.1** | 12.8 (ff_cold) | 5 |
 
 The logic and flow commands print no CPU time; the flow took 1.7 CPU-minutes in a run of its own
-(2026-12-20). All runs that `make cputime` counts took 361 CPU-minutes, and the whole CI run 62
-minutes of wall time (3,747 s), over both the 60-minute limit and the 30 minutes aimed at. Most of
+(2026-12-20). All runs that `make cputime` counts took 382 CPU-minutes, and the whole CI run 68
+minutes of wall time (4,104 s), over both the 60-minute limit and the 30 minutes aimed at. Most of
 the growth is core_sp, which now simulates the counter and the pulse generator with the core and
 runs after the whole circuit's benches. No single run took more than 25 CPU-minutes. Any XSPICE
 device makes ngspice cut trtol to 1, which doubled the S-parameter run, so every deck sets xtrtol=7
