@@ -343,30 +343,29 @@ Attempt 5, the same with a branch as long as the decode, inverted
    line.
 
 Attempt 5 in the circuit
-   Built into the circuit (commit 75603d0), the generator first failed the mode bench: with the
-   clock stopped high and EN then falling, three gates of one slot stayed on (gates_on_stopped = 3,
-   mode at tt, 2026-12-21, extracted core). A clock stopped high leaves the flip-flop's YC node low,
-   and the PMOS that it drives held Q up against EN's clear. A PMOS from EN then held YC high
-   whenever EN was low, and the same bench found no gate on. The mode bench also needed a longer
-   forward run, since the retimed pulses come about one slot later after RUN, and its pair of G1_0
-   and G2_0 pulses fell across the stop when DIR rose at 9 ns. That PMOS loads YC, which delays each
-   slot's start, so the Q pull-down was weakened to 0.5 and 0.42 um and the rppd lengthened to
-   4.4 um. Nominal, the gate gaps were then 25.4, 22.6 to 23.8, 35.3 to 36.3, 24.7 and 23.0 ps
-   forward at tt, ss_hot, ss_cold, ff_cold and sf_cold, with setup slack of at least 68, 26, 27, 99
-   and 92 ps and hold slack of at least 78, 27, 38, 99 and 89 ps (nonoverlap_tb, 2026-12-21,
-   schematic). The generator took 3.4 mW at tt in its testbench against its 2 mW budget, and the
-   whole circuit 18.2 mW (power at tt).
+   Built into the circuit (commit 75603d0), the generator first failed the mode bench: with the clock
+   stopped high and EN then falling, three gates of one slot stayed on (gates_on_stopped = 3, mode at
+   tt, 2026-12-21, extracted core). A clock stopped high leaves the flip-flop's YC node low, and the
+   PMOS that it drives held Q up against EN's clear. A PMOS from EN then held YC high whenever EN was
+   low, and the same bench found no gate on. The mode bench also needed a longer forward run, since the
+   retimed pulses come about one slot later after RUN, and its pair of G1_0 and G2_0 pulses fell across
+   the stop when DIR rose at 9 ns. That PMOS loads YC, which delays each slot's start, so the Q
+   pull-down was weakened to 0.5 and 0.42 um and the rppd lengthened to 4.4 um. Nominal, the gate gaps
+   were then 25.4, 22.6 to 23.8, 35.3 to 36.3, 24.7 and 23.0 ps forward at tt, ss_hot, ss_cold, ff_cold
+   and sf_cold, with setup slack of at least 68, 26, 27, 99 and 92 ps and hold slack of at least 78,
+   27, 38, 99 and 89 ps (nonoverlap_tb, 2026-12-21, schematic). The generator took 3.4 mW at tt in its
+   testbench against its 2 mW budget, and the whole circuit 18.2 mW (power at tt, with the sizes before
+   the YC fix).
 
-   Over mismatch it did not hold. In 32 samples of seed 6101 at tt its gate gaps had a mean of
-   25.5 ps and a sigma of 4.54 ps, the least 12.1 ps, with setup slack of 58 ps or more (nonoverlap_tb,
-   2026-12-21, schematic): no better than the sliced generator's 4.6 ps, since the weak Q pull-down
-   and the rppd that trim the gap slow two stages, and the slot pulses reach the drivers with edges
-   of 92 to 148 ps at the slow corners (model bench, 2026-12-21). At ss_hot, where the setup slack was only 28 to 31 ps and
-   the hold slack 45 to 69 ps, gap_fwd over the 8 sign-off samples lost pulses in two samples (14
-   and 10 rising gates of 16 on port 1) and overlapped by 11.7 ps in another (2026-12-21, extracted
-   core). The input node rises only in the low half of CKR and takes most of it at ss_hot, which
-   leaves about 75 ps of window for the decode and the branch to meet in. The generator was taken
-   out again.
+   Over mismatch it did not hold. In 32 samples of seed 6101 at tt its gate gaps had a mean of 25.5 ps
+   and a sigma of 4.54 ps, the least 12.1 ps, with setup slack of 58 ps or more (nonoverlap_tb,
+   2026-12-21, schematic): no better than the sliced generator's 4.6 ps, since the weak Q pull-down and
+   the rppd that trim the gap slow two stages, and the slot pulses reach the drivers with edges of 92
+   to 148 ps at the slow corners (model bench, 2026-12-21). At ss_hot, where the least setup and hold
+   slacks were 26 and 27 ps, gap_fwd over the 8 sign-off samples lost pulses in two samples (14 and 10
+   rising gates of 16 on port 1) and overlapped by 11.7 ps in another (2026-12-21, extracted core). The
+   input node rises only in the low half of CKR and takes most of it at ss_hot, which leaves some 55 to
+   75 ps of window for the decode and the branch to meet in. The generator was taken out again.
 
 What would close it
    A wider window at the slow corners: an input stage that rises well inside the half period (a
