@@ -370,11 +370,16 @@ Attempt 5 in the circuit
 What would close it
    A wider window at the slow corners: an input stage that rises well inside the half period (a
    stronger pull-up on a lighter node, or a static latch in front of the flip-flop), so that both
-   slacks reach 60 ps or more at ss_hot. A gap element whose delay comes from a resistor and a
-   capacitor rather than from slowed transistors, since the kit's per-transistor length spread
-   grows with each stage's delay. Sharper slot pulses into the drivers. The gap at ss_cold, where
-   the drivers' slow rise through 0.3 V adds about 12 ps. The review's hand calculation puts every
-   gap at 18 ps at 4.81 dB for ss_cold and 4.73 dB for ss_hot.
+   slacks reach 60 ps or more at ss_hot. Three nominal trials on commit 75603d0's testbench
+   (nonoverlap_tb at ss_hot and ff_cold, 2026-12-21, schematic) show how far the present stage goes:
+   input pull-ups of 2.6 um in place of 1.6 um raised the least setup and hold slack at ss_hot from 26
+   and 27 ps to 35 and 35 ps (107 ps or more at ff_cold); a lighter evaluation device on top of that
+   gave 39 ps of setup but only 12 ps of hold; and a branch of thirteen inverters lost every pulse at
+   ss_hot. A gap element whose delay comes from a resistor and a capacitor rather than from slowed
+   transistors, since the kit's per-transistor length spread grows with each stage's delay. Sharper
+   slot pulses into the drivers. The gap at ss_cold, where the drivers' slow rise through 0.3 V adds
+   about 12 ps. The review's hand calculation puts every gap at 18 ps at 4.81 dB for ss_cold and
+   4.73 dB for ss_hot.
 
 Driver sized against mismatch
    The kit draws each transistor instance's channel length with a 2 nm sigma whatever its width, and
