@@ -116,16 +116,17 @@ first four did not work at ss_hot and ss_cold, where the windows settle 1.3 to 1
 the flip-flops could not both catch them and finish their own transitions within a half period. The
 fifth samples each window half a period after it changes at every corner, and built into the circuit it
 gave nominal gate gaps of 22.6 to 37.7 ps over the five corners and both rotations with every
-flip-flop's setup and hold slack positive (its nonoverlap_tb, commit 75603d0, 2026-12-21). Over
-mismatch it did not hold: its gap's sigma at tt was 4.54 ps over 32 samples of its own seed, no better
-than the sliced generator's, and at ss_hot, where the flip-flops had only 26 ps of setup and 27 ps of
-hold slack, it lost pulses in two of the 8 sign-off samples and overlapped in a third. It was taken out
-again, so the circuit keeps the sliced generator, and the gap rows, the slow-corner loss rows and the
-retiming itself stay on the pending list. A driver resized against mismatch (0.2 um input stage, faster
-front end) brought its own share of the gap's sigma from 2.47 to 1.68 ps at tt (swdrv_tb, 32 samples of
-seed 4101), but its 85 fF input needs a new generator output, so it is not in the circuit either. The
-kit draws each transistor's channel length with a 2 nm sigma whatever its area, which made about 90 %
-of the driver's variance, so that spread shrinks with delay rather than with area.
+flip-flop's setup and hold slack positive (its nonoverlap_tb, commit 75603d0, 2026-12-21, schematic).
+Over mismatch it did not hold: its gap's sigma at tt was 4.54 ps over 32 samples of seed 6101 (the same
+testbench, schematic), no better than the sliced generator's, and at ss_hot, where the flip-flops had
+only 26 ps of setup and 27 ps of hold slack, it lost pulses in two of the 8 sign-off samples and
+overlapped in a third (gap_fwd, 2026-12-21, extracted core). It was taken out again, so the circuit
+keeps the sliced generator, and the gap rows, the slow-corner loss rows and the retiming itself stay on
+the pending list. A driver resized against mismatch (0.2 um input stage, faster front end) brought its
+own share of the gap's sigma from 2.47 to 1.68 ps at tt (swdrv_tb, 32 samples of seed 4101), but its 85
+fF input needs a new generator output, so it is not in the circuit either. The kit draws each
+transistor's channel length with a 2 nm sigma whatever its area, which made about 90 % of the driver's
+variance, so that spread shrinks with delay rather than with area.
 
 Design runs outside sign-off, on the schematic unless marked (`make ron` and `make layer_cap`,
 2026-12-20):
