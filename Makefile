@@ -12,7 +12,7 @@ GDS := build/layout/sc_core.gds
 COSIM := build/rtl/ctrl.so
 PEX := build/layout/sc_core_pex.spice
 
-.PHONY: setup test measure signoff sparam $(SP_BENCHES) ron layer_cap blocks cputime gds pex cosim plots
+.PHONY: setup test measure signoff sparam $(SP_BENCHES) ron layer_cap blocks gap_sigma cputime gds pex cosim plots
 
 test: measure signoff
 
@@ -78,6 +78,16 @@ layer_cap: $(PEX)
 # every block testbench at tt
 blocks:
 	@for bench in clkbuf_tb johnson_tb nonoverlap_tb swdrv_tb; do $(SIGNOFF) sim $(BLOCKS) $$bench --corner tt | head -n 1; done
+
+# the slot gap's sigma over 32 mismatch samples of the pulse generator's testbench (the counter, the
+# generator and 24 loaded drivers) at tt and ss_cold, on seed 6101, not sign-off's draws
+GAP_SIGMA_DIR := build/gap_sigma
+# A row that misses does not stop it; a sample that gave no figures does, in gap_sigma.py.
+gap_sigma:
+	@mkdir -p build
+	-$(SIGNOFF) sim $(BLOCKS) nonoverlap_tb --corner tt,ss_cold --samples 32 --seed 6101 --out $(GAP_SIGMA_DIR) > $(GAP_SIGMA_DIR).txt 2>&1
+	@cat $(GAP_SIGMA_DIR).txt
+	@for corner in tt ss_cold; do echo "== $$corner"; $(PYTHON) benches/gap_sigma.py $(GAP_SIGMA_DIR) $$corner || exit 1; done
 
 # datasheet plots from the last sign-off run, with the model also run at ss_hot
 plots: setup $(PEX) $(COSIM)

@@ -273,11 +273,13 @@ DR32 to DR36 from a review of the revised slot timing.
        mismatch spreads it with a sigma of 4.6 ps at tt and 6.4 ps at ss_cold, and the least gap over
        8 samples is 12.4 ps at tt.
      - blocking
-     - Not fixed. Five retimed generators were simulated. Four did not work at ss_hot and ss_cold.
+     - Not fixed. Six retimed generators were simulated. Four did not work at ss_hot and ss_cold.
        The fifth worked at every corner without mismatch and was built into the circuit, but its
        gap's sigma at tt was 4.54 ps over 32 samples, and at ss_hot it lost and overlapped pulses
-       in three of the 8 sign-off samples, so it was taken out again (design failures, Slot
-       retiming). The sliced generator stays.
+       in three of the 8 sign-off samples, so it was taken out again. The sixth, with static
+       flip-flops, worked at tt, ff_cold and sf_cold, left 0 to 2 ps of slack at ss_hot and
+       ss_cold, and its sigma at tt was 4.23 ps over 32 samples (design failures, Slot retiming).
+       The sliced generator stays.
      - pending rows ``gap``, ``rev_gap``, the forward loss rows at ss_hot and ss_cold, and
        ``slot_retiming``
    * - DR25
@@ -333,15 +335,18 @@ DR32 to DR36 from a review of the revised slot timing.
        edge.
      - blocking
      - Met in each retiming design simulated: a branch delayed to follow the decode, or a decode
-       from the counter's storage nodes. The fifth design's testbench printed every flip-flop's
-       setup and hold slack at all five corners (26 ps or more nominal), but over mismatch the
-       slow-corner slack was too small, so no retiming flip-flop is in the circuit.
+       from the counter's storage nodes. The fifth and sixth designs' testbenches printed every
+       flip-flop's setup and hold slack at all five corners (26 ps or more nominal in the fifth,
+       down to -14 ps at ss_hot in the sixth), but the slow-corner slack was too small, so no
+       retiming flip-flop is in the circuit.
      - pending ``slot_retiming``
    * - DR33
      - A nominal gap of 18 ps with sigma 1.7 ps misses 15 ps over 384 gaps.
      - blocking
-     - Nominal at least 15 ps plus 3.6 sigma. Not reached (DR24).
-     - pending ``gap``, ``rev_gap`` and ``gap_sigma``
+     - Nominal at least 15 ps plus 3.6 sigma. Not reached (DR24): ``make gap_sigma`` measures the
+       sigma over 32 samples of seed 6101 in the pulse generator's block testbench, 4.71 ps at tt
+       and 6.99 ps at ss_cold, which would call for nominal gaps of 32 and 40 ps.
+     - pending ``gap``, ``rev_gap`` and ``gap_sigma``; ``make gap_sigma``
    * - DR34
      - Sizing the driver alone cannot reach the sigma, and sizing everything costs the power.
      - blocking

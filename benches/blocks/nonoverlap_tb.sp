@@ -1,4 +1,5 @@
-nonoverlap bench: counter phases in, three loaded drivers on each slot pulse
+nonoverlap bench: the counter, the slot pulse generator and three loaded drivers on each slot pulse
+.include ../../circuit/johnson.sp
 .include ../../circuit/nonoverlap.sp
 .include ../../circuit/swdrv.sp
 
@@ -9,54 +10,27 @@ Rdir DIRS DIR 10k
 Ven ENS 0 {vdd}
 Ren ENS EN 10k
 
-* counter phases, 45 deg apart, each through the counter's output inverter
-Vph0 SRC0 0 pulse(0 {vdd} 0.5n 30p 30p 1220p 2.5n)
-XMa_n0 PHB0 SRC0 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMa_p0 PHB0 SRC0 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMb_n0 PH0 PHB0 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XMb_p0 PH0 PHB0 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
-Cw_ph0 PH0 0 20f
-Vph1 SRC1 0 pulse(0 {vdd} 0.8125n 30p 30p 1220p 2.5n)
-XMa_n1 PHB1 SRC1 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMa_p1 PHB1 SRC1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMb_n1 PH1 PHB1 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XMb_p1 PH1 PHB1 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
+* clock, a pulse source into three kit inverters, about 22 ps edges at tt as from clkbuf
+Vck ck_source 0 pulse({vdd} 0 0.3n 15p 15p 141.25p 312.5p)
+XMck1_n ck1 ck_source 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XMck1_p ck1 ck_source VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMck2_n ck2 ck1 0 0 sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.65p pd=6.76u ps=9.84u
+XMck2_p ck2 ck1 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.28p as=3.3p pd=13.52u ps=17.04u
+XMck3_n CK ck2 0 0 sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.76p pd=19.04u ps=23.4u
+XMck3_p CK ck2 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.52p pd=33.52u ps=38.7u
+Cw_ck CK 0 30f ; 200 um
+
+* the counter and its phase wires as in carotor.sp, with the control logic's clock buffer on PH0 and
+* its dummy on PH4, so that the counter's share of the gap's spread is in this bench
+Vcounter VDDC 0 {vdd}
+Xcounter CK PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VDDC 0 johnson
+Cw_ph0 PH0 0 30f
 Cw_ph1 PH1 0 20f
-Vph2 SRC2 0 pulse(0 {vdd} 1.125n 30p 30p 1220p 2.5n)
-XMa_n2 PHB2 SRC2 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMa_p2 PHB2 SRC2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMb_n2 PH2 PHB2 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XMb_p2 PH2 PHB2 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
 Cw_ph2 PH2 0 20f
-Vph3 SRC3 0 pulse(0 {vdd} 1.4375n 30p 30p 1220p 2.5n)
-XMa_n3 PHB3 SRC3 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMa_p3 PHB3 SRC3 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMb_n3 PH3 PHB3 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XMb_p3 PH3 PHB3 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
 Cw_ph3 PH3 0 20f
-Vph4 SRC4 0 pulse(0 {vdd} 1.75n 30p 30p 1220p 2.5n)
-XMa_n4 PHB4 SRC4 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMa_p4 PHB4 SRC4 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMb_n4 PH4 PHB4 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XMb_p4 PH4 PHB4 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
-Cw_ph4 PH4 0 20f
-Vph5 SRC5 0 pulse(0 {vdd} 2.0625n 30p 30p 1220p 2.5n)
-XMa_n5 PHB5 SRC5 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMa_p5 PHB5 SRC5 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMb_n5 PH5 PHB5 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XMb_p5 PH5 PHB5 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
+Cw_ph4 PH4 0 30f
 Cw_ph5 PH5 0 20f
-Vph6 SRC6 0 pulse(0 {vdd} 2.375n 30p 30p 1220p 2.5n)
-XMa_n6 PHB6 SRC6 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMa_p6 PHB6 SRC6 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMb_n6 PH6 PHB6 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XMb_p6 PH6 PHB6 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
 Cw_ph6 PH6 0 20f
-Vph7 SRC7 0 pulse(0 {vdd} 2.6875n 30p 30p 1220p 2.5n)
-XMa_n7 PHB7 SRC7 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XMa_p7 PHB7 SRC7 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMb_n7 PH7 PHB7 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XMb_p7 PH7 PHB7 VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
 Cw_ph7 PH7 0 20f
 
 Xdut PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 DIR EN P0 P1 P2 P3 P4 P5 P6 P7 VDDP 0 nonoverlap
@@ -171,12 +145,13 @@ XMsw7_3 0 G7_3 0 0 sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44
 set num_threads=1
 save p0 p1 p2 p3 p4 p5 p6 p7 gm0 gm1 gm2 gm3 gm4 gm5 gm6 gm7 vpulse#branch vdd
 
-* forward, then reversed
+* forward, then reversed, each from every node at 0 V: the counter corrects itself within a few
+* clocks, and the operating point of a counter in a cycle does not always converge at ss_cold
 foreach dir 0 1
   if $dir = 1
     alter vdir dc = $&vs
   end
-  tran 5p 7.7n
+  tran 5p 7.7n uic
   let vs = v(vdd)[0]
   let vh = 0.5*vs
   let vl = 0.3
@@ -198,6 +173,13 @@ foreach dir 0 1
     let tfrom = tfall - 150p
     meas tran trise when v(gm$&kn)=$&vl rise=1 td=$&tfrom
     let gates[$k] = (trise - tfall)*1e12
+    if $dir = 0
+      let gap_fwd_b{$k}_ps = gates[$k]
+      print gap_fwd_b{$k}_ps
+    else
+      let gap_rev_b{$k}_ps = gates[$k]
+      print gap_rev_b{$k}_ps
+    end
     meas tran tfall when v(p$k)=$&vh fall=1 td=5n
     let tfrom = tfall - 150p
     meas tran trise when v(p$&kn)=$&vh rise=1 td=$&tfrom
