@@ -110,9 +110,9 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C
 Performance
 -----------
 
-The table comes from the CI run of c56783e, started on 2026-12-21 (``.ci/run`` on a clean clone,
-which runs ``signoff run`` on both configurations; every figure equals that of the CI run of
-433cb8f, whose circuit was the same) and is printed by ``doc/results_table.py --rst``
+The table comes from the CI run of d692625, started on 2026-12-21 (``.ci/run`` on a clean clone,
+which runs ``signoff run`` on both configurations; every figure equals that of the CI runs of
+c56783e and 433cb8f, whose circuit was the same) and is printed by ``doc/results_table.py --rst``
 from that run's ``spec/values.csv`` files. Each cell is the worst value over the ports, paths or
 mismatch samples that the row covers, and **miss** marks a value outside the specification's limit.
 The reversed rotation, the power, the model, the mode changes and the logic are specified at tt

@@ -371,32 +371,32 @@ Attempt 5 in the circuit
 Attempt 6, static master-slave flip-flops with a transmission-gate slave
    The fifth generator's dynamic input stage was the narrow part of its window, so the sixth
    (2026-12-21, the fifth's scratch testbench with the counter of commit 75603d0, schematic) kept its
-   counter, rotation select and eleven-inverter branch and replaced each slot's flip-flop by a static
-   one. The master is a clocked inverter on the window's NAND (with EN as its third input, so EN low
-   loads a 0 outside the timed path), whose pull-up closes as CKR rises and whose pull-down closes a
-   stage earlier, on the branch node before CKR. Its inverted output drives the slave, a transmission
-   gate that opens as CKR rises: the gate's NMOS passes either edge with its full drive at first, so
-   both edges of every pulse start at the one CKR edge, and CKN, one stage later, only completes a
-   rising slave node. An earlier slave of clocked inverters, with one edge on CKR and the other on
-   CKN, gave gaps that grew with CKN's lag from 29 ps at tt to 51 to 63 ps at ss_hot and ss_cold. The
-   gap element is the first output inverter's ratio (2 um NMOS against 1.4 um PMOS, so it trips early
-   on the end of a pulse and late on its start), a part that tracks gate delay, and an rppd of 0.8 um
-   under the second inverter's pull-down, the fixed part. Without mismatch the gate gaps of the eight
-   boundaries agreed within 0.1 ps at 26.3 ps at tt, 18.5 ps at ff_cold and 16.3 ps at sf_cold in both
-   rotations, with setup and hold slack of 47 and 35 ps at tt, 81 and 66 ps at ff_cold and 76 and 53
-   ps at sf_cold, and the generator took 5.0 mW at tt in its testbench. At ss_hot and ss_cold it
-   failed: the forward gaps spread from 4.7 to 26.4 ps and from -5.7 to 20.9 ps, least at the
-   boundaries next to PH0 and PH4, whose wires carry the control logic's clock buffer and its dummy,
-   and the least setup and hold slack were 2 and -14 ps at ss_hot and 1 and 0 ps at ss_cold. The
-   master's pull-up opens only when CKR falls, and the master, its inverter and the slave's input take
-   about 120 ps of the 156 ps half period there, so windows that settle a few tens of ps apart leave
-   some flip-flops without margin. With every phase wire loaded alike (15 fF), the windows settled
-   later than the branch at ss_hot and ss_cold and some flip-flops took the wrong window (a 276 ps
-   overlap). Over 32 samples of seed 6101 at tt the gate gaps had a mean of 26.4 ps and a sigma of
-   4.23 ps, the least 13.3 ps, with least setup and hold slack of 33 and 24 ps: 3.97 ps of that sigma
-   lies between the boundaries of one sample and 1.47 ps is common to a sample (the shared branch).
-   The driver's own share is about 2.5 ps (Driver sized against mismatch), which leaves about 3.1 ps
-   for the slot's flip-flop and output stages, no better than the fifth generator's.
+   counter and rotation select and an eleven-inverter branch like its own, and replaced each slot's
+   flip-flop by a static one. The master is a clocked inverter on the window's NAND (with EN as its
+   third input, so EN low loads a 0 outside the timed path), whose pull-up closes as CKR rises and
+   whose pull-down closes a stage earlier, on the branch node before CKR. Its inverted output drives
+   the slave, a transmission gate that opens as CKR rises: the gate's NMOS passes either edge with its
+   full drive at first, so both edges of every pulse start at the one CKR edge, and CKN, one stage
+   later, only completes a rising slave node. An earlier slave of clocked inverters, with one edge on
+   CKR and the other on CKN, gave gaps that grew with CKN's lag from 29 ps at tt to 51 to 63 ps at
+   ss_hot and ss_cold. The gap element is the first output inverter's ratio (2 um NMOS against 1.4 um
+   PMOS, so it trips early on the end of a pulse and late on its start), a part that tracks gate delay,
+   and an rppd 0.8 um long under the second inverter's pull-down, the fixed part. Without mismatch the
+   gate gaps of the eight boundaries agreed within 0.1 ps at 26.3 ps at tt, 18.5 ps at ff_cold and 16.3
+   ps at sf_cold in both rotations, with setup and hold slack of 47 and 35 ps at tt, 81 and 66 ps at
+   ff_cold and 76 and 53 ps at sf_cold, and the generator took 5.0 mW at tt in its testbench. At ss_hot
+   and ss_cold it failed: the forward gaps spread from 4.7 to 26.4 ps and from -5.7 to 20.9 ps, least
+   at the boundaries next to PH0 and PH4, whose wires carry the control logic's clock buffer and its
+   dummy, and the least setup and hold slack were 2 and -14 ps at ss_hot and 1 and 0 ps at ss_cold. The
+   master's pull-up opens only when CKR falls, and the master and its inverter take about 120 ps of the
+   156 ps half period there, so windows that settle a few tens of ps apart leave some flip-flops
+   without margin. With every phase wire loaded alike (15 fF), the windows settled later than the
+   branch at ss_hot and ss_cold and some flip-flops took the wrong window (a 276 ps overlap). Over 32
+   samples of seed 6101 at tt the gate gaps had a mean of 26.4 ps and a sigma of 4.23 ps, the least
+   13.3 ps, with least setup and hold slack of 33 and 24 ps: 3.97 ps of that sigma lies between the
+   boundaries of one sample and 1.47 ps is common to a sample (the shared branch). The driver's own
+   share is about 2.5 ps (Driver sized against mismatch), which leaves about 3 ps, taken as the root
+   difference, for the slot's flip-flop and output stages.
 
 What would close it
    A wider window at the slow corners: an input stage that rises well inside the half period (a

@@ -21,9 +21,9 @@ The datasheet is `doc/datasheet.rst`.
 ## Results
 
 The figures below come from one whole CI run (`.ci/run` on a clean clone with an empty HOME, which runs
-`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit c56783e, started on
+`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit d692625, started on
 2026-12-21, whose circuits, logic, layout and benches are those of this commit. Every figure equals
-that of the CI run of 433cb8f (2026-12-20), whose circuit was the same. Every whole-circuit
+that of the CI runs of c56783e (2026-12-21) and 433cb8f (2026-12-20), whose circuit was the same. Every whole-circuit
 bench simulates the drawn core as extracted in the same run (capacitance only, with the drawn wire
 resistance at its pins), with the clock buffer, counter, pulse generator and drivers as schematics
 and the control logic co-simulated from its RTL. The stability bench simulates the clock buffer's
@@ -336,27 +336,27 @@ installs).
 
 ## Run time
 
-CPU time of each bench on one thread, from the CI run of c56783e (`make cputime`), which ran the
+CPU time of each bench on one thread, from the CI run of d692625 (`make cputime`), which ran the
 benches eight at a time on the 8 cores of this machine with nothing else running. Each deck prints
 ngspice's own analysis time, and the model bench prints its own CPU time, children included. The
-same decks' times differ from those of the run of 433cb8f by up to about a fifth either way, as the
+same decks' times differ from those of the run of c56783e by up to about a fifth either way, as the
 machine's load varied between the two runs.
 
 | bench | CPU-min at tt | largest at any corner | budget |
 |---|---|---|---|
-| sp_fwd_p1..p3, sp_rev_p1..p3, each (125 ns) | 8.2 to **10.2** | 14.1 (sp_fwd_p1, ff_cold) | 10 at tt |
-| gap_fwd, gap_rev, each mismatch sample (25 ns) | **2.2** | 2.7 (ff_cold) | 1 |
-| power (one 60 ns run through standby) | **4.8** | | 2 |
-| startup (nine runs) | 4.9 | 5.9 | 6 |
+| sp_fwd_p1..p3, sp_rev_p1..p3, each (125 ns) | 7.6 to 9.2 | 13.5 (sp_fwd_p2, ff_cold) | 10 at tt |
+| gap_fwd, gap_rev, each mismatch sample (25 ns) | **2.4** | 2.7 (ff_cold) | 1 |
+| power (one 60 ns run through standby) | **4.4** | | 2 |
+| startup (nine runs) | 4.4 | 5.8 | 6 |
 | stability | under 0.1 | under 0.1 | 0.2 |
-| p1db | 9.9 | | 15 |
-| mode (70 ns) | 3.8 | | none set |
-| model (four decks and the model) | 3.3 | | 8 |
-| core_sp (counter, pulse generator, drivers and core, 110 ns) | **10.1** | 12.8 (ff_cold) | 5 |
+| p1db | 8.3 | | 15 |
+| mode (70 ns) | 3.6 | | none set |
+| model (four decks and the model) | 3.9 | | 8 |
+| core_sp (counter, pulse generator, drivers and core, 110 ns) | **9.7** | 12.1 (ff_cold) | 5 |
 
 The logic and flow commands print no CPU time; the flow took 1.7 CPU-minutes in a run of its own
-(2026-12-20). All runs that `make cputime` counts took 382 CPU-minutes, and the whole CI run 68
-minutes of wall time (4,104 s), over both the 60-minute limit and the 30 minutes aimed at. Most of
+(2026-12-20). All runs that `make cputime` counts took 358 CPU-minutes, and the whole CI run 64
+minutes of wall time (3,817 s), over both the 60-minute limit and the 30 minutes aimed at. Most of
 the growth is core_sp, which now simulates the counter and the pulse generator with the core and
 runs after the whole circuit's benches. No single run took more than 25 CPU-minutes. Any XSPICE
 device makes ngspice cut trtol to 1, which doubled the S-parameter run, so every deck sets xtrtol=7
