@@ -462,18 +462,17 @@ Gate timing
 
 Each point is the least (filled) or largest (open) gap at the 24 switch gates of one mismatch sample,
 between one gate falling through 0.3 V and the next rising through 0.3 V, over two revolutions
-(gap_fwd at every corner and gap_rev at tt, CI run). Each gap is the difference of two paths of
-about 640 ps at tt from the CK edge to the gates, through the counter, the pulse generator and a
-driver, and over the 8 samples its sigma is 4.6 ps at tt and 6.4 ps at ss_cold (gap_fwd with every
-stage probed, in the review of the complete circuit). Over 32 mismatch samples of the project's own
-seed 6101 in the pulse generator's block testbench (the counter, the generator and 24 loaded
-drivers, ``make gap_sigma``, schematic, 2026-12-21) it is 4.71 ps at tt and 6.99 ps at ss_cold,
-against the plan's 1.4 and 2.0 ps. A generator that retimes every slot edge from
-one CK branch was simulated in six forms; four did not work at the slow corners, the fifth, which
-did without mismatch, lost and overlapped pulses at ss_hot over mismatch, and the sixth, with static
-flip-flops, held its eight gaps within 0.1 ps at tt, ff_cold and sf_cold but left some flip-flops
-without setup or hold margin at ss_hot and ss_cold (design failures, Slot retiming), so the circuit
-keeps the sliced generator.
+(gap_fwd at every corner and gap_rev at tt, CI run). Each gap is the difference of two paths of about
+640 ps at tt from the CK edge to the gates, through the counter, the pulse generator and a driver,
+and over the 8 samples its sigma is 4.6 ps at tt and 6.4 ps at ss_cold (gap_fwd with every stage
+probed, in the review of the complete circuit). Over 32 mismatch samples of the project's own seed
+6101 in the pulse generator's block testbench (the counter, the generator and 24 loaded drivers,
+``make gap_sigma``, schematic, 2026-12-21) it is 4.71 ps at tt and 6.99 ps at ss_cold, against the
+plan's 1.4 and 2.0 ps. A generator that retimes every slot edge from one CK branch was simulated in
+six forms; four did not work at the slow corners, the fifth, which did without mismatch, lost and
+overlapped pulses at ss_hot over mismatch, and the sixth, with static flip-flops, held its eight gaps
+within 0.1 ps at tt, ff_cold and sf_cold but left some flip-flops without setup or hold margin at
+ss_hot and ss_cold (design failures, Slot retiming), so the circuit keeps the sliced generator.
 
 .. image:: revolution.png
 
@@ -511,10 +510,11 @@ reversed. The supply ripple at the circuit is 11.8 mV peak to peak.
 
 The blocks' figures come from their own testbenches (clkbuf_tb, johnson_tb, nonoverlap_tb and
 swdrv_tb at tt, schematic, 2026-12-20), which drive each block from ideal sources into stand-in
-loads, so they do not add up exactly to the power bench. nonoverlap_tb now takes its phases from
-the counter itself; run so on 2026-12-21 at tt, the pulse generator took the same 1.26 mW. The clock buffer takes 3.5 to 3.8 mW at
-ff_cold and sf_cold, and the pulse generator 1.26 mW, over their budgets. The control logic's six
-flip-flops are not in the power figure, since they are co-simulated from their RTL.
+loads, so they do not add up exactly to the power bench. nonoverlap_tb now takes its phases from the
+counter itself; in that bench at tt (schematic, 2026-12-21) the pulse generator took the same 1.26
+mW. The clock buffer takes 3.5 to 3.8 mW at ff_cold and sf_cold, and the pulse generator 1.26 mW,
+over their budgets. The control logic's six flip-flops are not in the power figure, since they are
+co-simulated from their RTL.
 
 Clock input
 -----------

@@ -74,12 +74,12 @@ Gate timing in the same run, read from gap_fwd's post logs (8 mismatch samples, 
 | sigma of the gap, block testbench, 32 samples of seed 6101 (ps) | **4.71 miss** | | **6.99 miss** | | |
 | largest rising / falling gate edge, 10 to 90 % (ps), plan 42 / 26 at ss | 39.8 / 22.4 | 56.6 / 32.6 | 49.6 / 28.4 | 29.2 / 17.2 | 31.0 / 18.3 |
 
-The first sigma row comes from gap_fwd probed stage by stage over the same 8 sign-off samples in the
-review of the complete circuit. The second is `make gap_sigma`: nonoverlap_tb (the counter, the slot
-pulse generator and 24 loaded drivers, schematic, 2026-12-21, at this circuit) over 32 mismatch
-samples of seed 6101, not sign-off's, with 16 gate gaps a sample. Its gaps had a mean of 22.5 ps and
-a least of 8.9 ps at tt, and 36.5 and 14.3 ps at ss_cold; a nominal gap of 15 ps plus 3.6 sigma would
-be 32 and 40 ps.
+The first sigma row comes from gap_fwd (extracted core) probed stage by stage over the same 8 sign-off
+samples in the review of the complete circuit. The second is `make gap_sigma`: nonoverlap_tb (the
+counter, the slot pulse generator and 24 loaded drivers, schematic, 2026-12-21, at this circuit) over
+32 mismatch samples of seed 6101, not sign-off's, with 16 gate gaps a sample. Its gaps had a mean of
+22.5 ps and a least of 8.9 ps at tt, and 36.5 and 14.3 ps at ss_cold; a nominal gap of 15 ps plus 3.6
+sigma would be 32 and 40 ps.
 
 At tt, ff_cold and sf_cold the circulator meets every S-parameter row in both rotations, with 4.2 to
 4.6 dB of loss, 18 dB or more of isolation and S11 of -10.3 dB or better. The worst paths of the two
@@ -109,8 +109,8 @@ and differential mode, and the least margin over every 0 dB crossing is 82.2 to 
 Each gap between adjacent slots is the difference of two paths from a CK edge to the switch gates,
 about 640 ps at tt through the counter, the pulse generator's select, rise-delayed buffer and AND, and
 a driver. Over the 8 sign-off samples its sigma is 4.6 ps at tt and 6.4 ps at ss_cold (gap_fwd with
-every stage probed, in the review of the complete circuit), and 4.71 and 6.99 ps over 32 samples of
-the block testbench (`make gap_sigma`, 2026-12-21, schematic), so the least gap misses 15 ps at tt and
+every stage probed, in the review of the complete circuit), and 4.71 and 6.99 ps over 32 samples of the
+block testbench (`make gap_sigma`, 2026-12-21, schematic), so the least gap misses 15 ps at tt and
 ss_hot although the nominal gap is 24 ps. The plan's cure is to retime every slot edge from one CK
 branch through one flip-flop right before the drivers. Six such generators were simulated (design
 failures, Slot retiming): flip-flops on windows decoded from the counter's storage nodes, the same on
@@ -128,15 +128,16 @@ only 26 ps of setup and 27 ps of hold slack, it lost pulses in two of the 8 sign
 overlapped in a third (gap_fwd, 2026-12-21, extracted core). It was taken out again. The sixth kept
 that counter, select and branch and used static master-slave flip-flops whose transmission-gate slave
 starts both edges of a pulse on the one CKR edge. Without mismatch its eight boundaries agreed within
-0.1 ps at tt, ff_cold and sf_cold (26.3, 18.5 and 16.3 ps), but at ss_hot and ss_cold its master,
-open for only half the period, left some flip-flops 0 to 2 ps of setup or hold slack, and forward
-gaps fell to 4.7 and -5.7 ps. Its sigma at tt over 32 samples of seed 6101 was 4.23 ps (scratch
-nonoverlap_tb, 2026-12-21, schematic). So the circuit keeps the sliced generator, and the gap rows, the slow-corner loss rows and the retiming itself stay on
-the pending list. A driver resized against mismatch (0.2 um input stage, faster front end) brought its
-own share of the gap's sigma from 2.47 to 1.68 ps at tt (swdrv_tb, 32 samples of seed 4101), but its 85
-fF input needs a new generator output, so it is not in the circuit either. The kit draws each
-transistor's channel length with a 2 nm sigma whatever its area, which made about 90 % of the driver's
-variance, so that spread shrinks with delay rather than with area.
+0.1 ps at tt, ff_cold and sf_cold (26.3, 18.5 and 16.3 ps), but at ss_hot and ss_cold its master, open
+for only half the period, left some flip-flops 0 to 2 ps of setup or hold slack, and forward gaps fell
+to 4.7 and -5.7 ps. Its sigma at tt over 32 samples of seed 6101 was 4.23 ps (scratch nonoverlap_tb,
+2026-12-21, schematic). So the circuit keeps the sliced generator, and the gap rows, the slow-corner
+loss rows and the retiming itself stay on the pending list. A driver resized against mismatch (0.2 um
+input stage, faster front end) brought its own share of the gap's sigma from 2.47 to 1.68 ps at tt
+(swdrv_tb, 32 samples of seed 4101), but its 85 fF input needs a new generator output, so it is not in
+the circuit either. The kit draws each transistor's channel length with a 2 nm sigma whatever its area,
+which made about 90 % of the driver's variance, so that spread shrinks with delay rather than with
+area.
 
 Design runs outside sign-off, on the schematic unless marked (`make ron` and `make layer_cap`,
 2026-12-20):
