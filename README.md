@@ -173,7 +173,7 @@ taken it, and they never run in the old rotation.
 | EN rises | DIR_SEL takes DIR on the first PH0 edge and RUN rises on the second, two revolutions of hold, once DIR has passed its synchroniser |
 | DIR changes, running, in the hold or in standby | RUN falls at once, with or without a clock. DIR has passed its synchroniser on the second PH0 edge after the change, DIR_SEL takes it on the third, and RUN rises on the fourth if EN is high |
 | DIR pulses and is back before the next PH0 edge | RUN falls at once and rises on the second edge after the pulse |
-| power-up with EN tied high | both outputs are known from the third PH0 edge |
+| power-up with EN tied high | both outputs are known from the third PH0 edge, and the switches run in the right rotation from the fourth. Until then the switches can run in either rotation, with switches of one port on together, since the flip-flops have no reset. Hold EN low until the clock runs to avoid it |
 
 When two rows apply, RUN rises on the later of their edges. Counted in PH0 edges, the hold is the same
 whether the clock runs or stops in between, so a first start after a standby without a clock also
@@ -235,9 +235,12 @@ centre, and the 24 gate pins come out on the bottom edge on Metal2. The core is 
 
 Magic extracts capacitance only. It gives each finger as its own transistor, so `make pex` merges the
 fingers of each switch (`layout/pex.py`) into the netlist that both configurations simulate through
-their `extracted` key. Every whole-circuit bench simulates that extracted core, with the other blocks
-as schematics. The wire resistance that the extraction leaves out sits at the core's pins in
-`circuit/carotor.sp`, worked out from the drawn widths and lengths by the layout script:
+their `extracted` key. The merge also sets the figures: the kit's model divides a device's outer
+fringe capacitance by its finger count, so only the merged netlist gives the figures here, and Magic's
+netlist simulated finger by finger gives more loss and less isolation. Every whole-circuit bench
+simulates that extracted core, with the other blocks as schematics. The wire resistance that the
+extraction leaves out sits at the core's pins in `circuit/carotor.sp`, worked out from the drawn widths
+and lengths by the layout script:
 
 | wire | drawn | resistance at 27 C |
 |---|---|---|
@@ -286,7 +289,7 @@ it.
 | P1, P2, P3 | inout | RF ports, DC at VSS, to the package through a bond wire |
 | CLKP, CLKN | input | 3.2 GHz differential sine, 100 ohm differential termination, AC coupled, 0.3 to 0.6 V peak at each pin |
 | DIR | input | 0 rotates 1 to 2 to 3 to 1, 1 rotates 1 to 3 to 2 to 1; a change stops the switches, turns the rotation and starts them again |
-| EN | input | 1 circulates after two revolutions of hold, 0 opens every switch at once, with or without a clock |
+| EN | input | 1 circulates after two revolutions of hold from EN rising, 0 opens every switch at once, with or without a clock |
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
 ## Files
