@@ -1,7 +1,7 @@
 # Carotor: simulation, measurement tests and sign-off
 SIGNOFF ?= signoff
 PYTHON ?= python3
-CORNERS := tt ss_hot ss_cold ff_cold sf_cold
+CORNERS := tt ss_hot ss_cold ff_cold sf_cold ff_hot
 SP_BENCHES := sp_fwd_p1 sp_fwd_p2 sp_fwd_p3 sp_rev_p1 sp_rev_p2 sp_rev_p3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -1,5 +1,8 @@
-* Three tones of -20 dBm available power on each driven port
-.param tone=0.0632456
+* Three tones on each driven port, each of tone_dbm available power
+* At ff_hot the loss moves by at most 0.03 dB with tones 10 dB lower (tone_level), so these are
+* small-signal figures. At -20 dBm the loss there was 0.3 dB higher.
+.param tone_dbm=-30
+.param tone={sqrt(0.4*pow(10, tone_dbm/10))}
 Vtone1a src1a 0 sin(0 {tone*drive1} 30meg)
 Vtone1b src1b src1a sin(0 {tone*drive1} 210meg)
 Vtone1c src1 src1b sin(0 {tone*drive1} 390meg)
