@@ -96,18 +96,19 @@ plots: setup $(PEX) $(COSIM)
 	$(SIGNOFF) sim signoff/carotor.toml model --corner ss_hot --out build/plots/model_ss_hot > build/plots_model_ss_hot.txt
 	$(PYTHON) doc/plots.py build/signoff/carotor doc build/signoff/carotor/spec/model/tt build/plots/model_ss_hot/spec/model/ss_hot
 
-# model over layer capacitance and bond-wire inductance at tt and ss_cold, from a model bench run at
-# each corner; outside CI, since the two runs take about 7 CPU-minutes
+# model over layer capacitance and bond-wire inductance at tt, ss_cold and ff_hot, from a model bench
+# run at each corner; outside CI, since the three runs take about 10 CPU-minutes
 MODEL_SWEEP_DIR ?= build/model_sweep
 
 .PHONY: model_sweep
 model_sweep: setup $(PEX) $(COSIM)
 	@mkdir -p $(MODEL_SWEEP_DIR)
-	@for corner in tt ss_cold; do \
+	@for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim signoff/carotor.toml model --corner $$corner --out $(MODEL_SWEEP_DIR)/$$corner > $(MODEL_SWEEP_DIR)/$$corner.txt 2>&1 \
 	    || { cat $(MODEL_SWEEP_DIR)/$$corner.txt; exit 1; }; \
 	done
 	$(PYTHON) model/sweep.py $(MODEL_SWEEP_DIR)/tt/spec/model/tt $(MODEL_SWEEP_DIR)/ss_cold/spec/model/ss_cold \
+	  $(MODEL_SWEEP_DIR)/ff_hot/spec/model/ff_hot \
 	  --csv $(MODEL_SWEEP_DIR)/model_sweep.csv > $(MODEL_SWEEP_DIR)/model_sweep.txt
 	@cat $(MODEL_SWEEP_DIR)/model_sweep.txt
 

@@ -75,29 +75,29 @@ Rw_g1_4 D1_4 G1_4 2.1 tc1=3.4e-3 ; 12.6 um x 2 um Metal2, 7.5 um and 19.7 um x 1
 Rw_g1_5 D1_5 G1_5 2.1 tc1=3.4e-3 ; 12.6 um x 2 um Metal2, 7.5 um and 19.7 um x 1 um Metal1
 Rw_g1_6 D1_6 G1_6 2.1 tc1=3.4e-3 ; 12.6 um x 2 um Metal2, 7.5 um and 19.7 um x 1 um Metal1
 Rw_g1_7 D1_7 G1_7 2.1 tc1=3.4e-3 ; 12.6 um x 2 um Metal2, 7.5 um and 19.7 um x 1 um Metal1
-Rw_g2_0 D2_0 G2_0 3.7 tc1=3.4e-3 ; 54.2 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
-Rw_g2_1 D2_1 G2_1 3.7 tc1=3.4e-3 ; 54.2 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
-Rw_g2_2 D2_2 G2_2 3.7 tc1=3.4e-3 ; 54.2 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
-Rw_g2_3 D2_3 G2_3 3.7 tc1=3.4e-3 ; 54.2 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
-Rw_g2_4 D2_4 G2_4 3.7 tc1=3.4e-3 ; 54.2 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
-Rw_g2_5 D2_5 G2_5 3.7 tc1=3.4e-3 ; 54.2 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
-Rw_g2_6 D2_6 G2_6 3.7 tc1=3.4e-3 ; 54.2 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
-Rw_g2_7 D2_7 G2_7 3.7 tc1=3.4e-3 ; 54.2 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
-Rw_g3_0 D3_0 G3_0 5.2 tc1=3.4e-3 ; 95.7 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
-Rw_g3_1 D3_1 G3_1 5.2 tc1=3.4e-3 ; 95.7 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
-Rw_g3_2 D3_2 G3_2 5.2 tc1=3.4e-3 ; 95.7 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
-Rw_g3_3 D3_3 G3_3 5.2 tc1=3.4e-3 ; 95.7 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
-Rw_g3_4 D3_4 G3_4 5.2 tc1=3.4e-3 ; 95.7 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
-Rw_g3_5 D3_5 G3_5 5.2 tc1=3.4e-3 ; 95.7 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
-Rw_g3_6 D3_6 G3_6 5.2 tc1=3.4e-3 ; 95.7 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
-Rw_g3_7 D3_7 G3_7 5.2 tc1=3.4e-3 ; 95.7 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
+Rw_g2_0 D2_0 G2_0 3.7 tc1=3.4e-3 ; 55.4 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
+Rw_g2_1 D2_1 G2_1 3.7 tc1=3.4e-3 ; 55.4 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
+Rw_g2_2 D2_2 G2_2 3.7 tc1=3.4e-3 ; 55.4 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
+Rw_g2_3 D2_3 G2_3 3.7 tc1=3.4e-3 ; 55.4 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
+Rw_g2_4 D2_4 G2_4 3.7 tc1=3.4e-3 ; 55.4 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
+Rw_g2_5 D2_5 G2_5 3.7 tc1=3.4e-3 ; 55.4 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
+Rw_g2_6 D2_6 G2_6 3.7 tc1=3.4e-3 ; 55.4 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
+Rw_g2_7 D2_7 G2_7 3.7 tc1=3.4e-3 ; 55.4 um x 2 um Metal2, 5.0 um and 19.7 um x 1 um Metal1
+Rw_g3_0 D3_0 G3_0 5.3 tc1=3.4e-3 ; 98.1 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
+Rw_g3_1 D3_1 G3_1 5.3 tc1=3.4e-3 ; 98.1 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
+Rw_g3_2 D3_2 G3_2 5.3 tc1=3.4e-3 ; 98.1 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
+Rw_g3_3 D3_3 G3_3 5.3 tc1=3.4e-3 ; 98.1 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
+Rw_g3_4 D3_4 G3_4 5.3 tc1=3.4e-3 ; 98.1 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
+Rw_g3_5 D3_5 G3_5 5.3 tc1=3.4e-3 ; 98.1 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
+Rw_g3_6 D3_6 G3_6 5.3 tc1=3.4e-3 ; 98.1 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
+Rw_g3_7 D3_7 G3_7 5.3 tc1=3.4e-3 ; 98.1 um x 2 um Metal2, 2.5 um and 19.7 um x 1 um Metal1
 
 * core and pads
-* Each bus is 8 um of Metal4, Metal5 and TopMetal1 in parallel, fed at the row's centre. Its eight taps
-* lie 11 to 116 um from the feed, 63 um on average, which is 0.10 ohm at 27 C.
-Rw_p1 P1 BUS1 0.1 tc1=3.4e-3 ; 63 um x 8 um bus, mean of the taps
-Rw_p2 P2 BUS2 0.1 tc1=3.4e-3 ; 63 um x 8 um bus, mean of the taps
-Rw_p3 P3 BUS3 0.1 tc1=3.4e-3 ; 63 um x 8 um bus, mean of the taps
+* Each bus is 8 um of Metal5 and TopMetal1 in parallel, fed at the row's centre. Its eight taps
+* lie 11 to 116 um from the feed, 63 um on average, which is 0.12 ohm at 27 C.
+Rw_p1 P1 BUS1 0.12 tc1=3.4e-3 ; 63 um x 8 um bus, mean of the taps
+Rw_p2 P2 BUS2 0.12 tc1=3.4e-3 ; 63 um x 8 um bus, mean of the taps
+Rw_p3 P3 BUS3 0.12 tc1=3.4e-3 ; 63 um x 8 um bus, mean of the taps
 Xcore BUS1 BUS2 BUS3 G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G1_6 G1_7 G2_0 G2_1 G2_2 G2_3 G2_4 G2_5 G2_6 G2_7 G3_0 G3_1 G3_2 G3_3 G3_4 G3_5 G3_6 G3_7 VSS sc_core
 Cw_pad1 P1 VSS 100f ; pad
 Cw_pad2 P2 VSS 100f ; pad

@@ -3,7 +3,7 @@
 * One switch and one MIM part, the cell of the drawn matrix
 .subckt sc_cell L G P VSS
 XM L G P VSS sg13_lv_nmos w=190u l=0.13u ng=38 ad=36.1p as=37.6p pd=204.44u ps=215.04u ; 38 fingers of 5 um, 3.3 ohm at tt and 4.9 ohm at ss_hot (make ron), drains on the layer node
-XC L VSS cap_cmim w=23.2u l=23.2u ; three parts and their switches make the 3.0 pF layer node at tt (make layer_cap)
+XC L VSS cap_cmim w=24.4u l=24.4u ; three parts and their switches make the 3.2 pF layer node at tt (make layer_cap)
 .ends sc_cell
 
 .subckt sc_core P1 P2 P3 G1_0 G1_1 G1_2 G1_3 G1_4 G1_5 G1_6 G1_7 G2_0 G2_1 G2_2 G2_3 G2_4 G2_5 G2_6 G2_7 G3_0 G3_1 G3_2 G3_3 G3_4 G3_5 G3_6 G3_7 VSS

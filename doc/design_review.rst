@@ -20,7 +20,7 @@ some corner, and *risk* where the margin was gone. A later reading of the plan a
        calculation gives about 10.5 dB of isolation and S11 near -8 dB at 210 MHz for any bond wire.
      - blocking
      - 3.0 pF a layer (MIM plus node parasitics) with 4 nH bond wires, the paper's operating point
-       Z0·C = Ts/(2N).
+       Z0·C = Ts/(2N), and 3.2 pF since DR37.
      - every ``fwd_iso`` and ``fwd_s`` row, and the model's sweep of C and L (``make model_sweep``,
        recorded in the datasheet, not run in CI)
    * - DR2
@@ -41,7 +41,7 @@ some corner, and *risk* where the margin was gone. A later reading of the plan a
        ff_cold, 53 ps at ss_hot.
      - risk
      - The rising-edge delay is an rppd and cap_cmim RC, which spreads at most 1.8 times.
-     - ``gap`` and ``overlap`` rows at five corners with 8 samples; largest gap printed
+     - ``gap`` and ``overlap`` rows at every corner with 8 samples; largest gap printed
    * - DR5
      - Ron at ss_hot is 1.6 times that at tt, so a 100 um switch of 5 ohm at tt is 8.2 ohm at ss_hot.
      - risk
@@ -51,7 +51,7 @@ some corner, and *risk* where the margin was gone. A later reading of the plan a
      - Three 0.97 pF MIM parts leave 90 fF for three switches, the on channel and the wire, so the layer is
        3.2 pF at tt and 3.5 pF at ss_hot, and ss_hot isolation falls to 15.2 dB.
      - risk
-     - MIM parts sized so that MIM plus parasitics is 3.0 pF at tt.
+     - MIM parts sized so that MIM plus parasitics is 3.0 pF at tt, 3.2 pF since DR37.
      - ``make layer_cap``; ``fwd_iso`` at ss_hot
    * - DR7
      - A model with hard switches at full-drive Ron misses the transistors' S21 by 0.34 to 0.65 dB.
@@ -122,7 +122,7 @@ and DR23 come from that reading, and DR18 to DR22 from a second review of the re
      - blocking
      - 0.6 V of EMF (0.3 V at each pin) in every bench, and a filtered supply for the clock buffer, which
        must still toggle at 0.2 V a pin at every corner.
-     - ``sp`` and ``gap`` rows at ss_cold; ``clkbuf_tb`` at 0.2 V a pin at five corners
+     - ``sp`` and ``gap`` rows at ss_cold; ``clkbuf_tb`` at 0.2 V a pin at every corner
    * - DR13
      - 44 pF of decoupling on the 1 nH supply wire rings near 760 MHz. VDD swung from 0.95 to 1.23 V in the
        first 6 ns at ss_cold.
@@ -256,8 +256,9 @@ Review of the complete circuit
 
 The complete circuit (every block, the drawn core, the model, the logic and its flow) was read again
 as netlists and benches, its gaps were probed stage by stage, the model's tests were tried against
-planted errors and the logic was run through extra sequences. DR24 to DR31 come from that reading and
-DR32 to DR36 from a review of the revised slot timing.
+planted errors and the logic was run through extra sequences. DR24 to DR31 come from that reading,
+DR32 to DR36 from a review of the revised slot timing, and DR37 from the whole circuit's first runs at
+ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -366,3 +367,8 @@ DR32 to DR36 from a review of the revised slot timing.
      - no row
      - The power bench checks five.
      - ``rev_rotation``
+   * - DR37
+     - ff at 1.08 V and 125 C was no locked corner. There port 2 to 3 lost 5.16 dB at 390 MHz.
+     - blocking
+     - Layers of 3.2 pF at tt, port buses without Metal4, tones of -30 dBm.
+     - ``fwd_il`` rows at ff_hot; ``tone_level``

@@ -548,6 +548,38 @@ Crossed corners
    with resistors and capacitors at wcs and at bcs), on the schematic, 2026-12-20. The results are
    in the table of the README. No block stopped working there.
 
+Loss at ff_hot
+   The crossed corner ff at 1.08 V and 125 C (passives at bcs) only ran block benches until it became
+   the sixth locked corner, ff_hot. The whole circuit then missed 5 dB there: 5.16 dB from port 2 to
+   port 3 and 5.09 dB from port 1 to port 2 at 390 MHz, with -30 dBm tones (sp_fwd_p1..p3 at
+   ff_hot, 2026-12-21, extracted core). The switches' on-resistance is at its hot value there
+   (4.48 ohm, against 3.27 ohm at tt, model bench) while the layer node is at its smallest (2.68 pF
+   against 2.94 pF at tt), because the MIM parts are at their fast corner.
+
+   The benches' -20 dBm tones had read 5.48 dB. At ff_hot -20 dBm is not small signal: -30 and
+   -40 dBm agree within 0.015 dB on all nine losses, while -20 dBm reads up to 0.32 dB more. At tt,
+   ss_hot, ss_cold, ff_cold and sf_cold the worst losses at -20 dBm (CI run of d692625) and at
+   -30 dBm (the same circuit, 2026-12-21) agree within 0.02 dB. The benches now drive -30 dBm a
+   tone, and the tone_level bench keeps that comparison at ff_hot.
+
+   The model, run from model bench runs at every corner but sf_cold with its layers and port nodes
+   scaled, put 0.2 dB of the loss at ff_hot on the layer value (2.94 to 3.2 pF at tt), which costs 0.95 dB of
+   isolation at ss_cold, and found a second lever that costs no isolation: 20 % less capacitance on
+   each port node takes 0.26 dB off at ff_hot and 0.14 dB at ss_cold. In the extraction, Metal4 of
+   the port buses lay over the layer columns where they pass under rows 2 and 3, which put 74 fF
+   more on ports 2 and 3 than on port 1, so the worst path ran from port 2 to port 3.
+
+   Fix: MIM parts of 24.4 um in place of 23.2 um, for a layer node of 3.19 pF at tt (extracted) and
+   2.94 pF at ff_hot (schematic), and port buses of Metal5 and TopMetal1 alone, which takes 19 fF off
+   port 1 and 50 fF off ports 2 and 3 for 0.02 ohm more bus resistance. The worst losses over the
+   three paths and tones then fell from 5.16 to 4.84 dB at ff_hot, 4.54 to 4.28 dB at tt, 5.10 to
+   5.01 dB at ss_hot, 5.42 to 5.36 dB at ss_cold, 4.56 to 4.25 dB at ff_cold and 4.44 to 4.18 dB at
+   sf_cold, while the least isolation, at ss_cold, fell from 16.31 to 15.37 dB and the worst return
+   coefficient, at ff_hot, improved from -10.19 to -11.32 dB (sp_fwd_p1..p3 at each corner, -30 dBm
+   tones, 2026-12-21, extracted core, before the gate lines' and buses' series resistors in the top
+   level followed the taller cells and the thinner bus). gap_fwd over 8 samples gave least gaps of
+   12.7, 11.4 and 13.7 ps at tt, ss_hot and ff_hot, against 12.4, 11.4 and 13.6 ps before.
+
 Phase margin above 180 deg with the filtered supply
    With stages 1 to 4 on the filtered rail the stability bench read 188 to 268 deg at a 23 to 41 MHz
    crossover, where the old buffer read 86.7 deg at 101 MHz (tt). The 30 ohm filter resistor

@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "sf_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "sf_cold", "ff_hot")
 TONES_MHZ = (30, 210, 390)
 SLOT_S = 312.5e-12
 REVOLUTION_S = 8 * SLOT_S

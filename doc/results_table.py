@@ -8,7 +8,7 @@ import os
 import sys
 from collections import defaultdict
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "sf_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "sf_cold", "ff_hot")
 TONES = ("f030", "f210", "f390")
 
 # Benches of the whole circuit simulate the extracted core with the other blocks as schematics.
@@ -30,6 +30,7 @@ SINGLE = [
     ("overlap at the gates, 8 mismatch samples (ps)", "overlap", True, 0.0, "gap_fwd"),
     ("reversed: least gap, 8 mismatch samples (ps)", "rev_gap", False, 15.0, "gap_rev"),
     ("reversed: overlap, 8 mismatch samples (ps)", "rev_overlap", True, 0.0, "gap_rev"),
+    ("change of loss 1 to 2 with tones 10 dB lower (dB)", "tone_level", True, 0.03, "tone_level"),
     ("supply power, forward (mW)", "power", True, 20.0, "power"),
     ("supply power, reversed (mW)", "rev_power", True, 20.0, "power"),
     ("start-up, worst of nine runs (ns)", "startup", True, 200.0, "startup"),

@@ -8,7 +8,7 @@ import pya
 SWITCH_WIDTH_UM = 190.0
 FINGER_WIDTH_UM = 5.0
 GATE_LENGTH_UM = 0.13
-MIM_SIDE_UM = 23.2
+MIM_SIDE_UM = 24.4
 PORTS = 3
 LAYERS = 8
 
@@ -21,7 +21,9 @@ DRAIN_BAND = (2.75, 4.85)
 GATE_LINE_WIDTH = 2.0
 GATE_LINE_SPACE = 0.5
 BUS_WIDTH = 8.0
-BUS_METALS = (4, 5, 6)
+# No Metal4 in the bus. Over the layer columns that pass under the buses of rows 2 and 3 it put about
+# 50 fF more on ports 2 and 3.
+BUS_METALS = (5, 6)
 STACK_WIDTH = 2.0
 PAD_Y = (8.4, 10.8)
 PLATE_Y = 11.8
@@ -37,6 +39,7 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+METAL_NAMES = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
@@ -214,7 +217,7 @@ class Core:
         d.stack(3, 5, x + self.column[0], y + PAD_Y[0], x + self.column[1], y + PAD_Y[1])
         d.vias(5, tab[0], y + PAD_Y[0], tab[1], y + PAD_Y[1])
 
-        # port node: source strap up to the bus on Metal4, Metal5 and TopMetal1
+        # port node: source strap up to the bus on Metal5 and TopMetal1
         d.stack(2, 6, x + self.stub[0], dy + SOURCE_BAND[0], x + self.stub[1], dy + SOURCE_BAND[1])
 
         # gate: bar out to this row's line in the channel, line down to the bottom edge
@@ -252,8 +255,8 @@ class Core:
             for level in BUS_METALS:
                 d.box(METAL[level], x0, top - BUS_WIDTH, x1, top)
             centre = (x0 + x1) / 2
-            d.label(4, f"P{port}", centre, top - BUS_WIDTH / 2, centre - 1.0, top - BUS_WIDTH + 0.5,
-                    centre + 1.0, top - 0.5)
+            d.label(BUS_METALS[0], f"P{port}", centre, top - BUS_WIDTH / 2,
+                    centre - 1.0, top - BUS_WIDTH + 0.5, centre + 1.0, top - 0.5)
 
         # layer columns join the three rows
         for layer in range(LAYERS):
@@ -294,7 +297,8 @@ def wire_resistance(core):
     taps = [abs(core.origin(layer + 1, 1)[0] + sum(core.stub) / 2 - centre) for layer in range(LAYERS)]
     mean = sum(taps) / len(taps)
     lines.append(f"P<n>: taps {min(taps):.1f} to {max(taps):.1f} um from the feed, mean {mean:.1f} um of "
-                 f"{BUS_WIDTH:g} um Metal4, Metal5 and TopMetal1 ({sheet * 1000:.1f} mohm a square), "
+                 f"{BUS_WIDTH:g} um {' and '.join(METAL_NAMES[level] for level in BUS_METALS)} "
+                 f"({sheet * 1000:.1f} mohm a square), "
                  f"{sheet * mean / BUS_WIDTH:.3f} ohm mean, "
                  f"{sheet * max(taps) / BUS_WIDTH:.3f} ohm at the far tap")
     return lines
