@@ -15,6 +15,8 @@ tran 10p 125n uic
 linearize v(src1) v(src2) v(src3) v(out1) v(out2) v(out3) v(xdut.g1_0) v(xdut.g1_1) v(xdut.g1_2) v(xdut.g1_3) v(xdut.g1_4) v(xdut.g1_5) v(xdut.g1_6) v(xdut.g1_7)
 wrdata ports.txt v(src1) v(src2) v(src3) v(out1) v(out2) v(out3)
 wrdata gates.txt v(xdut.g1_0) v(xdut.g1_1) v(xdut.g1_2) v(xdut.g1_3) v(xdut.g1_4) v(xdut.g1_5) v(xdut.g1_6) v(xdut.g1_7)
+* reset reloads the circuit and clears its time count, so each run prints its own
+rusage time
 * 10 dB under tones.inc, which the post script checks from the two sources
 alterparam tone_dbm=-40
 reset

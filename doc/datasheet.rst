@@ -10,7 +10,7 @@ another opens every switch for standby. The chip needs a 3.2 GHz differential cl
 The circulator is made of commutated switched capacitors, the technique of "Ultra Compact, Ultra
 Wideband, DC-1GHz CMOS Circulator Based on Quasi-Electrostatic Wave Propagation in Commutated
 Switched Capacitor Networks" (Nagulu, Tymchenko, Alù and Krishnaswamy), sections II and III. Eight
-layers, each a shunt capacitor of 3.0 pF, revolve across the three ports at 400 MHz. Each layer is
+layers, each a shunt capacitor of 3.2 pF, revolve across the three ports at 400 MHz. Each layer is
 charged from one port during one slot of 312.5 ps and, three slots later, gives most of that charge
 to the next port in the rotation. Every port sees exactly one layer at any time, so the eight layers
 add up at the signal frequency and cancel each other's images. With Z0·C close to Ts/(2N) the
@@ -105,19 +105,28 @@ Operating conditions
      - at 0 dBm the off switches conduct at the signal's negative peaks
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V,
--40 C) and sf_cold (1.32 V, -40 C), with 8 mismatch samples for the gap.
+-40 C), sf_cold (1.32 V, -40 C) and ff_hot (1.08 V, 125 C), with 8 mismatch samples for the gap. The
+resistors, capacitors and HBTs are at their slow corner (wcs) at ss_hot and ss_cold, at their fast
+corner (bcs) at ff_cold and ff_hot, and typical at tt and sf_cold.
 
 Performance
 -----------
 
-The table comes from the CI run of d692625, started on 2026-12-21 (``.ci/run`` on a clean clone,
-which runs ``signoff run`` on both configurations; every figure equals that of the CI runs of
-c56783e and 433cb8f, whose circuit was the same) and is printed by ``doc/results_table.py --rst``
+The table comes from the CI run of d01a68d, started on 2026-12-21 (``.ci/run`` on a clean clone,
+which runs ``signoff run`` on both configurations), and is printed by ``doc/results_table.py --rst``
 from that run's ``spec/values.csv`` files. Each cell is the worst value over the ports, paths or
 mismatch samples that the row covers, and **miss** marks a value outside the specification's limit.
 The reversed rotation, the power, the model, the mode changes and the logic are specified at tt
 alone. The plots below come from the same run, the model's ss_hot curves from a model run of the
 same commit. Where a section below says "CI run", it means that run.
+
+The S-parameters are small-signal figures. Each sp bench drives one port at a time with three tones
+of -30 dBm available power each, at 30, 210 and 390 MHz, from a 50 ohm source through the port's
+4 nH, 0.5 ohm bond wire, and terminates every port in 50 ohm. The reference plane is the outer end
+of the bond wires: with the source EMF E at a tone, S11 = (2V1 - E)/E and S21 = 2V2/E, taken over a
+100 ns window that opens at least 10 ns after the first gate pulse. The level matters most at
+ff_hot, where tones 10 dB lower move the loss from port 1 to port 2 by at most 0.03 dB (the
+tone_level row below), while -20 dBm tones read up to 0.32 dB more loss.
 
 .. list-table::
    :header-rows: 1
@@ -129,38 +138,43 @@ same commit. Where a section below says "CI run", it means that run.
      - ss_cold
      - ff_cold
      - sf_cold
+     - ff_hot
      - bench
      - view
    * - insertion loss, worst path, 30 / 210 / 390 MHz (dB)
      - at most 5
-     - 4.30 / 4.48 / 4.53
-     - 4.80 / **5.11 miss** / **5.01 miss**
-     - **5.09 miss** / **5.43 miss** / **5.25 miss**
-     - 4.32 / 4.44 / 4.56
-     - 4.21 / 4.38 / 4.43
+     - 4.06 / 4.28 / 4.27
+     - 4.62 / **5.01 miss** / 4.80
+     - 4.92 / **5.36 miss** / **5.07 miss**
+     - 4.04 / 4.18 / 4.25
+     - 3.97 / 4.18 / 4.18
+     - 4.50 / 4.72 / 4.84
      - sp_fwd_p1..p3
      - extracted core
    * - isolation, worst path, 30 / 210 / 390 MHz (dB)
      - at least 15
-     - 18.02 / 19.02 / 18.35
-     - 16.42 / 17.34 / 16.65
-     - 16.31 / 17.19 / 16.41
-     - 19.68 / 20.91 / 20.07
-     - 18.14 / 19.13 / 18.44
+     - 16.90 / 17.69 / 17.12
+     - 15.47 / 16.31 / 15.59
+     - 15.39 / 16.28 / 15.38
+     - 18.42 / 19.41 / 18.70
+     - 16.99 / 17.82 / 17.22
+     - 17.68 / 18.96 / 19.09
      - sp_fwd_p1..p3
      - extracted core
    * - return coefficient, worst port, 30 / 210 / 390 MHz (dB)
      - at most -10
-     - -11.61 / -12.74 / -11.15
-     - -11.38 / -13.53 / -11.29
-     - -10.85 / -13.08 / -10.83
-     - -10.85 / -11.38 / -10.33
-     - -11.74 / -12.80 / -11.21
+     - -12.84 / -14.73 / -12.41
+     - -12.42 / -15.70 / -12.45
+     - -11.79 / -15.14 / -11.89
+     - -12.03 / -13.02 / -11.50
+     - -13.01 / -14.79 / -12.49
+     - -11.31 / -12.61 / -11.32
      - sp_fwd_p1..p3
      - extracted core
    * - reversed: insertion loss, worst path (dB)
      - at most 5
-     - 4.30 / 4.48 / 4.53
+     - 4.07 / 4.28 / 4.26
+     - ..
      - ..
      - ..
      - ..
@@ -169,7 +183,8 @@ same commit. Where a section below says "CI run", it means that run.
      - extracted core
    * - reversed: isolation, worst path (dB)
      - at least 15
-     - 18.02 / 19.01 / 18.36
+     - 16.91 / 17.71 / 17.11
+     - ..
      - ..
      - ..
      - ..
@@ -178,7 +193,8 @@ same commit. Where a section below says "CI run", it means that run.
      - extracted core
    * - reversed: return coefficient, worst port (dB)
      - at most -10
-     - -11.60 / -12.74 / -11.15
+     - -12.83 / -14.71 / -12.40
+     - ..
      - ..
      - ..
      - ..
@@ -187,20 +203,22 @@ same commit. Where a section below says "CI run", it means that run.
      - extracted core
    * - \|S21\| over \|S31\| at 210 MHz (dB)
      - at least 10
-     - 14.92
-     - 12.53
-     - 12.06
-     - 16.95
-     - 15.11
+     - 13.69
+     - 11.47
+     - 11.14
+     - 15.60
+     - 13.87
+     - 14.76
      - sp_fwd_p1
      - extracted core
    * - least gap at the gates, 8 mismatch samples (ps)
      - at least 15
-     - **12.44 miss**
-     - **11.35 miss**
-     - 22.21
-     - 17.59
-     - 17.21
+     - **12.65 miss**
+     - **11.40 miss**
+     - 22.25
+     - 17.63
+     - 17.23
+     - **13.69 miss**
      - gap_fwd
      - extracted core
    * - overlap at the gates, 8 mismatch samples (ps)
@@ -210,11 +228,13 @@ same commit. Where a section below says "CI run", it means that run.
      - 0.00
      - 0.00
      - 0.00
+     - 0.00
      - gap_fwd
      - extracted core
    * - reversed: least gap, 8 mismatch samples (ps)
      - at least 15
-     - **11.41 miss**
+     - **11.60 miss**
+     - ..
      - ..
      - ..
      - ..
@@ -228,7 +248,18 @@ same commit. Where a section below says "CI run", it means that run.
      - ..
      - ..
      - ..
+     - ..
      - gap_rev
+     - extracted core
+   * - change of loss 1 to 2 with tones 10 dB lower (dB)
+     - at most 0.03
+     - ..
+     - ..
+     - ..
+     - ..
+     - ..
+     - 0.015
+     - tone_level
      - extracted core
    * - supply power, forward (mW)
      - at most 20
@@ -237,11 +268,13 @@ same commit. Where a section below says "CI run", it means that run.
      - ..
      - ..
      - ..
+     - ..
      - power
      - extracted core
    * - supply power, reversed (mW)
      - at most 20
-     - 16.47
+     - 16.46
+     - ..
      - ..
      - ..
      - ..
@@ -251,10 +284,11 @@ same commit. Where a section below says "CI run", it means that run.
    * - start-up, worst of nine runs (ns)
      - at most 200
      - 12.44
-     - 20.60
-     - 21.53
+     - 20.91
+     - 21.85
      - 9.41
      - 12.31
+     - 10.26
      - startup
      - extracted core
    * - loop phase margin of the input inverters (deg)
@@ -264,11 +298,13 @@ same commit. Where a section below says "CI run", it means that run.
      - 82.20
      - 86.99
      - 85.14
+     - 88.48
      - stability
      - schematic
    * - input P1dB, port 1 to 2, stretch (dBm)
      - at least 0
-     - **-0.90 miss**
+     - **-0.61 miss**
+     - ..
      - ..
      - ..
      - ..
@@ -277,7 +313,8 @@ same commit. Where a section below says "CI run", it means that run.
      - extracted core
    * - supply ripple after start-up, peak to peak (mV)
      - at most 30
-     - 11.83
+     - 11.81
+     - ..
      - ..
      - ..
      - ..
@@ -286,7 +323,8 @@ same commit. Where a section below says "CI run", it means that run.
      - extracted core
    * - model against transistors, \|S21\| at 210 MHz (dB)
      - at most 0.5
-     - 0.02
+     - 0.03
+     - ..
      - ..
      - ..
      - ..
@@ -295,7 +333,8 @@ same commit. Where a section below says "CI run", it means that run.
      - model and extracted core
    * - noise figure estimate less insertion loss, 2 to 3, stretch (dB)
      - at most 1
-     - 0.25
+     - 0.17
+     - ..
      - ..
      - ..
      - ..
@@ -309,11 +348,13 @@ same commit. Where a section below says "CI run", it means that run.
      - ..
      - ..
      - ..
+     - ..
      - mode
      - extracted core
    * - control logic: testbench failures
      - at most 0
      - 0.00
+     - ..
      - ..
      - ..
      - ..
@@ -327,11 +368,13 @@ same commit. Where a section below says "CI run", it means that run.
      - ..
      - ..
      - ..
+     - ..
      - logic
      - RTL (Icarus)
    * - control logic: setup / hold slack, slow corner (ns)
      - at least 0
      - 1.55 / 0.23
+     - ..
      - ..
      - ..
      - ..
@@ -345,6 +388,7 @@ same commit. Where a section below says "CI run", it means that run.
      - ..
      - ..
      - ..
+     - ..
      - flow
      - routed logic (OpenSTA)
    * - control logic: routing violations
@@ -354,15 +398,17 @@ same commit. Where a section below says "CI run", it means that run.
      - ..
      - ..
      - ..
+     - ..
      - flow
      - routed logic (OpenSTA)
    * - drawn core alone: insertion loss 1 to 2 at 210 MHz (dB)
      - at most 5
-     - 4.39
-     - **5.01 miss**
-     - **5.32 miss**
-     - 4.39
-     - 4.30
+     - 4.22
+     - 4.94
+     - **5.26 miss**
+     - 4.16
+     - 4.11
+     - ..
      - core_sp
      - extracted core
 
@@ -373,87 +419,89 @@ S-parameters and images
 
 The curves are the model's S21, S31 and S11 with port 1 driven, from 10 to 800 MHz, and the marks are
 the transistors' values at the three tones (sp_fwd_p1, extracted core). The tt curves come from the
-model bench of the CI run of c56783e, the ss_hot curves from ``signoff sim signoff/carotor.toml
-model --corner ss_hot`` of that commit (``make plots``). The model steps each slot in sub-intervals, with each switch's
-conductance over time taken from a driver and switch run at the same corner, the node capacitances
-from the extracted core and the pulse times from a run of the whole circuit. Its S21 at 210 MHz lies
-0.02 dB from the transistors' at tt and 0.01 dB at ss_hot. The model holds each node's
+model bench of the CI run of d01a68d, the ss_hot curves from ``signoff sim signoff/carotor.toml
+model --corner ss_hot`` of that commit (``make plots``). The model steps each slot in
+sub-intervals, with each switch's conductance over time taken from a driver and switch run at the
+same corner, the node capacitances from the extracted core and the pulse times from a run of the
+whole circuit. Its S21 at 210 MHz lies 0.03 dB from the transistors' at tt and 0.005 dB at ss_hot. The model holds each node's
 capacitance constant, so it leaves out the channel charge that a switch moves as it opens and closes.
 
 .. image:: images.png
 
 The image plot gives the conversion from port 1 at f into f + k·fs at the largest of the three ports,
 from the same tt model run, up to 1.6 GHz. The eight layers cancel each other's images, so every
-image stays 39.9 dB or more below the input.
+image stays 39.7 dB or more below the input.
 
 Layer capacitance and bond wire
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make model_sweep`` runs the model bench at tt and at ss_cold and then runs the model again on each
-run's own switch conductance, pulse times and node capacitances, with the layer capacitance swept
-from 2.6 to 3.6 pF and the bond wire from 2 to 6 nH (``model/sweep.py``). The layer value is the
-whole layer node at tt, and at ss_cold every layer keeps its extracted ratio to tt (1.08). Each bond
-wire keeps its Q of 20 at 400 MHz. The figures below come from the model, in the run of 2026-12-20
-(model bench at tt and ss_cold, extracted core), and each is the worst over the three paths or ports
-and the three tones. That run came before the clock buffer's stages 2 to 4 moved to VDD, which
-changes when the pulses start but not the drivers, switches or core that the model reads. The sweep takes about 7 CPU-minutes and is not part of CI.
+``make model_sweep`` runs the model bench at tt, ss_cold and ff_hot and then runs the model again on
+each run's own switch conductance, pulse times and node capacitances, with the layer capacitance
+swept from 2.6 to 3.6 pF and the bond wire from 2 to 6 nH (``model/sweep.py``). The layer value is
+the whole layer node at tt, and at the other corners every layer keeps its extracted ratio to tt.
+Each bond wire keeps its Q of 20 at 400 MHz. The figures below come from the model, in the run of
+2026-12-21 (model bench at tt, ss_cold and ff_hot on commit d01a68d, extracted core), and each is the
+worst over the three paths or ports and the three tones. The sweep takes about 10 CPU-minutes and is
+not part of CI.
 
 .. list-table::
    :header-rows: 1
 
    * - layer (pF), bond wire (nH)
-     - insertion loss, tt / ss_cold (dB)
-     - isolation, tt / ss_cold (dB)
-     - return coefficient, tt / ss_cold (dB)
+     - insertion loss, tt / ss_cold / ff_hot (dB)
+     - isolation, tt / ss_cold / ff_hot (dB)
+     - return coefficient, tt / ss_cold / ff_hot (dB)
    * - 2.6, 4
-     - 4.75 / 5.46
-     - 19.99 / 17.82
-     - -9.95 / -9.66
+     - 4.71 / 5.43 / 5.27
+     - 20.06 / 17.83 / 21.31
+     - -10.00 / -9.71 / -8.73
    * - 2.8, 4
-     - 4.57 / 5.36
-     - 18.77 / 16.88
-     - -10.82 / -10.39
+     - 4.52 / 5.33 / 5.05
+     - 18.82 / 16.87 / 20.04
+     - -10.88 / -10.44 / -9.47
    * - 3.0, 4
-     - 4.42 / 5.29
-     - 17.73 / 16.05
-     - -11.72 / -11.11
+     - 4.38 / 5.27 / 4.88
+     - 17.76 / 16.04 / 18.94
+     - -11.78 / -11.16 / -10.22
    * - 3.2, 4
-     - 4.32 / 5.26
-     - 16.82 / 15.34
-     - -12.62 / -11.82
+     - 4.28 / 5.24 / 4.74
+     - 16.85 / 15.32 / 17.98
+     - -12.69 / -11.86 / -10.97
    * - 3.4, 4
-     - 4.25 / 5.25
-     - 16.02 / 14.71
-     - -13.54 / -12.51
+     - 4.21 / 5.24 / 4.64
+     - 16.04 / 14.69 / 17.14
+     - -13.61 / -12.56 / -11.73
    * - 3.6, 4
-     - 4.21 / 5.28
-     - 15.32 / 14.15
-     - -14.45 / -13.20
-   * - 3.0, 2
-     - 4.64 / 5.20
-     - 17.96 / 16.40
-     - -10.44 / -10.56
-   * - 3.0, 3
-     - 4.46 / 5.22
-     - 18.02 / 16.33
-     - -11.15 / -11.06
-   * - 3.0, 5
-     - 4.43 / 5.36
-     - 17.39 / 15.78
-     - -11.67 / -10.97
-   * - 3.0, 6
-     - 4.45 / 5.42
-     - 17.04 / 15.52
-     - -11.60 / -10.86
+     - 4.17 / 5.26 / 4.57
+     - 15.34 / 14.13 / 16.39
+     - -14.55 / -13.24 / -12.49
+   * - 3.2, 2
+     - 4.43 / 5.13 / 4.95
+     - 17.08 / 15.65 / 18.14
+     - -11.23 / -11.30 / -9.95
+   * - 3.2, 3
+     - 4.30 / 5.16 / 4.78
+     - 17.12 / 15.58 / 18.19
+     - -12.03 / -11.85 / -10.57
+   * - 3.2, 5
+     - 4.29 / 5.32 / 4.75
+     - 16.54 / 15.08 / 17.64
+     - -12.62 / -11.71 / -10.93
+   * - 3.2, 6
+     - 4.32 / 5.38 / 4.76
+     - 16.21 / 14.84 / 17.29
+     - -12.55 / -11.57 / -10.87
 
-Each 0.2 pF more on the layers costs 0.7 to 1.2 dB of isolation and gains 0.7 to 0.9 dB of return,
-while the loss at ss_cold moves by 0.1 dB or less. Over both corners, isolation and return keep their
-largest least margin at 3.0 pF, 1.05 dB with 4 nH and 1.06 dB with 3 nH. At 2.6 pF the return
-coefficient misses -10 dB, and from 3.4 pF the isolation at ss_cold misses 15 dB. Shorter bond wires
-take up to 0.09 dB off the loss at ss_cold but bring the return at 390 MHz to -10.44 dB at tt with
-2 nH, and longer ones add loss and lose isolation. The loss at ss_cold misses 5 dB at every point of
-the grid, by 0.14 dB at best (3.4 pF and 2 nH, where the isolation at ss_cold is 14.99 dB), so neither
-the layers nor the bond wire can repair it. The sweep therefore keeps 3.0 pF with 4 nH as the balance.
+Each 0.2 pF more on the layers costs 0.6 to 1.3 dB of isolation and gains 0.7 to 0.9 dB of return,
+while the loss falls by 0.04 to 0.22 dB at tt and ff_hot and by 0.1 dB or less at ss_cold. Isolation
+is tightest at ss_cold, where the MIM parts are at their slow corner, and return at ff_hot, where
+they are at their fast corner. Over the three corners, isolation and return keep their largest least
+margin at 3.2 pF: 0.32 dB with 4 nH, where 3.0 pF keeps 0.22 dB and 3.4 pF misses 15 dB of
+isolation, and 0.57 dB with 3 nH. Shorter bond wires take up to 0.11 dB off the loss at ss_cold but
+bring the return at ff_hot to -9.95 dB with 2 nH, and longer ones add loss and lose isolation. The
+loss at ss_cold misses 5 dB at every point of the grid, by 0.11 dB at best, so neither the layers nor
+the bond wire can repair it. The circuit's layer node is 3.19 pF at tt (extracted), the balance at
+4 nH.
 
 Gate timing
 -----------
@@ -477,13 +525,13 @@ ss_hot and ss_cold (design failures, Slot retiming), so the circuit keeps the sl
 .. image:: revolution.png
 
 One revolution of port 1's eight gates and of the three port voltages at the outer end of the bond
-wires, with -20 dBm tones at 30, 210 and 390 MHz into port 1 (sp_fwd_p1 at tt, CI run).
+wires, with -30 dBm tones at 30, 210 and 390 MHz into port 1 (sp_fwd_p1 at tt, CI run).
 
 Power
 -----
 
 The supply power over one revolution of a transient, with the supply fed through its bond wire, is
-16.47 mW in both rotations (power bench at tt, CI run above, limit 20 mW). Each figure is the mean
+16.47 mW forward and 16.46 mW reversed (power bench at tt, CI run above, limit 20 mW). Each figure is the mean
 over two revolutions that start at least 10 ns after the rotation's first gate pulse, found in the
 run (18.8 to 23.8 ns forward and 49.7 to 54.7 ns reversed). The same run passes through standby to
 turn the rotation round and finds G2_0 three slots after G1_0 forward and five slots after it
@@ -522,16 +570,16 @@ Clock input
 The clock enters through a 100 ohm termination and cap_cmim coupling into two self-biased
 inverters, whose supply is filtered by a 30 ohm rppd and 40 pF of MOS capacitance. Every later
 stage runs from VDD. Every bench drives 0.3 V peak at each pin (0.6 V of EMF behind 50 ohm a leg).
-In its own testbench the buffer still toggles with 0.2 V a pin at all five corners, with a CK duty
-of 49.4 to 51.8 % (clkbuf_tb, schematic, 2026-12-20 and 2026-12-21). The self-bias is slow to settle
+In its own testbench the buffer still toggles with 0.2 V a pin at all six corners, with a CK duty
+of 49.4 to 51.8 % (clkbuf_tb, schematic, 2026-12-20 and 2026-12-21; 50.1 % and 2.4 mW at ff_hot). The self-bias is slow to settle
 at ss_cold: there the first gate pulse comes at 11.6 ns, against 6.6 ns at tt (sp_fwd_p1, CI run).
 The stability bench breaks both input inverters' loops at once, in common and in differential mode,
 by double injection at each feedback resistor, and reads the margin as the distance from -180 deg
 at every 0 dB crossing. It also sends a step into the feedback node, which must decay. With stages
 2 to 4 on the filtered rail, their supply current through the filter resistor closed a common-mode
 loop around the first stage that ran by itself every 6 to 9 ns with no clock, so they now run from
-VDD. The margin is then 82.2 to 87.0 deg at 60 to 133 MHz over the five corners (stability,
-schematic, 2026-12-20).
+VDD. The margin is then 82.2 to 88.5 deg at 60 to 133 MHz over the six corners (stability,
+schematic, CI run).
 
 Standby and reversal
 --------------------
@@ -561,11 +609,11 @@ clock (mode bench, CI run):
    * - gates above 0.3 V in standby with the clock stopped
      - 0
    * - 0 dBm at 200 MHz into port 1 in standby with the clock stopped: S11, S21, S31
-     - -2.7, -25.1, -25.1 dB
+     - -2.8, -25.9, -25.9 dB
 
 Standby is specified up to -10 dBm. At 0 dBm an open port swings to about 0.65 V, so each off switch
 on that port sees its gate 0.65 V above its source at the negative peaks and conducts. That is the
-25 dB of leakage and the 2.7 dB of S11 above, reported as measured.
+26 dB of leakage and the 2.8 dB of S11 above, reported as measured.
 
 Start-up
 --------
@@ -574,7 +622,8 @@ The counter has no reset and corrects itself from any state within eight clocks.
 bench ramps the supply in 10 ns with the clock held off and the counter seeded into an unused state,
 then starts the clock, and also starts at full supply from each of the eight unused states. It prints
 the time from the end of the ramp, or the release at full supply, to the end of eight correct slot
-pulses in a row, which takes in the control logic's hold. The worst of the nine runs is 12.4 ns at tt, 20.6 ns at ss_hot, 21.5 ns at ss_cold, 9.4 ns at ff_cold and 12.3 ns at sf_cold
+pulses in a row, which takes in the control logic's hold. The worst of the nine runs is 12.4 ns at
+tt, 20.9 ns at ss_hot, 21.9 ns at ss_cold, 9.4 ns at ff_cold, 12.3 ns at sf_cold and 10.3 ns at ff_hot
 (startup bench, CI run, limit 200 ns).
 
 Noise
@@ -585,7 +634,7 @@ no periodic noise analysis and its devices are silent in a transient. Each switc
 current of the density that ``.noise`` gives for a closed switch at the corner, scaled by its
 conductance over time, and the bond wires, pads and ports their thermal noise. The noise of a closed
 switch was 1.03 times 4kT/R and that of an rppd 1.00 times, in the same run. The
-estimate is 4.21 dB against the model's 4.47 dB of loss on the same path, 0.25 dB apart (model
+estimate is 4.12 dB against the model's 4.29 dB of loss on the same path, 0.17 dB apart (model
 bench at tt, CI run; the specification's stretch row asks for at most 1 dB). A passive
 network at one temperature has a noise figure equal to its loss, and the estimate lands a little
 under it because port 3 is not perfectly matched.
@@ -594,7 +643,7 @@ Compression
 -----------
 
 A 100 MHz tone into port 1, stepped from -20 to 8 dBm of available power every 15 ns, loses 1 dB of
-gain to port 2 at -0.90 dBm of input (p1db bench at tt, CI run). The specification's stretch
+gain to port 2 at -0.61 dBm of input (p1db bench at tt, CI run). The specification's stretch
 row asks for at least 0 dBm. The switches' gate drive is fixed at VDD, so a large signal on a port
 reduces the on switch's overdrive at its positive peaks and turns the off switches on at its
 negative peaks.
@@ -606,13 +655,14 @@ Layout
 
 The core is drawn by ``layout/sc_core.py`` with KLayout and the kit's PCells: three rows (ports P1 to
 P3) by eight columns (layers) of identical cells, each one 190 um switch in 38 fingers and one
-23.2 um MIM part, with a dummy column at each end. It is 316.9 by 124.3 um (0.039 mm2), passes the
-kit's DRC and LVS in the sc_core configuration, and is extracted with capacitance only. The wire
-resistance that the extraction leaves out sits at the core's pins in the top level: 2.1, 3.7 and
-5.2 ohm for the gate lines of rows 1, 2 and 3 and 0.10 ohm for each port bus at 27 C, from the drawn
-widths and lengths. The layer columns are 0.85 ohm end to end by hand, of which a switch charging
-its three MIM parts sees about 0.26 to 0.40 ohm, 8 to 12 % of its on-resistance. No bench simulates
-that part.
+24.4 um MIM part, with a dummy column at each end. It is 316.9 by 127.9 um (0.041 mm2), passes the
+kit's DRC and LVS in the sc_core configuration, and is extracted with capacitance only. Each port
+bus runs on Metal5 and TopMetal1 alone, since Metal4 would lie over the layer columns where they pass
+under rows 2 and 3 and add about 50 fF to ports 2 and 3. The wire resistance that the extraction
+leaves out sits at the core's pins in the top level: 2.1, 3.7 and 5.3 ohm for the gate lines of rows
+1, 2 and 3 and 0.12 ohm for each port bus at 27 C, from the drawn widths and lengths. The layer
+columns are 0.88 ohm end to end by hand, of which a switch charging its three MIM parts sees about
+0.27 to 0.41 ohm, 8 to 12 % of its on-resistance. No bench simulates that part.
 
 Limits not met
 --------------
@@ -627,23 +677,23 @@ reach.
      - worst figure
      - cause
    * - insertion loss at most 5.0 dB
-     - 5.11 dB at ss_hot (210 MHz), 5.05 to 5.43 dB at ss_cold (all three tones)
-     - the gates rise in 50 to 57 ps at the slow corners, and the gap spreads to 57 ps, which leaves
+     - 5.01 dB at ss_hot (2 to 3, 210 MHz), 5.02 to 5.36 dB at ss_cold (210 and 390 MHz)
+     - the gates rise in 50 to 56 ps at the slow corners, and the gap spreads to 57 ps, which leaves
        dead time around each slot
    * - gap at least 15 ps in every mismatch sample
-     - 12.4 ps at tt and 11.4 ps at ss_hot forward, 11.4 ps at tt reversed, each in one or two of 8
-       samples
+     - 12.7 ps at tt, 11.4 ps at ss_hot and 13.7 ps at ff_hot forward, 11.6 ps at tt reversed, each
+       in one or two of 8 samples
      - each gap is the difference of two paths of about 640 ps, whose sigma is 4.6 ps at tt (4.71 ps
        over 32 samples of the block testbench); the retimed generator that would shorten them is
        not built
    * - drawn core alone, insertion loss at most 5.0 dB
-     - 5.32 dB at ss_cold and 5.01 dB at ss_hot (core_sp)
+     - 5.26 dB at ss_cold (core_sp)
      - the slot pulses' slow edges and gap at ss_cold, now simulated through the counter and the
        pulse generator in the same run
    * - input P1dB at least 0 dBm (stretch)
-     - -0.90 dBm
+     - -0.61 dBm
      - the fixed gate drive
 
-The switch drivers' edges (57 ps rising and 33 ps falling at ss_hot, against 42 and 26 ps), the
-clock buffer's and pulse generator's power and the core's area (0.039 against about 0.03 mm2) are
+The switch drivers' edges (56 ps rising and 33 ps falling at ss_hot, against 42 and 26 ps), the
+clock buffer's and pulse generator's power and the core's area (0.041 against about 0.03 mm2) are
 over their budgets in the architecture, which no locked limit judges.

@@ -75,7 +75,8 @@ def cell(numbers, larger, limit):
         return ""
     value = worst(numbers, larger)
     missed = value > limit if larger else value < limit
-    text = f"{value:.2f}"
+    # limits under 0.1 get a third decimal, as a 0.03 dB bar would otherwise round onto itself
+    text = f"{value:.3f}" if 0 < abs(limit) < 0.1 else f"{value:.2f}"
     if missed and float(text) == limit:
         text = f"{value:.3f}"
     return f"**{text} miss**" if missed else text
