@@ -9,7 +9,7 @@ import numpy as np
 from sparam import GATE_COLUMNS, TONES_MHZ, WINDOW_S, check_window, next_port, read_ports, s_parameters
 from waves import MeasureError, phasors, read_columns
 
-RUNS = (("", "ports.txt", "gates.txt"), ("_low", "ports_low.txt", "gates_low.txt"))
+RUNS = (("ports.txt", "gates.txt"), ("ports_low.txt", "gates_low.txt"))
 STEP_DB = 10.0
 STEP_TOLERANCE_DB = 0.05
 DRIVEN = 1
@@ -49,7 +49,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         records = []
-        for _, ports, gates in RUNS:
+        for ports, gates in RUNS:
             data = read_ports(os.path.join(folder, ports))
             check_window(read_columns(os.path.join(folder, gates), GATE_COLUMNS), data[-1, 0] - WINDOW_S)
             records.append(data)

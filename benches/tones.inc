@@ -1,6 +1,6 @@
 * Three tones on each driven port, each of tone_dbm available power
 * At ff_hot the loss moves by at most 0.03 dB with tones 10 dB lower (tone_level), so these are
-* small-signal figures. At -20 dBm the loss there was 0.3 dB higher.
+* small-signal figures.
 .param tone_dbm=-30
 .param tone={sqrt(0.4*pow(10, tone_dbm/10))}
 Vtone1a src1a 0 sin(0 {tone*drive1} 30meg)
