@@ -22,11 +22,12 @@ The datasheet is `doc/datasheet.rst`.
 
 The figures below come from one whole CI run (`.ci/run` on a clean clone with an empty HOME, which runs
 `signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit d01a68d, started on
-2026-12-21, whose circuits, logic and layout are those of this commit. The one later bench change is
-a second CPU-time print in the tone_level deck. Every whole-circuit bench simulates the drawn core as
-extracted in the same run (capacitance only, with the drawn wire resistance at its pins), with the
-clock buffer, counter, pulse generator and drivers as schematics and the control logic co-simulated
-from its RTL. The stability bench simulates the clock buffer's schematic alone, the model bench
+2026-12-21, whose circuits, logic and layout are those of this commit. The later commits add a
+CPU-time print to the tone_level deck and tidy its post script, which read the same figures from a
+run of that deck alone at ff_hot, and change comments and documents. Every whole-circuit bench
+simulates the drawn core as extracted in the same run (capacitance only, with the drawn wire
+resistance at its pins), with the clock buffer, counter, pulse generator and drivers as schematics and
+the control logic co-simulated from its RTL. The stability bench simulates the clock buffer's schematic alone, the model bench
 compares the model with a run of the whole circuit, core_sp drives the extracted core alone through
 the counter, pulse generator and drivers, and the logic and flow rows judge the RTL and its routed
 layout. The S-parameters are small-signal figures from three tones of -30 dBm available power on the
