@@ -126,7 +126,9 @@ of -30 dBm available power each, at 30, 210 and 390 MHz, from a 50 ohm source th
 of the bond wires: with the source EMF E at a tone, S11 = (2V1 - E)/E and S21 = 2V2/E, taken over a
 100 ns window that opens at least 10 ns after the first gate pulse. The level matters most at
 ff_hot, where tones 10 dB lower move the loss from port 1 to port 2 by at most 0.03 dB (the
-tone_level row below), while -20 dBm tones read up to 0.32 dB more loss.
+tone_level row below). With the core before its layers grew to 3.2 pF, -20 dBm tones read up to
+0.32 dB more loss there than -30 dBm (sp_fwd_p1..p3 at ff_hot, 2026-12-21, extracted core; design
+failures, Loss at ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -419,11 +421,11 @@ S-parameters and images
 
 The curves are the model's S21, S31 and S11 with port 1 driven, from 10 to 800 MHz, and the marks are
 the transistors' values at the three tones (sp_fwd_p1, extracted core). The tt curves come from the
-model bench of the CI run of d01a68d, the ss_hot curves from ``signoff sim signoff/carotor.toml
-model --corner ss_hot`` of that commit (``make plots``). The model steps each slot in
-sub-intervals, with each switch's conductance over time taken from a driver and switch run at the
-same corner, the node capacitances from the extracted core and the pulse times from a run of the
-whole circuit. Its S21 at 210 MHz lies 0.03 dB from the transistors' at tt and 0.005 dB at ss_hot. The model holds each node's
+model bench of the CI run of d01a68d, the ss_hot curves from ``signoff sim signoff/carotor.toml model
+--corner ss_hot`` of that commit (``make plots``). The model steps each slot in sub-intervals, with
+each switch's conductance over time taken from a driver and switch run at the same corner, the node
+capacitances from the extracted core and the pulse times from a run of the whole circuit. Its S21 at
+210 MHz lies 0.03 dB from the transistors' at tt and 0.005 dB at ss_hot. The model holds each node's
 capacitance constant, so it leaves out the channel charge that a switch moves as it opens and closes.
 
 .. image:: images.png
@@ -567,18 +569,18 @@ co-simulated from their RTL.
 Clock input
 -----------
 
-The clock enters through a 100 ohm termination and cap_cmim coupling into two self-biased
-inverters, whose supply is filtered by a 30 ohm rppd and 40 pF of MOS capacitance. Every later
-stage runs from VDD. Every bench drives 0.3 V peak at each pin (0.6 V of EMF behind 50 ohm a leg).
-In its own testbench the buffer still toggles with 0.2 V a pin at all six corners, with a CK duty
-of 49.4 to 51.8 % (clkbuf_tb, schematic, 2026-12-20 and 2026-12-21; 50.1 % and 2.4 mW at ff_hot). The self-bias is slow to settle
-at ss_cold: there the first gate pulse comes at 11.6 ns, against 6.6 ns at tt (sp_fwd_p1, CI run).
-The stability bench breaks both input inverters' loops at once, in common and in differential mode,
-by double injection at each feedback resistor, and reads the margin as the distance from -180 deg
-at every 0 dB crossing. It also sends a step into the feedback node, which must decay. With stages
-2 to 4 on the filtered rail, their supply current through the filter resistor closed a common-mode
-loop around the first stage that ran by itself every 6 to 9 ns with no clock, so they now run from
-VDD. The margin is then 82.2 to 88.5 deg at 60 to 133 MHz over the six corners (stability,
+The clock enters through a 100 ohm termination and cap_cmim coupling into two self-biased inverters,
+whose supply is filtered by a 30 ohm rppd and 40 pF of MOS capacitance. Every later stage runs from
+VDD. Every bench drives 0.3 V peak at each pin (0.6 V of EMF behind 50 ohm a leg). In its own
+testbench the buffer still toggles with 0.2 V a pin at all six corners, with a CK duty of 49.4 to 51.8
+% (clkbuf_tb, schematic, 2026-12-20 and 2026-12-21; 50.1 % and 2.4 mW at ff_hot). The self-bias is
+slow to settle at ss_cold: there the first gate pulse comes at 11.6 ns, against 6.6 ns at tt
+(sp_fwd_p1, CI run). The stability bench breaks both input inverters' loops at once, in common and in
+differential mode, by double injection at each feedback resistor, and reads the margin as the distance
+from -180 deg at every 0 dB crossing. It also sends a step into the feedback node, which must decay.
+With stages 2 to 4 on the filtered rail, their supply current through the filter resistor closed a
+common-mode loop around the first stage that ran by itself every 6 to 9 ns with no clock, so they now
+run from VDD. The margin is then 82.2 to 88.5 deg at 60 to 133 MHz over the six corners (stability,
 schematic, CI run).
 
 Standby and reversal

@@ -553,8 +553,9 @@ Loss at ff_hot
    the sixth locked corner, ff_hot. The whole circuit then missed 5 dB there: 5.16 dB from port 2 to
    port 3 and 5.09 dB from port 1 to port 2 at 390 MHz, with -30 dBm tones (sp_fwd_p1..p3 at
    ff_hot, 2026-12-21, extracted core). The switches' on-resistance is at its hot value there
-   (4.48 ohm, against 3.27 ohm at tt, model bench) while the layer node is at its smallest (2.68 pF
-   against 2.94 pF at tt), because the MIM parts are at their fast corner.
+   (4.48 ohm, against 3.27 ohm at tt) while the layer node is at its smallest (2.68 pF against
+   2.94 pF at tt), because the MIM parts are at their fast corner (model bench at both corners,
+   2026-12-21, extracted core).
 
    The benches' -20 dBm tones had read 5.48 dB. At ff_hot -20 dBm is not small signal: -30 and
    -40 dBm agree within 0.015 dB on all nine losses, while -20 dBm reads up to 0.32 dB more. At tt,
@@ -562,12 +563,12 @@ Loss at ff_hot
    -30 dBm (the same circuit, 2026-12-21) agree within 0.02 dB. The benches now drive -30 dBm a
    tone, and the tone_level bench keeps that comparison at ff_hot.
 
-   The model, run from model bench runs at every corner but sf_cold with its layers and port nodes
-   scaled, put 0.2 dB of the loss at ff_hot on the layer value (2.94 to 3.2 pF at tt), which costs 0.95 dB of
-   isolation at ss_cold, and found a second lever that costs no isolation: 20 % less capacitance on
-   each port node takes 0.26 dB off at ff_hot and 0.14 dB at ss_cold. In the extraction, Metal4 of
-   the port buses lay over the layer columns where they pass under rows 2 and 3, which put 74 fF
-   more on ports 2 and 3 than on port 1, so the worst path ran from port 2 to port 3.
+   The model, run from those model bench runs at every corner but sf_cold with its layers and port
+   nodes scaled by hand, put 0.2 dB of the loss at ff_hot on the layer value (2.94 to 3.2 pF at tt),
+   which costs 0.95 dB of isolation at ss_cold, and found a second lever that costs no isolation: 20 %
+   less capacitance on each port node takes 0.26 dB off at ff_hot and 0.14 dB at ss_cold. In the
+   extraction, Metal4 of the port buses lay over the layer columns where they pass under rows 2 and 3,
+   which put 74 fF more on ports 2 and 3 than on port 1, so the worst path ran from port 2 to port 3.
 
    Fix: MIM parts of 24.4 um in place of 23.2 um, for a layer node of 3.19 pF at tt (extracted) and
    2.94 pF at ff_hot (schematic), and port buses of Metal5 and TopMetal1 alone, which takes 19 fF off

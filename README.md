@@ -20,23 +20,22 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below come from one whole CI run (`.ci/run` on a clean clone with an empty HOME, which runs
-`signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit d01a68d, started on
+The figures below come from one whole CI run (`.ci/run` on a clean clone with an empty HOME, which
+runs `signoff run` on `signoff/carotor.toml` and `signoff/sc_core.toml`) of commit d01a68d, started on
 2026-12-21, whose circuits, logic and layout are those of this commit. The later commits add a
-CPU-time print to the tone_level deck and tidy its post script, which read the same figures from a
-run of that deck alone at ff_hot, and change comments and documents. Every whole-circuit bench
-simulates the drawn core as extracted in the same run (capacitance only, with the drawn wire
-resistance at its pins), with the clock buffer, counter, pulse generator and drivers as schematics and
-the control logic co-simulated from its RTL. The stability bench simulates the clock buffer's schematic alone, the model bench
-compares the model with a run of the whole circuit, core_sp drives the extracted core alone through
-the counter, pulse generator and drivers, and the logic and flow rows judge the RTL and its routed
-layout. The S-parameters are small-signal figures from three tones of -30 dBm available power on the
-driven port, referred to the outer end of the bond wires (datasheet, Performance).
-`python3 doc/results_table.py VALUES [CORE_VALUES]` prints the table from the run's
-`spec/values.csv` files. Each cell is the worst value over the ports, paths or mismatch samples that
-the row covers, and **miss** marks a value outside the specification's limit. Misses are listed in
-`signoff/pending`. The three planted circuit and logic faults and the layout fault were each caught
-in the same run.
+CPU-time print to the tone_level deck and tidy its post script, which read the same figures from a run
+of that deck alone at ff_hot, and change comments and documents. Every whole-circuit bench simulates
+the drawn core as extracted in the same run (capacitance only, with the drawn wire resistance at its
+pins), with the clock buffer, counter, pulse generator and drivers as schematics and the control logic
+co-simulated from its RTL. The stability bench simulates the clock buffer's schematic alone, the model
+bench compares the model with a run of the whole circuit, core_sp drives the extracted core alone
+through the counter, pulse generator and drivers, and the logic and flow rows judge the RTL and its
+routed layout. The S-parameters are small-signal figures from three tones of -30 dBm available power
+on the driven port, referred to the outer end of the bond wires (datasheet, Performance). `python3
+doc/results_table.py VALUES [CORE_VALUES]` prints the table from the run's `spec/values.csv` files.
+Each cell is the worst value over the ports, paths or mismatch samples that the row covers, and
+**miss** marks a value outside the specification's limit. Misses are listed in `signoff/pending`. The
+three planted circuit and logic faults and the layout fault were each caught in the same run.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | sf_cold | ff_hot | bench | view |
 |---|---|---|---|---|---|---|---|---|---|
@@ -376,15 +375,15 @@ The logic and flow commands print no CPU time; the flow took 1.7 CPU-minutes in 
 (2026-12-20). The tone_level deck printed the time of its second run alone in that CI run (2.9
 CPU-minutes), since ngspice's reset clears the count; it now prints each run's, and its row above is
 from a run of the present deck alone at ff_hot (`signoff sim`, 2026-12-21, 2.8 and 3.2 CPU-minutes,
-with every figure as in the CI run). All runs that `make cputime` counts took 158
-CPU-minutes, and the whole CI run 30 minutes of wall time (1,795 s), inside the 60-minute limit and at
-the 30 minutes aimed at. The prediction made before the run was about 76 minutes, the CI run of
-d692625 (358 CPU-minutes, 64 minutes) scaled by the runs that ff_hot adds, about 67 CPU-minutes. The
-same kind of deck took half the CPU time or less in this run: sp_fwd_p1 at tt took 3.6 CPU-minutes
-against 7.6 to 12.8 in earlier CI runs and 5.7 in a `signoff sim` run beside seven other simulations
-on the same day, and the -30 dBm tones account for about a tenth (sp_fwd_p1 at ff_hot, 5.7 and 5.1
-CPU-minutes at -20 and -30 dBm side by side). The load and state of the machine therefore move these
-figures by up to a factor of two. No single run took more than 25 CPU-minutes. Any XSPICE device
-makes ngspice cut trtol to 1, which doubled the S-parameter run, so every deck sets xtrtol=7 (the
-figures moved by 0.04 dB at most). The circuit has about 560 transistors, and the extracted core
-keeps its 24 switches as 24 devices.
+with every figure as in the CI run). All runs that `make cputime` counts took 158 CPU-minutes, and the
+whole CI run 30 minutes of wall time (1,795 s), inside the 60-minute limit and at the 30 minutes aimed
+at. The prediction made before the run was about 76 minutes, the CI run of d692625 (358 CPU-minutes,
+64 minutes) scaled by the runs that ff_hot adds, about 67 CPU-minutes. The same kind of deck took half
+the CPU time or less in this run: sp_fwd_p1 at tt took 3.6 CPU-minutes against 7.6 to 12.8 in earlier
+CI runs and 5.7 in a `signoff sim` run of the same core, before its top-level resistors followed,
+beside seven other simulations on the same day, and the -30 dBm tones account for about a tenth
+(sp_fwd_p1 at ff_hot, 5.7 and 5.1 CPU-minutes at -20 and -30 dBm side by side). The load and state of
+the machine therefore move these figures by up to a factor of two. No single run took more than 25
+CPU-minutes. Any XSPICE device makes ngspice cut trtol to 1, which doubled the S-parameter run, so
+every deck sets xtrtol=7 (the figures moved by 0.04 dB at most). The circuit has about 560
+transistors, and the extracted core keeps its 24 switches as 24 devices.
